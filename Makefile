@@ -1,0 +1,75 @@
+# ==============================================================================
+# Makefile  Build and check the sram16x16 macro
+# ==============================================================================
+
+SHELL       := /bin/bash
+PDK_ROOT    ?= /opt/pdk
+export PDK  := ihp-sg13g2
+export PDK_ROOT
+PYTHON      ?= python3
+CONFIG      := signoff/sram16x16.toml
+
+LEAVES      := $(basename $(notdir $(wildcard xschem/*.sch)))
+LEAF_SPICE  := $(LEAVES:%=build/xschem/%.spice)
+
+# ------------------------------------------------------------------------------
+# Main targets
+# ------------------------------------------------------------------------------
+
+.PHONY: all netlists checkerboard check test signoff clean
+
+all: checkerboard
+
+netlists: $(LEAF_SPICE) spice/sram_array.sp build/sequencer/sequencer.spice
+
+checkerboard: netlists
+	signoff sim $(CONFIG) checkerboard --corner typ
+
+check: netlists test signoff
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build spec
+
+# ------------------------------------------------------------------------------
+# Leaf cells from xschem
+# ------------------------------------------------------------------------------
+
+build/xschem/%.spice: xschem/%.sch xschem/xschemrc
+	tools/netlist_xschem.sh $< $@
+
+# ------------------------------------------------------------------------------
+# Array, typed out by its script
+# ------------------------------------------------------------------------------
+
+spice/sram_array.sp: spice/make_array.py
+	$(PYTHON) spice/make_array.py > $@
+
+# ------------------------------------------------------------------------------
+# Sequencer, synthesised to kit cells
+# ------------------------------------------------------------------------------
+
+build/sequencer/sequencer.spice: rtl/sequencer.sv rtl/synth.tcl tools/verilog_to_spice.py
+	mkdir -p build/sequencer
+	TMPDIR=/tmp yosys -q -c rtl/synth.tcl -l build/sequencer/yosys.log
+	$(PYTHON) tools/verilog_to_spice.py build/sequencer/sequencer.v > $@
+
+# ------------------------------------------------------------------------------
+# Device off-current table, outside CI
+# ------------------------------------------------------------------------------
+
+.PHONY: offcurrent
+offcurrent:
+	mkdir -p build/offcurrent
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/offcurrent/
+	cd build/offcurrent && ngspice -b ../../benches/offcurrent.sp > offcurrent.log 2>&1
+	grep '^|' build/offcurrent/offcurrent.log

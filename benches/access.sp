@@ -1,0 +1,11 @@
+* access  Read access on row 15 and row 0 after the opposite word, Q held through a write
+
+.include ../spice/sram16x16.sp
+.include bench_io.inc
+vvdda vdda_src 0 {vdda}
+.include stimulus/access.inc
+
+.save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+.save v(clk) v(ready)
+.tran 0.1n {tstop} 0 0.5n uic
+.end

@@ -1,0 +1,415 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# make_stimulus.py  Types out bench stimulus and read checks
+# ==============================================================================
+"""Writes benches/stimulus/NAME.inc for each bench. The output is generated; edit this script."""
+
+import argparse
+from pathlib import Path
+
+ROWS = 16
+BITS = 16
+PERIOD_NS = 10.0
+FIRST_EDGE_NS = 5.0
+HIGH_NS = 5.0
+EDGE_NS = 0.1
+INPUT_DELAY_NS = 1.0     # inputs change this long after an edge
+SAMPLE_BEFORE_NS = 0.3   # Q is sampled this long before the next edge
+FIRST_ACCESS = 6         # edge of the first access after a reset at time 0
+
+INPUTS = ["CE", "WE", "A0", "A1", "A2", "A3", *(f"D{c}" for c in range(BITS)), "PD"]
+
+
+def edge(k):
+    return FIRST_EDGE_NS + k * PERIOD_NS
+
+
+def checkerboard(row, inverse=False):
+    return sum(((row + c + inverse) % 2) << c for c in range(BITS))
+
+
+class Sequence:
+    """Input levels at each rising edge, and the reads that must return a word."""
+
+    def __init__(self, edges):
+        self.edges = edges
+        self.levels = {name: [0] * edges for name in INPUTS}
+        self.rst_n = [(0.0, 0), (3.0, 0), (3.0 + EDGE_NS, 1)]
+        self.pd_points = None
+        self.reads = []
+
+    def set(self, k, **levels):
+        for name, value in levels.items():
+            self.levels[name][k] = value
+
+    def access(self, k, row, write, word=0):
+        self.set(k, CE=1, WE=int(write), **{f"A{i}": (row >> i) & 1 for i in range(4)})
+        if write:
+            self.set(k, **{f"D{c}": (word >> c) & 1 for c in range(BITS)})
+
+    def read(self, k, row, word):
+        self.access(k, row, False)
+        self.reads.append((k, row, word))
+
+    def pd(self, first, last):
+        for k in range(first, last):
+            self.set(k, PD=1)
+
+    def sources(self):
+        lines = ["* bench inputs, ideal edges into the bench's kit buffers"]
+        for name in INPUTS:
+            if name == "PD" and self.pd_points:
+                lines.append(pwl("vpd_in", "pd_in", self.pd_points))
+                continue
+            points, level = [(0.0, self.levels[name][0])], self.levels[name][0]
+            for k in range(1, self.edges):
+                if self.levels[name][k] != level:
+                    change = edge(k - 1) + INPUT_DELAY_NS
+                    points += [(change, level), (change + EDGE_NS, self.levels[name][k])]
+                    level = self.levels[name][k]
+            lines.append(pwl(f"v{name.lower()}_in", f"{name.lower()}_in", points))
+        lines.append(pwl("vrst_n_in", "rst_n_in", self.rst_n))
+        return lines
+
+    def checks(self):
+        lines = ["* read checks: Q sampled before the next edge, 1 for a wrong bit"]
+        names = []
+        for k, row, word in self.reads:
+            at = edge(k + 1) - SAMPLE_BEFORE_NS
+            for c in range(BITS):
+                name = f"q_{k}_{c}"
+                expected = (word >> c) & 1
+                lines.append(f".meas tran s{name} find v(q{c}) at={at:g}n")
+                lines.append(f".meas tran e{name} param='abs(s{name} - {expected}*vdd) > 0.3*vdd ? 1 : 0'")
+                names.append(f"e{name}")
+        lines += sums("errors", names)
+        return lines
+
+
+def pwl(name, node, points):
+    body = " ".join(f"{t:g}n {'{vdd}' if v else '0'}" for t, v in points)
+    return f"{name} {node} 0 pwl({body})"
+
+
+def sums(total, names, group=16):
+    """A sum of many measures, in parts short enough for ngspice's parser."""
+    lines, parts = [], []
+    for start in range(0, len(names), group):
+        part = f"{total}_part{start // group}"
+        lines.append(f".meas tran {part} param='{' + '.join(names[start:start + group])}'")
+        parts.append(part)
+    lines.append(f".meas tran {total} param='{' + '.join(parts) if parts else '0'}'")
+    return lines
+
+
+def cell_ic(words, supply="vdda"):
+    """Initial storage node levels for every cell, from one word a row."""
+    lines = ["* stored words"]
+    for row in range(ROWS):
+        for c in range(BITS):
+            bit = (words[row] >> c) & 1
+            node = f"xdut.xarray.xc{row}_{c}"
+            lines.append(f".ic v({node}.q)={{{supply}*{bit}}} v({node}.qb)={{{supply}*{1 - bit}}}")
+    return lines
+
+
+# ------------------------------------------------------------------------------
+# Benches
+# ------------------------------------------------------------------------------
+
+def bench_checkerboard():
+    accesses = 4 * ROWS
+    sequence = Sequence(FIRST_ACCESS + accesses + 1)
+    k = FIRST_ACCESS
+    for inverse in (False, True):
+        for row in range(ROWS):
+            sequence.access(k, row, True, checkerboard(row, inverse))
+            k += 1
+        for row in range(ROWS):
+            sequence.read(k, row, checkerboard(row, inverse))
+            k += 1
+    # bitline droop on the first write after a write, and on each read after a write
+    droop = [FIRST_ACCESS + 1, FIRST_ACCESS + ROWS, FIRST_ACCESS + 2 * ROWS + 1, FIRST_ACCESS + 3 * ROWS]
+    return sequence, droop
+
+
+def write_droop(cycles):
+    lines = ["* bitline levels when the replica word line reaches 10 %, after the edge"]
+    names = []
+    for k in cycles:
+        for c in range(BITS):
+            for line in ("bl", "blb"):
+                name = f"m{line}{c}_{k}"
+                lines.append(f".meas tran {name} find v(xdut.{line}{c}) when v(xdut.rwl)='0.1*vdd' rise=1 from={edge(k):g}n")
+                names.append(name)
+    lines += smallest("lowest_bl", names)
+    lines.append(".meas tran bl_droop_mv param='(vdd - lowest_bl)*1000'")
+    return lines
+
+
+def access_times(reads, total="read_access_ns"):
+    """CLK rising to each Q bit at 50 %, on the given read edges, and their largest."""
+    lines = ["* CLK to Q at 50 % on every bit"]
+    names = []
+    for k in reads:
+        for c in range(BITS):
+            name = f"ta_{k}_{c}"
+            lines.append(f".meas tran {name} trig v(clk) val='vdd/2' td={edge(k) - 1:g}n rise=1 "
+                         f"targ v(q{c}) val='vdd/2' td={edge(k):g}n cross=1")
+            names.append(name)
+    lines += largest(total + "_s", names)
+    lines.append(f".meas tran {total} param='{total}_s*1e9'")
+    return lines
+
+
+def largest(total, names, pick="max"):
+    """The largest of many measures, as a chain of max()."""
+    lines = [f".meas tran {total}_0 param='{names[0]}'"]
+    for i, name in enumerate(names[1:], 1):
+        lines.append(f".meas tran {total}_{i} param='{pick}({total}_{i - 1}, {name})'")
+    lines.append(f".meas tran {total} param='{total}_{len(names) - 1}'")
+    return lines
+
+
+def smallest(total, names):
+    return largest(total, names, "min")
+
+
+def held(k, word, total="q_disturb"):
+    """Q bits that leave their level at any time in cycle k."""
+    lines = [f"* Q must hold through cycle {k}"]
+    names = []
+    for c in range(BITS):
+        bit = (word >> c) & 1
+        kind, bad = ("min", "< 0.7*vdd") if bit else ("max", "> 0.3*vdd")
+        lines.append(f".meas tran h_{k}_{c} {kind} v(q{c}) from={edge(k):g}n to={edge(k + 1) - SAMPLE_BEFORE_NS:g}n")
+        lines.append(f".meas tran eh_{k}_{c} param='h_{k}_{c} {bad} ? 1 : 0'")
+        names.append(f"eh_{k}_{c}")
+    return lines + sums(total, names)
+
+
+def storage_checks(words, at, total="errors"):
+    """Every storage node against its word at one time."""
+    lines = [f"* storage nodes at {at:g} ns"]
+    names = []
+    for row in range(ROWS):
+        lines.append(".save " + " ".join(f"v(xdut.xarray.xc{row}_{c}.q)" for c in range(BITS)))
+    for row in range(ROWS):
+        for c in range(BITS):
+            bit = (words[row] >> c) & 1
+            name = f"n_{row}_{c}"
+            lines.append(f".meas tran s{name} find v(xdut.xarray.xc{row}_{c}.q) at={at:g}n")
+            lines.append(f".meas tran e{name} param='abs(s{name} - {bit}*vdda) > 0.3*vdda ? 1 : 0'")
+            names.append(f"e{name}")
+    return lines + sums(total, names)
+
+
+def power(first, last):
+    return [f"* mean supply power over whole periods, bench drivers excluded",
+            f".meas tran ivdd avg i(vvdd) from={edge(first):g}n to={edge(last):g}n",
+            f".meas tran ivdda avg i(vvdda) from={edge(first):g}n to={edge(last):g}n",
+            ".meas tran power_uw param='-(ivdd*vdd + ivdda*vdda)*1e6'"]
+
+
+def bench_access():
+    word = 0x5555
+    inverse = word ^ 0xFFFF
+    sequence = Sequence(14)
+    sequence.access(6, 15, True, word)
+    sequence.access(7, 0, True, inverse)
+    sequence.read(8, 0, inverse)
+    sequence.read(9, 15, word)
+    sequence.read(10, 0, inverse)
+    sequence.access(11, 3, True, word)
+    sequence.read(12, 3, word)
+    lines = [*sequence.sources(), *cell_ic([0] * ROWS), *sequence.checks(), *access_times([9, 10]),
+             *held(11, inverse), f".param tstop={edge(13):g}n"]
+    return lines
+
+
+def bench_power():
+    words = [checkerboard(row) for row in range(ROWS)]
+    sequence = Sequence(FIRST_ACCESS + ROWS + 1)
+    for i in range(ROWS):
+        row = i
+        if i % 2 == 0:
+            sequence.access(FIRST_ACCESS + i, row, True, words[row] ^ 0xFFFF)
+        else:
+            sequence.read(FIRST_ACCESS + i, row, words[row])
+    first = FIRST_ACCESS + 2
+    return [*sequence.sources(), *cell_ic(words), *sequence.checks(), *power(first, first + 12),
+            f".param tstop={edge(sequence.edges - 1):g}n"]
+
+
+def bench_pd_entry():
+    words = [checkerboard(row) for row in range(ROWS)]
+    sequence = Sequence(19)
+    sequence.access(6, 7, True, 0x1234)
+    # a write on the edge that samples PD first is still accepted
+    sequence.access(7, 9, True, 0xBEEF)
+    sequence.pd(7, 13)
+    expected = list(words)
+    expected[7], expected[9] = 0x1234, 0xBEEF
+    return [*sequence.sources(), *cell_ic(words), *storage_checks(expected, edge(18)),
+            f".param tstop={edge(18) + 1:g}n"]
+
+
+SEQUENCER = "xdut.xpower.xsequencer"
+
+
+def sleep_ic(prefix="xdut"):
+    """The settled sleep state: SLEEP and CLAMP high, READY low, the clock gate closed."""
+    sequencer = f"{prefix}.xpower.xsequencer"
+    return ["* asleep: sequencer state and clock enable",
+            f".ic v({prefix}.sleep)={{vdd}} v({prefix}.clamp)={{vdd}} v({prefix}.xpower.gclk)=0",
+            f".ic v({sequencer}.clamp_n)=0 v({sequencer}.grant)=0",
+            f".ic v({sequencer}.release_sync_0)={{vdd}} v({sequencer}.release_sync_1)={{vdd}}",
+            f".ic v({prefix}.xpower.xgate.en)=0 v({prefix}.xpower.xgate.enb)={{vdd}}"]
+
+
+def asleep(sequence, wake_edge):
+    """PD high from the start, falling 0.2 ns after edge wake_edge - 1; no reset."""
+    sequence.rst_n = [(0.0, 1)]
+    fall = edge(wake_edge - 1) + 0.2
+    sequence.pd_points = [(0.0, 1), (fall, 1), (fall + EDGE_NS, 0)]
+
+
+def wake_figures(first_read, words):
+    lines = ["* wake request to the last bit of the first read at 50 %",
+             ".meas tran t_request when v(pd)='vdd/2' fall=1"]
+    names = []
+    for c in range(BITS):
+        lines.append(f".meas tran t_q{c} when v(q{c})='vdd/2' rise=1 from={edge(first_read):g}n")
+        names.append(f"t_q{c}")
+    lines += largest("t_last", names)
+    lines.append(".meas tran wakeup_ns param='(t_last - t_request)*1e9'")
+    lines += ["* periphery rail and bitlines at the wake request",
+              ".meas tran vddp_at_wake find v(xdut.vddp) when v(pd)='vdd/2' fall=1",
+              ".meas tran vddp_at_wake_mv param='vddp_at_wake*1000'"]
+    names = []
+    for c in range(BITS):
+        for line in ("bl", "blb"):
+            lines.append(f".meas tran w{line}{c} find v(xdut.{line}{c}) when v(pd)='vdd/2' fall=1")
+            names.append(f"w{line}{c}")
+    lines += largest("bl_at_wake", names, "min")
+    lines.append(".meas tran bl_min_at_wake_mv param='bl_at_wake*1000'")
+    lines += ["* Q must be low from the wake until the first read", *held_low(edge(first_read))]
+    return lines
+
+
+def held_low(until):
+    lines, names = [], []
+    for c in range(BITS):
+        lines.append(f".meas tran early_q{c} max v(q{c}) from=1n to={until:g}n")
+        lines.append(f".meas tran e_early_q{c} param='early_q{c} > 0.3*vdd ? 1 : 0'")
+        names.append(f"e_early_q{c}")
+    return lines + sums("q_high_asleep", names)
+
+
+def sleep_words():
+    words = [checkerboard(row) for row in range(ROWS)]
+    words[5] = 0xFFFF
+    return words
+
+
+def bench_wake():
+    sequence = Sequence(7)
+    asleep(sequence, 3)
+    for k in range(3, 6):
+        sequence.access(k, 5, False)
+    sequence.reads.append((5, 5, 0xFFFF))
+    return [*sequence.sources(), *sleep_ic(), *cell_ic(sleep_words()), *sequence.checks(),
+            *wake_figures(5, 0xFFFF), f".param tstop={edge(6) + 1:g}n"]
+
+
+def bench_retention():
+    words = sleep_words()
+    sequence = Sequence(6 + ROWS + 1)
+    asleep(sequence, 4)
+    for k in range(4, 6):
+        sequence.access(k, 0, False)
+    for row in range(ROWS):
+        sequence.read(6 + row, row, words[row])
+    restore = [f"* array supply lowered while asleep, restored from {edge(1):g} ns to {edge(1) + 5:g} ns",
+               f"vvdda vdda_src 0 pwl(0 {{vdda_retain}} {edge(1):g}n {{vdda_retain}} {edge(1) + 5:g}n {{vdda}})"]
+    return [*sequence.sources(), *restore, *sleep_ic(), *cell_ic(words, "vdda_retain"), *sequence.checks(),
+            f".param tstop={edge(6 + ROWS):g}n"]
+
+
+def bench_wake_reset():
+    words = sleep_words()
+    sequence = Sequence(9 + ROWS + 1)
+    asleep(sequence, 3)
+    # reset released 1 ns before edge 4 while a write to the all-ones row is asked for
+    sequence.rst_n = [(0.0, 1), (edge(2) + 0.5, 1), (edge(2) + 0.5 + EDGE_NS, 0),
+                      (edge(4) - 1.0, 0), (edge(4) - 1.0 + EDGE_NS, 1)]
+    for k in range(3, 7):
+        sequence.access(k, 5, True, 0x0000)
+    for row in range(ROWS):
+        sequence.read(9 + row, row, words[row])
+    return [*sequence.sources(), *sleep_ic(), *cell_ic(words), *sequence.checks(),
+            f".param tstop={edge(9 + ROWS):g}n"]
+
+
+def bench_reset_asleep():
+    """RST_N pulsed while asleep with PD held high: the macro must go back to sleep."""
+    sequence = Sequence(9)
+    sequence.rst_n = [(0.0, 1), (edge(1) + 0.5, 1), (edge(1) + 0.5 + EDGE_NS, 0),
+                      (edge(2) + 0.5, 0), (edge(2) + 0.5 + EDGE_NS, 1)]
+    sequence.pd_points = [(0.0, 1)]
+    return [*sequence.sources(), *sleep_ic(), *cell_ic(sleep_words()),
+            "* SLEEP must fall with the reset and rise again through the entry edges",
+            f".meas tran t_sleep_off when v(xdut.sleep)='vdd/2' fall=1",
+            f".meas tran t_released when v(rst_n)='vdd/2' rise=1",
+            f".meas tran t_sleep_on when v(xdut.sleep)='vdd/2' rise=1 from={edge(2):g}n",
+            ".meas tran resleep_ns param='(t_sleep_on - t_released)*1e9'",
+            f".param tstop={edge(8):g}n"]
+
+
+def bench_leakage():
+    """Two macros asleep: one with CLK running, one with CLK held low."""
+    lines = []
+    for prefix in ("xdut", "xdutlow"):
+        lines += [line.replace("xdut.", f"{prefix}.") for line in cell_ic(sleep_words())]
+        lines += sleep_ic(prefix)
+    first, last = 2, 8
+    lines += ["* mean supply currents over whole periods",
+              f".meas tran i_run avg par('i(vvdd) + i(vvdda)') from={edge(first):g}n to={edge(last):g}n",
+              f".meas tran i_low avg par('i(vvddlow) + i(vvddalow)') from={edge(first):g}n to={edge(last):g}n",
+              f".meas tran i_array avg i(vvdda) from={edge(first):g}n to={edge(last):g}n",
+              f".meas tran i_header avg @n.xdut.xpower.xheader.xm5.nsg13_lv_pmos[ids] from={edge(first):g}n to={edge(last):g}n",
+              ".meas tran leakage_na param='-i_run*1e9'",
+              ".meas tran leakage_clk_low_na param='-i_low*1e9'",
+              ".meas tran array_na param='-i_array*1e9'",
+              ".meas tran header_na param='abs(i_header)*1e9'",
+              ".meas tran clock_delta_na param='abs(i_run - i_low)*1e9'",
+              f".param tstop={edge(last):g}n"]
+    return lines
+
+
+def write(name, lines):
+    Path(name).write_text("\n".join([f"* {Path(name).name}  generated by benches/make_stimulus.py, do not edit", *lines, ""]))
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default="benches/stimulus")
+    options = parser.parse_args()
+    out = Path(options.out)
+    out.mkdir(parents=True, exist_ok=True)
+
+    sequence, droop = bench_checkerboard()
+    write(out / "checkerboard.inc", [*sequence.sources(), *cell_ic([0] * ROWS), *sequence.checks(), *write_droop(droop),
+                                     f".param tstop={edge(sequence.edges - 1):g}n"])
+    write(out / "access.inc", bench_access())
+    write(out / "power.inc", bench_power())
+    write(out / "pd_entry.inc", bench_pd_entry())
+    write(out / "wake.inc", bench_wake())
+    write(out / "retention.inc", bench_retention())
+    write(out / "wake_reset.inc", bench_wake_reset())
+    write(out / "leakage.inc", bench_leakage())
+    write(out / "reset_asleep.inc", bench_reset_asleep())
+
+
+if __name__ == "__main__":
+    main()

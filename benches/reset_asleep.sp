@@ -1,0 +1,11 @@
+* reset_asleep  RST_N pulsed while asleep with PD high, macro returns to sleep
+
+.include ../spice/sram16x16.sp
+.include bench_io.inc
+vvdda vdda_src 0 {vdda}
+.include stimulus/reset_asleep.inc
+
+* starts from the operating point of the sleep state, so no uic
+.save v(clk) v(pd) v(rst_n) v(ready) v(xdut.sleep) v(xdut.clamp) v(xdut.vddp)
+.tran 0.1n {tstop} 0 0.5n
+.end

@@ -1,0 +1,69 @@
+=====================
+Design review findings
+=====================
+
+The plan was reviewed before design work by working concrete cases through it.
+Each finding below gives the failing case, its severity, the fix taken into
+the design and the bench row or run that covers it now. A row named in the
+last column is a [[spec]] row of signoff/sram16x16.toml.
+
+1 Findings on the plan
+======================
+
+The findings of the first review are listed below.
+
+===== ========================================= ======== ============================================ =============================================
+Id    Failing case                              Severity Fix                                          Test or run
+===== ========================================= ======== ============================================ =============================================
+R1    Write to row 15, then read row 0 in the   serious  Write drivers start on CLK_D from settled    function and function_typ (no idle cycle
+      next cycle. Drivers acting on CLK with             flip-flop outputs. PRE_N turns precharge     between a write and the next read), and
+      the old write data split the bitlines              off at the edge only, so the bitlines just   bitline_droop: bitline level when the replica
+      before word line 0 rose.                           float until the word line.                   word line starts, below 50 mV of droop.
+R2    A write of the inverse of the current Q   moderate Output latch takes the sense amplifier only  q_hold in the access bench: Q held while the
+      flipped Q through the sense amplifier.             while SAE is high.                           inverse of Q is written, every corner.
+R3    Clock running in power-down clocked the   serious  Static clock gate on VDD, the periphery      leakage_clock: sleep current with CLK
+      always-on flip-flops, 30 to 40 times the           clock buffer on VDDP.                        running less with CLK low, below 5 nA.
+      leakage limit.
+R4    RST_N while asleep raised READY and       serious  RST_N sets the state after edge m, released  wake_reset_errors: wake by RST_N released
+      dropped CLAMP at once, so an access could          through two flip-flops.                      1 ns before an edge with CE and WE high,
+      start on an unrestored rail.                                                                    all 16 rows read.
+R5    Wake runs started from a powered rail,    serious  Sleep benches start from an operating point  wake_vddp: VDDP at the wake request below
+      so the ramp and the restore from 0 V               with PD high and the state set by .ic.       100 mV. The sign-off notes an operating point
+      were never simulated.                                                                           that needed the transient fallback.
+R6    A write on the edge where READY falls     moderate READY changes only after a falling edge.     pd_entry_errors: a write on the PD edge n is
+      fell inside the CE flip-flop's hold                                                             kept through entry and wake, every corner.
+      window.
+R7    Q clamp fought a powered driver, and      moderate Q clamp follows SLEEP, output latches reset  wakeup: an all-ones word read after the wake,
+      random latches after a wake timed the              while CLAMP is high, Q low after wake-up.    timed on its last bit; q_high_asleep printed.
+      wake early.
+R8    CI time of the planned benches exceeded   serious  Budget rebuilt, faults aim at short rows,    Typical checkerboard timed first, see the
+      the limit.                                         Q loaded by an inverter, sleep benches       simulation time record in the datasheet.
+                                                         start settled.
+R9    Split at sf, -40 C lost 35 to 45 mV to    serious  Replica h and detector set at sf for a       bitline_split and sense_errors, 30 samples at
+      replica mismatch, below 100 mV.                    large nominal split.                         every corner, with the current ratio printed.
+R10   Header drop at slow against its           moderate Off-current measured first, header sized     vddp_drop (lowest VDDP during accesses,
+      leakage line.                                      between the two, MIM decap on VDDP.          every corner) and header_na in the leakage
+                                                                                                      bench.
+R11   Access and power budgets close only       moderate Budgets rebuilt at 2.3 ns and 211 uW.        read_access_schematic at every corner and
+      against the limits.                                                                             power at typical.
+===== ========================================= ======== ============================================ =============================================
+
+2 Findings of the second review
+===============================
+
+A second reading of the plan gave the three cases below. Each was checked
+with the shortest run that shows it.
+
+===== ========================================= ======== ============================================ =============================================
+Id    Failing case                              Severity Fix                                          Test or run
+===== ========================================= ======== ============================================ =============================================
+S1    Reset while asleep with PD high left the  serious  The clock enable is set while CLK is low and reset_asleep: RST_N pulsed while asleep with
+      sequencer clock off with the header on,            PD or SLEEP is low, and cleared only while   PD high, SLEEP must rise again within 50 ns.
+      so the macro never returned to sleep.              CLK is low with SLEEP and PD high.
+S2    No bench wrote a bitcell under mismatch,  serious  Pull-up sized far below the access device   write_failures: both values written through
+      so a cell that cannot be written passed            (0.15 um by 0.5 um PMOS).                    the write driver, 30 samples at every corner.
+      every row.
+S3    Power-down entry was never simulated on   serious  None needed in the circuit. A bench now      pd_entry_errors: last write, entry through
+      transistors, so data lost on entry                 runs the entry on transistors.               edges n to n+2, wake, all 256 storage nodes
+      passed.                                                                                         compared, every corner.
+===== ========================================= ======== ============================================ =============================================

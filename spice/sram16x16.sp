@@ -1,0 +1,93 @@
+* sram16x16.sp  Top level of the 16x16 SRAM macro
+
+.include sram_array.sp
+.include column_io.sp
+.include row_decoder.sp
+.include timing_control.sp
+.include power_control.sp
+
+* ==============================================================================
+* sram16x16
+* ==============================================================================
+.subckt sram16x16 CLK CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 PD RST_N READY VDD VDDA VSS
+
+* power-down control, always-on
+xpower CLK PD RST_N SLEEP CLAMP READY VDD VDDP VSS power_control
+
+* periphery clock
+xclkbuf CLKP CLK VDDP VSS sg13g2_buf_8
+
+* access enable, taken only while READY
+xceand CE_READY CE READY VDDP VSS sg13g2_and2_1
+xclampn CLAMP_N CLAMP VDDP VSS sg13g2_inv_1
+
+* input flip-flops
+xffce CE_Q CLKP CE_READY CLAMP_N VDDP VSS sg13g2_dfrbpq_1
+xffwe WE_Q CLKP WE CLAMP_N VDDP VSS sg13g2_dfrbpq_1
+xffa0 A_Q0 CLKP A0 VDDP VDDP VSS sg13g2_dfrbpq_1
+xffa1 A_Q1 CLKP A1 VDDP VDDP VSS sg13g2_dfrbpq_1
+xffa2 A_Q2 CLKP A2 VDDP VDDP VSS sg13g2_dfrbpq_1
+xffa3 A_Q3 CLKP A3 VDDP VDDP VSS sg13g2_dfrbpq_1
+xffd0 D_Q0 CLKP D0 VDDP VDDP VSS sg13g2_dfrbpq_1
+xffd1 D_Q1 CLKP D1 VDDP VDDP VSS sg13g2_dfrbpq_1
+xffd2 D_Q2 CLKP D2 VDDP VDDP VSS sg13g2_dfrbpq_1
+xffd3 D_Q3 CLKP D3 VDDP VDDP VSS sg13g2_dfrbpq_1
+xffd4 D_Q4 CLKP D4 VDDP VDDP VSS sg13g2_dfrbpq_1
+xffd5 D_Q5 CLKP D5 VDDP VDDP VSS sg13g2_dfrbpq_1
+xffd6 D_Q6 CLKP D6 VDDP VDDP VSS sg13g2_dfrbpq_1
+xffd7 D_Q7 CLKP D7 VDDP VDDP VSS sg13g2_dfrbpq_1
+xffd8 D_Q8 CLKP D8 VDDP VDDP VSS sg13g2_dfrbpq_1
+xffd9 D_Q9 CLKP D9 VDDP VDDP VSS sg13g2_dfrbpq_1
+xffd10 D_Q10 CLKP D10 VDDP VDDP VSS sg13g2_dfrbpq_1
+xffd11 D_Q11 CLKP D11 VDDP VDDP VSS sg13g2_dfrbpq_1
+xffd12 D_Q12 CLKP D12 VDDP VDDP VSS sg13g2_dfrbpq_1
+xffd13 D_Q13 CLKP D13 VDDP VDDP VSS sg13g2_dfrbpq_1
+xffd14 D_Q14 CLKP D14 VDDP VDDP VSS sg13g2_dfrbpq_1
+xffd15 D_Q15 CLKP D15 VDDP VDDP VSS sg13g2_dfrbpq_1
+
+* control, decoder, array and column periphery
+xtiming CLKP CE_Q WE_Q RBL RWL PRE_N WLEN_N SAE WEN CLAMP VDDP VSS timing_control
+xrows A_Q0 A_Q1 A_Q2 A_Q3 WLEN_N CLAMP WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDDP VSS row_decoder
+xarray BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWL RBL VDDA VSS sram_array
+xcolumns BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 D_Q0 D_Q1 D_Q2 D_Q3 D_Q4 D_Q5 D_Q6 D_Q7 D_Q8 D_Q9 D_Q10 D_Q11 D_Q12 D_Q13 D_Q14 D_Q15 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 PRE_N WEN SAE CLAMP SLEEP VDDP VSS column_io
+
+* estimated wire loads
+xarray_wires BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWL RBL VDDA VSS sram_array_wires
+xrows_wires A_Q0 A_Q1 A_Q2 A_Q3 WLEN_N CLAMP WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDDP VSS row_decoder_wires
+xcolumns_wires D_Q0 D_Q1 D_Q2 D_Q3 D_Q4 D_Q5 D_Q6 D_Q7 D_Q8 D_Q9 D_Q10 D_Q11 D_Q12 D_Q13 D_Q14 D_Q15 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 PRE_N WEN SAE CLAMP SLEEP VSS column_io_wires
+xtiming_wires CLKP CE_Q WE_Q RBL RWL PRE_N WLEN_N SAE WEN CLAMP VDDP VSS timing_control_wires
+xpower_wires SLEEP CLAMP READY VSS power_control_wires
+xtop_wires CLKP CE_Q WE_Q A_Q0 A_Q1 A_Q2 A_Q3 D_Q0 D_Q1 D_Q2 D_Q3 D_Q4 D_Q5 D_Q6 D_Q7 D_Q8 D_Q9 D_Q10 D_Q11 D_Q12 D_Q13 D_Q14 D_Q15 VSS sram16x16_wires
+
+.ends sram16x16
+
+* ==============================================================================
+* Top-level wire loads
+* ==============================================================================
+* Clock spine across 23 flip-flops and the control, about 120 um of Metal2;
+* address and data from the flip-flops to the decoder and write drivers, 40 um each.
+.subckt sram16x16_wires CLKP CE_Q WE_Q A_Q0 A_Q1 A_Q2 A_Q3 D_Q0 D_Q1 D_Q2 D_Q3 D_Q4 D_Q5 D_Q6 D_Q7 D_Q8 D_Q9 D_Q10 D_Q11 D_Q12 D_Q13 D_Q14 D_Q15 VSS
+xcclk CLKP VSS cparasitic c=18f
+xcce CE_Q VSS cparasitic c=6f
+xcwe WE_Q VSS cparasitic c=6f
+xca0 A_Q0 VSS cparasitic c=6f
+xca1 A_Q1 VSS cparasitic c=6f
+xca2 A_Q2 VSS cparasitic c=6f
+xca3 A_Q3 VSS cparasitic c=6f
+xcd0 D_Q0 VSS cparasitic c=6f
+xcd1 D_Q1 VSS cparasitic c=6f
+xcd2 D_Q2 VSS cparasitic c=6f
+xcd3 D_Q3 VSS cparasitic c=6f
+xcd4 D_Q4 VSS cparasitic c=6f
+xcd5 D_Q5 VSS cparasitic c=6f
+xcd6 D_Q6 VSS cparasitic c=6f
+xcd7 D_Q7 VSS cparasitic c=6f
+xcd8 D_Q8 VSS cparasitic c=6f
+xcd9 D_Q9 VSS cparasitic c=6f
+xcd10 D_Q10 VSS cparasitic c=6f
+xcd11 D_Q11 VSS cparasitic c=6f
+xcd12 D_Q12 VSS cparasitic c=6f
+xcd13 D_Q13 VSS cparasitic c=6f
+xcd14 D_Q14 VSS cparasitic c=6f
+xcd15 D_Q15 VSS cparasitic c=6f
+.ends sram16x16_wires

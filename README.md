@@ -1,0 +1,59 @@
+# sram16x16
+
+sram16x16 is a single-port synchronous SRAM hard macro of 16 words by 16 bits for the level-one cache of a small processor. It is built on IHP SG13G2 with the thin-oxide sg13_lv devices only. One word is one row, so every access drives all 16 columns. A replica bitline, timed by capacitance ratioing, ends the word line and fires the sense amplifiers at a set bitline split. In power-down a PMOS header removes the periphery supply while the array keeps its data at full supply, and a synthesised sequencer on the always-on supply orders entry and wake-up.
+
+## 1 Block diagram
+
+```
+            A[3:0] CE WE D[15:0]         CLK  PD RST_N
+                 |                          |    |
+          input flip-flops (VDDP)       sequencer (VDD) ---> READY
+                 |                          | SLEEP  CLAMP
+   +-------------+-------------+            |        |
+   | row decoder | 16 x 16 array  | replica |   header -> VDDP
+   | NOR + WL    | 6T, VDDA       | column  |        |
+   | drivers,    +----------------+---------+   WL and Q clamps
+   | clamps      | precharge + EQ | replica |
+   |             | write drivers  | detect  |--> timing control
+   |             | sense amps     |         |    (PRE_N WLEN SAE WEN)
+   +-------------+-------+--------+---------+
+                         Q[15:0]
+```
+
+## 2 Results
+
+RESULTS_TABLE
+
+## 3 Use
+
+The project needs the tools below on PATH, with the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
+
+| Tool | Use |
+|---|---|
+| ngspice 45 | every bench |
+| xschem | netlists of the leaf cells |
+| Yosys with read_slang | synthesis of the sequencer |
+| Icarus Verilog | sequencer checks |
+| Python 3 with pytest | measurements, generators and their tests |
+| signoff | the project's sign-off |
+
+Two commands do all the work on a fresh machine.
+
+| Command | What it does |
+|---|---|
+| `make` | builds every netlist from source and runs the checkerboard at the typical corner |
+| `make check` | builds everything, runs the tests, and runs `signoff run` on each configuration in signoff/ |
+
+Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending, which `.ci/run` prints. Each bench can be run alone at one corner with `signoff sim signoff/sram16x16.toml BENCH --corner typ`.
+
+## 4 Files
+
+| Folder | Content |
+|---|---|
+| xschem/ | Leaf cells and the project's xschemrc |
+| spice/ | Hand-written levels above the leaves, the array and its script, wire loads |
+| rtl/ | Sequencer and its synthesis script |
+| benches/ | ngspice decks, their stimulus generator and its output |
+| tools/ | Python measurements and netlist scripts, with tests in tests/ |
+| signoff/ | Configuration, the copied limits file, the pending list |
+| doc/ | Datasheet, design review table, design notes, plots |
