@@ -11,6 +11,9 @@ CONFIG      := signoff/sram16x16.toml
 
 LEAVES      := $(basename $(notdir $(wildcard xschem/*.sch)))
 LEAF_SPICE  := $(LEAVES:%=build/xschem/%.spice)
+STIMULUS    := $(wildcard benches/stimulus/*.inc)
+
+.DELETE_ON_ERROR:
 
 # ------------------------------------------------------------------------------
 # Main targets
@@ -20,7 +23,7 @@ LEAF_SPICE  := $(LEAVES:%=build/xschem/%.spice)
 
 all: checkerboard
 
-netlists: $(LEAF_SPICE) spice/sram_array.sp build/sequencer/sequencer.spice
+netlists: $(LEAF_SPICE) spice/sram_array.sp build/sequencer/sequencer.spice $(STIMULUS)
 
 checkerboard: netlists
 	signoff sim $(CONFIG) checkerboard --corner typ
@@ -55,6 +58,13 @@ spice/sram_array.sp: spice/make_array.py
 	$(PYTHON) spice/make_array.py > $@
 
 # ------------------------------------------------------------------------------
+# Bench stimulus, typed out by its script
+# ------------------------------------------------------------------------------
+
+$(STIMULUS) &: benches/make_stimulus.py
+	$(PYTHON) benches/make_stimulus.py
+
+# ------------------------------------------------------------------------------
 # Sequencer, synthesised to kit cells
 # ------------------------------------------------------------------------------
 
@@ -73,3 +83,15 @@ offcurrent:
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/offcurrent/
 	cd build/offcurrent && ngspice -b ../../benches/offcurrent.sp > offcurrent.log 2>&1
 	grep '^|' build/offcurrent/offcurrent.log
+
+# ------------------------------------------------------------------------------
+# Datasheet plots, outside CI (needs matplotlib)
+# ------------------------------------------------------------------------------
+
+.PHONY: plots
+plots: netlists
+	signoff sim $(CONFIG) snm --corner fs --samples 1 --out build/signoff/plots_snm
+	signoff sim $(CONFIG) split --corner sf --samples 1 --out build/signoff/plots_split
+	SPICE_USERINIT_DIR=$(CURDIR)/build/signoff/plots_split/spice PDK=$(PDK) $(PYTHON) tools/plot_figures.py \
+	  --snm $$(ls -d build/signoff/plots_snm/spec/snm/*sample_1) \
+	  --split $$(ls -d build/signoff/plots_split/spec/split/*sample_1) --out doc

@@ -8,10 +8,6 @@ vvdda vdda_src 0 {vdda}
 * the access pattern needs READY by the first access
 .meas tran ready_first find v(ready) at=64n
 
-* periphery rail during the accesses (header drop)
-.meas tran vddp_min min v(xdut.vddp) from=65n to={tstop}
-.meas tran vddp_drop_pct param='(vdd - vddp_min)/vdd*100'
-
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 .save v(clk) v(ready) v(xdut.rwl) v(xdut.vddp)
 .save v(xdut.bl0) v(xdut.bl1) v(xdut.bl2) v(xdut.bl3) v(xdut.bl4) v(xdut.bl5) v(xdut.bl6) v(xdut.bl7)

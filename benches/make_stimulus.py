@@ -134,16 +134,35 @@ def bench_checkerboard():
 
 
 def write_droop(cycles):
-    lines = ["* bitline levels when the replica word line reaches 10 %, after the edge"]
+    """How far each bitline falls between the edge and the replica word line at 10 %."""
+    lines = ["* bitline droop from the edge to the start of the word line"]
     names = []
     for k in cycles:
         for c in range(BITS):
             for line in ("bl", "blb"):
-                name = f"m{line}{c}_{k}"
-                lines.append(f".meas tran {name} find v(xdut.{line}{c}) when v(xdut.rwl)='0.1*vdd' rise=1 from={edge(k):g}n")
+                name = f"d{line}{c}_{k}"
+                lines.append(f".meas tran a{name} find v(xdut.{line}{c}) at={edge(k):g}n")
+                lines.append(f".meas tran b{name} find v(xdut.{line}{c}) when v(xdut.rwl)='0.1*vdd' rise=1 from={edge(k):g}n")
+                lines.append(f".meas tran {name} param='a{name} - b{name}'")
                 names.append(name)
-    lines += smallest("lowest_bl", names)
-    lines.append(".meas tran bl_droop_mv param='(vdd - lowest_bl)*1000'")
+    lines += largest("droop", names)
+    lines.append(".meas tran bl_droop_mv param='droop*1000'")
+    return lines
+
+
+def restore_drop(sequence, first):
+    """Lowest VDDP while the precharge restores the bitlines after each write, and over the whole run."""
+    lines = ["* periphery rail in the low phase after each write, and anywhere"]
+    names = []
+    for k in range(first, sequence.edges - 1):
+        if sequence.levels["WE"][k] and sequence.levels["CE"][k]:
+            name = f"vddp_restore_{k}"
+            lines.append(f".meas tran {name} min v(xdut.vddp) from={edge(k) + HIGH_NS:g}n to={edge(k + 1):g}n")
+            names.append(name)
+    lines += smallest("vddp_restore", names)
+    lines += [".meas tran vddp_drop_pct param='(vdd - vddp_restore)/vdd*100'",
+              f".meas tran vddp_any min v(xdut.vddp) from={edge(first):g}n to={edge(sequence.edges - 1):g}n",
+              ".meas tran vddp_any_drop_pct param='(vdd - vddp_any)/vdd*100'"]
     return lines
 
 
@@ -257,14 +276,27 @@ def bench_pd_entry():
 SEQUENCER = "xdut.xpower.xsequencer"
 
 
+SLEEP_STATE = {"sleep": 1, "clamp_n": 0, "grant": 0, "release_sync_0": 1, "release_sync_1": 1}
+
+
 def sleep_ic(prefix="xdut"):
-    """The settled sleep state: SLEEP and CLAMP high, READY low, the clock gate closed."""
+    """The settled sleep state: SLEEP and CLAMP high, READY low, the clock gate closed.
+
+    Each kit flip-flop keeps its state in its slave latch (net5, with net1 and
+    net2 its inverse), so those nodes are set as well as Q.
+    """
     sequencer = f"{prefix}.xpower.xsequencer"
-    return ["* asleep: sequencer state and clock enable",
-            f".ic v({prefix}.sleep)={{vdd}} v({prefix}.clamp)={{vdd}} v({prefix}.xpower.gclk)=0",
-            f".ic v({sequencer}.clamp_n)=0 v({sequencer}.grant)=0",
-            f".ic v({sequencer}.release_sync_0)={{vdd}} v({sequencer}.release_sync_1)={{vdd}}",
-            f".ic v({prefix}.xpower.xgate.en)=0 v({prefix}.xpower.xgate.enb)={{vdd}}"]
+    lines = ["* asleep: sequencer flip-flops, READY latch and clock enable"]
+    for name, bit in SLEEP_STATE.items():
+        level, inverse = ("{vdd}", "0") if bit else ("0", "{vdd}")
+        cell = f"{sequencer}.xreg_{name}"
+        # SLEEP leaves the sequencer, so its node carries the top-level name
+        node = f"{prefix}.sleep" if name == "sleep" else f"{sequencer}.{name}"
+        lines.append(f".ic v({node})={level} v({cell}.net5)={level} "
+                     f"v({cell}.net1)={inverse} v({cell}.net2)={inverse}")
+    lines += [f".ic v({sequencer}.xreg_ready.qint)=0 v({sequencer}.xreg_ready.qint_b)={{vdd}}",
+              f".ic v({prefix}.xpower.xgate.en)=0 v({prefix}.xpower.xgate.enb)={{vdd}} v({prefix}.xpower.gclk)=0"]
+    return lines
 
 
 def asleep(sequence, wake_edge):
@@ -400,6 +432,7 @@ def main():
 
     sequence, droop = bench_checkerboard()
     write(out / "checkerboard.inc", [*sequence.sources(), *cell_ic([0] * ROWS), *sequence.checks(), *write_droop(droop),
+                                     *restore_drop(sequence, FIRST_ACCESS),
                                      f".param tstop={edge(sequence.edges - 1):g}n"])
     write(out / "access.inc", bench_access())
     write(out / "power.inc", bench_power())

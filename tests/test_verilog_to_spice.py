@@ -49,7 +49,7 @@ endmodule
 EXPECTED = [
     ".subckt small clk a b q VDD VSS",
     "x_1_ hold_0 a b VDD VSS sg13g2_nand2b_1",
-    "x_2_ q clk hold_0 b VDD VSS sg13g2_dfrbpq_1",
+    "xreg_q q clk hold_0 b VDD VSS sg13g2_dfrbpq_1",
     ".ends small",
 ]
 

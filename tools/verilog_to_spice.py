@@ -5,7 +5,9 @@
 """Convert a flat Yosys gate netlist of kit standard cells to a .subckt.
 
 Pins are written in the order of the kit's own cell subcircuits, and the
-supplies VDD and VSS are added as the last two ports.
+supplies VDD and VSS are added as the last two ports. Flip-flops and latches
+are named after the net on their Q pin (xreg_NET), so that a bench can set
+their state by initial conditions.
 """
 
 import argparse
@@ -14,6 +16,7 @@ import re
 import sys
 
 SUPPLIES = ("VDD", "VSS")
+STORAGE = re.compile(r"sg13g2_(df|dl|sdf)")
 
 DEFAULT_CELLS = os.path.join(
     os.environ.get("PDK_ROOT", "/opt/pdk"),
@@ -167,6 +170,8 @@ def convert(verilog_text, cell_ports, source_name):
                 nodes.append(find(pins[pin]))
             else:
                 raise ConversionError(f"{instance}: pin {pin} of {cell} is not connected")
+        if STORAGE.match(cell) and "Q" in pins:
+            instance = f"reg_{find(pins['Q'])}"
         lines.append(f"x{instance} {' '.join(nodes)} {cell}")
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
