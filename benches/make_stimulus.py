@@ -128,15 +128,13 @@ def bench_checkerboard():
         for row in range(ROWS):
             sequence.read(k, row, checkerboard(row, inverse))
             k += 1
-    # bitline droop on the first write after a write, and on each read after a write
-    droop = [FIRST_ACCESS + 1, FIRST_ACCESS + ROWS, FIRST_ACCESS + 2 * ROWS + 1, FIRST_ACCESS + 3 * ROWS]
-    return sequence, droop
+    return sequence
 
 
 def write_droop(cycles):
     """How far each bitline falls between the edge and the replica word line at 10 %."""
-    lines = ["* bitline droop from the edge to the start of the word line"]
-    names = []
+    lines = ["* bitline droop from the edge to the start of the word line, and the split it leaves"]
+    names, pairs = [], []
     for k in cycles:
         for c in range(BITS):
             for line in ("bl", "blb"):
@@ -145,8 +143,13 @@ def write_droop(cycles):
                 lines.append(f".meas tran b{name} find v(xdut.{line}{c}) when v(xdut.rwl)='0.1*vdd' rise=1 from={edge(k):g}n")
                 lines.append(f".meas tran {name} param='a{name} - b{name}'")
                 names.append(name)
+            pair = f"s{c}_{k}"
+            lines.append(f".meas tran {pair} param='abs(dbl{c}_{k} - dblb{c}_{k})'")
+            pairs.append(pair)
     lines += largest("droop", names)
     lines.append(".meas tran bl_droop_mv param='droop*1000'")
+    lines += largest("early_split", pairs)
+    lines.append(".meas tran bl_early_split_mv param='early_split*1000'")
     return lines
 
 
@@ -156,7 +159,7 @@ def restore_drop(sequence, first):
     names = []
     for k in range(first, sequence.edges - 1):
         if sequence.levels["WE"][k] and sequence.levels["CE"][k]:
-            name = f"vddp_restore_{k}"
+            name = f"vddp_after_{k}"
             lines.append(f".meas tran {name} min v(xdut.vddp) from={edge(k) + HIGH_NS:g}n to={edge(k + 1):g}n")
             names.append(name)
     lines += smallest("vddp_restore", names)
@@ -241,8 +244,9 @@ def bench_access():
     sequence.read(10, 0, inverse)
     sequence.access(11, 3, True, word)
     sequence.read(12, 3, word)
+    # droop on each read after a write (review R1); in a write the drivers start with the word line
     lines = [*sequence.sources(), *cell_ic([0] * ROWS), *sequence.checks(), *access_times([9, 10]),
-             *held(11, inverse), f".param tstop={edge(13):g}n"]
+             *held(11, inverse), *write_droop([8, 12]), *restore_drop(sequence, 6), f".param tstop={edge(13):g}n"]
     return lines
 
 
@@ -430,9 +434,8 @@ def main():
     out = Path(options.out)
     out.mkdir(parents=True, exist_ok=True)
 
-    sequence, droop = bench_checkerboard()
-    write(out / "checkerboard.inc", [*sequence.sources(), *cell_ic([0] * ROWS), *sequence.checks(), *write_droop(droop),
-                                     *restore_drop(sequence, FIRST_ACCESS),
+    sequence = bench_checkerboard()
+    write(out / "checkerboard.inc", [*sequence.sources(), *cell_ic([0] * ROWS), *sequence.checks(),
                                      f".param tstop={edge(sequence.edges - 1):g}n"])
     write(out / "access.inc", bench_access())
     write(out / "power.inc", bench_power())

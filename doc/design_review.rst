@@ -17,8 +17,9 @@ Id    Failing case                              Severity Fix                    
 ===== ========================================= ======== ============================================ =============================================
 R1    Write to row 15, then read row 0 in the   serious  Write drivers start on CLK_D from settled    function and function_typ (no idle cycle
       next cycle. Drivers acting on CLK with             flip-flop outputs. PRE_N turns precharge     between a write and the next read), and
-      the old write data split the bitlines              off at the edge only, so the bitlines just   bitline_droop: bitline level when the replica
-      before word line 0 rose.                           float until the word line.                   word line starts, below 50 mV of droop.
+      the old write data split the bitlines              off at the edge only, so the bitlines just   bitline_droop in the access bench: fall of
+      before word line 0 rose.                           float until the word line.                   each bitline from the edge to the replica
+                                                                                                      word line, after a write, below 50 mV.
 R2    A write of the inverse of the current Q   moderate Output latch takes the sense amplifier only  q_hold in the access bench: Q held while the
       flipped Q through the sense amplifier.             while SAE is high.                           inverse of Q is written, every corner.
 R3    Clock running in power-down clocked the   serious  Static clock gate on VDD, the periphery      leakage_clock: sleep current with CLK
@@ -41,9 +42,10 @@ R8    CI time of the planned benches exceeded   serious  Budget rebuilt, faults 
                                                          start settled.
 R9    Split at sf, -40 C lost 35 to 45 mV to    serious  Replica h and detector set at sf for a       bitline_split and sense_errors, 30 samples at
       replica mismatch, below 100 mV.                    large nominal split.                         every corner, with the current ratio printed.
-R10   Header drop at slow against its           moderate Off-current measured first, header sized     vddp_drop (lowest VDDP during accesses,
-      leakage line.                                      between the two, MIM decap on VDDP.          every corner) and header_na in the leakage
-                                                                                                      bench.
+R10   Header drop at slow against its           moderate Off-current measured first, header sized     vddp_drop in the access bench (lowest VDDP
+      leakage line.                                      between the two, MIM decap on VDDP.          while the bitlines are restored after a
+                                                                                                      write, every corner) and header_na in the
+                                                                                                      leakage bench.
 R11   Access and power budgets close only       moderate Budgets rebuilt at 2.3 ns and 211 uW.        read_access_schematic at every corner and
       against the limits.                                                                             power at typical.
 ===== ========================================= ======== ============================================ =============================================

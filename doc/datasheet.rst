@@ -1,0 +1,154 @@
+=====================================
+sram16x16 datasheet
+=====================================
+
+1 Description
+=============
+
+sram16x16 is a single-port synchronous SRAM of 16 words by 16 bits on IHP
+SG13G2, built from sg13_lv devices only. One word is one row, so there is no
+column multiplexer. All inputs are sampled on the rising edge of CLK. CLK high
+is the access phase and CLK low the precharge phase.
+
+A replica column times every read. Two replica cells on a replica bitline cut
+to two rows discharge it ahead of the data bitlines, and a detector on the
+replica bitline ends the word line and fires the sense amplifiers. In
+power-down a PMOS header removes the periphery rail VDDP while the array stays
+at full supply on VDDA, the word lines are clamped low and the bitlines float.
+A sequencer on the always-on supply VDD orders entry and wake-up.
+
+2 Ports
+=======
+
+The macro has the ports below.
+
+========= ====== ================================================================
+Port      Dir    Description
+========= ====== ================================================================
+CLK       in     Clock, 100 MHz, 40 to 60 % duty; runs in power-down
+CE        in     Access enable, taken only while READY is high
+WE        in     High for a write, low for a read
+A[3:0]    in     Row address
+D[15:0]   in     Write data
+Q[15:0]   out    Read data, held until the next read, low in power-down and
+                 after wake-up
+PD        in     Power-down request, sampled on CLK, level sensitive
+RST_N     in     Asynchronous reset of the sequencer, active low
+READY     out    High when accesses are accepted, changes after a falling edge
+VDD       supply 1.08 to 1.32 V, always-on logic and header source
+VDDA      supply Array supply, equal to VDD in operation
+VSS       supply Ground
+========= ====== ================================================================
+
+3 Operation
+===========
+
+3.1 Read and write
+------------------
+
+Kit flip-flops on VDDP take A, CE, WE and D on the rising edge. The CE
+flip-flop takes CE and READY, so an access starts only on an edge at which
+READY is high. A delay matched to a flip-flop and a predecoder gives CLK_D,
+and the word line rises on CLK_D. PRE_N turns the precharge off at the edge,
+so the bitlines float until the word line rises. In a read the replica
+bitline falls through the detector's trip point, DONE ends the word line and
+fires SAE, and the output latches take the sense amplifiers only while SAE is
+high. In a write the word line stays up for the whole high phase. After CLK
+falls the word line falls first, then the write drivers release, then the
+precharge returns.
+
+3.2 Power-down and wake-up
+--------------------------
+
+Each step below is one rising edge of CLK. SLEEP and CLAMP change after a
+rising edge and READY after the falling edge that follows.
+
+====== ==== ===========================================================
+Edge   PD   Action
+====== ==== ===========================================================
+n      1    READY falls after the next falling edge
+n+1    1    CLAMP rises: word lines clamped, CE and WE flip-flops and
+            output latches reset
+n+2    1    SLEEP rises: header off, Q clamped low, sequencer clock stops
+m      0    SLEEP falls: header on, VDDP ramps, bitlines precharge
+m+1    0    CLAMP falls, READY rises after the next falling edge
+m+2         First access accepted
+====== ==== ===========================================================
+
+RST_N puts the sequencer in the state after edge m and is released through two
+flip-flops. The sequencer, its clock gate and the header are described in the
+sequencer and header sizing notes.
+
+4 Characteristics
+=================
+
+Every figure below comes from a transient of the schematic netlists with
+estimated wire loads, run by ``signoff sim`` on 2026-12-24 in the run folders
+named (build/signoff/FOLDER). No figure comes from the model or an extracted
+layout yet. The locked limits are those of the specification.
+
+CHARACTERISTICS_TABLE
+
+5 Blocks
+========
+
+The sizes of each block and the runs that set them are given in the notes
+listed below.
+
+======================== ========================================================
+Note                     Content
+======================== ========================================================
+offcurrent.rst           Device off-current at fast, 1.32 V, 85 C
+bitcell_sizing.rst       Bitcell, replica cell and column periphery
+replica_timing.rst       Replica column, detector and read path delays
+header_sizing.rst        Header, decap and wake ramp
+sequencer.rst            Sequencer, clock gate and reset
+design_review.rst        Review findings and the rows that cover them
+failures/                One note for each design failure met, cause and fix
+======================== ========================================================
+
+6 Verification
+==============
+
+Each row of the specification has one bench in benches/, a plain ngspice deck
+run by signoff at every corner of its row. The decks include the stimulus that
+benches/make_stimulus.py types out. Inputs come from kit buffers on their own
+supply, Q is loaded by a kit inverter and 10 fF, and VDD and VDDA are fed
+through 0.5 ohm.
+
+=============== ====================================================================
+Bench           What it runs
+=============== ====================================================================
+checkerboard    All rows written and read with a checkerboard, then the inverse, no
+                idle cycle between a write and the next read
+access          Row 15 and row 0 read after the opposite word, CLK to Q on every
+                bit; Q held while the inverse of Q is written; bitline droop from
+                the edge to the word line after a write; VDDP during restores
+split           One column slice with the replica column and the real timing
+                control, split at SAE, sense decision and current ratio
+snm             Bitcell butterfly in read condition, largest square
+write_margin    Both values written into one bitcell through the write driver
+wake            From a settled sleep, PD falling just after an edge, all-ones read
+wake_reset      Wake by RST_N released 1 ns before an edge with CE and WE high,
+                all 16 rows read
+reset_asleep    RST_N pulsed while asleep with PD high, SLEEP must return
+pd_entry        Last write and a write on edge n, entry, wake, 256 storage nodes
+leakage         Sleep current with CLK running and with CLK held low
+power           Alternating writes and reads of the checkerboard at 100 MHz
+retention       As wake, with VDDA lowered while asleep, all 16 rows read
+=============== ====================================================================
+
+7 Simulation time
+=================
+
+SIMULATION_TIME
+
+8 Open items
+============
+
+The rows and parts still open are listed in signoff/pending, which CI prints.
+The array is not drawn yet, so the read access row of the specification is
+held on the schematic by the project row read_access_schematic. The model, the
+sequencer's logic bench, reset test and flow, and the planted faults are not
+built yet. Power-down leakage and power at 100 MHz miss their limits, with
+their best figures on the pending list.
