@@ -83,11 +83,51 @@ sequencer and header sizing notes.
 =================
 
 Every figure below comes from a transient of the schematic netlists with
-estimated wire loads, run by ``signoff sim`` on 2026-12-24 in the run folders
-named (build/signoff/FOLDER). No figure comes from the model or an extracted
-layout yet. The locked limits are those of the specification.
+estimated wire loads. They were made by the CI run of commit d2ca4de on
+2026-12-24 (``signoff run signoff/sram16x16.toml`` on a clean clone), except
+the split and sense rows, which come from ``signoff sim signoff/sram16x16.toml
+split`` after the split bench's operating-point fix (one sf sample had failed
+to converge in the CI run). No figure comes from the model or an extracted
+layout yet. Rows with samples give the worst of 30 mismatch samples.
 
-CHARACTERISTICS_TABLE
+The rows of the specification are listed below.
+
+========================================== ============ ====== ====== ====== ====== ======
+Row                                        Limit        typ    slow   fast   sf     fs
+========================================== ============ ====== ====== ====== ====== ======
+Checkerboard and inverse, wrong bits       0            0      0      0      0      0
+Read access, schematic array (ns)          at most 4    1.31   2.11   0.86   1.62   1.71
+Bitline split at SAE (mV)                  at least 100 484    389    546    344    491
+Sense amplifier errors                     0            0      0      0      0      0
+Read SNM at 1.08 V (mV)                    at least 100 165    177    156    208    117
+Wake-up to first correct data (ns)         at most 40   31.1   31.9   30.6   31.4   31.5
+Power-down leakage, 85 C (nA)              at most 384                570
+Power at 100 MHz (uW)                      at most 250  311
+Retention at 0.8 V, wrong bits (stretch)   0            0      0      note   0      0
+========================================== ============ ====== ====== ====== ====== ======
+
+The retention run at fast did not finish within the bench's 30 minutes in the
+CI run, so that corner has no figure. The leakage of 570 nA splits into
+322 nA of array (VDDA), 29 nA through the header and about 219 nA of
+sequencer, clock gate and drivers on VDD. The sleep current with CLK running
+differs from that with CLK held low by 0.007 nA.
+
+The project's own rows, one or more for each review finding, are listed below.
+
+========================================== ============ ====== ====== ====== ====== ======
+Row                                        Limit        typ    slow   fast   sf     fs
+========================================== ============ ====== ====== ====== ====== ======
+Bitline droop before the word line (mV)    at most 50   81     72     89     69     74
+Split left by that droop (mV, printed)                  10.8   11.5   6.7    19.7   14.1
+VDDP drop in the restore after a write (%) at most 5    5.7    4.9    6.5    5.0    5.6
+VDDP drop anywhere in the run (%, printed)              10.2   8.8    11.3   8.1    10.1
+Q bits moved by a write of the inverse     0            0      0      0      0      0
+Failed writes under mismatch               0            0      0      0      0      0
+VDDP at the wake request (mV)              at most 100  9      22     13     28     9
+Wake by RST_N, wrong bits                  0            0
+Entry and wake, storage nodes changed      0            0      0      0      0      0
+RST_N asleep with PD high, to SLEEP (ns)   at most 50   30.0
+========================================== ============ ====== ====== ====== ====== ======
 
 5 Blocks
 ========
@@ -141,7 +181,26 @@ retention       As wake, with VDDA lowered while asleep, all 16 rows read
 7 Simulation time
 =================
 
-SIMULATION_TIME
+The whole CI run (``.ci/run`` on a clean clone with an empty HOME) took
+4,842 s of wall time on 8 cores, against an aim of 30 minutes and a limit of
+120. The checkerboard is the long pole. Each of its five corners took 51 to
+57 CPU minutes in that run, above the 20 of the plan's budget. The whole
+macro with its bench holds about 3,800 MOSFETs, and about 85 % of the time is
+device evaluation of the PSP 103 models, at about 32 ms an iteration. The
+table below gives the CPU time of each checkerboard run.
+
+========== =============== ==========================
+Corner     CPU minutes     Run
+========== =============== ==========================
+typ        54.9            CI run of commit d2ca4de
+slow       52.4            CI run of commit d2ca4de
+fast       57.3            CI run of commit d2ca4de
+sf         55.1            CI run of commit d2ca4de
+fs         51.4            CI run of commit d2ca4de
+========== =============== ==========================
+
+An earlier typical run with looser tolerances took 37.3 CPU minutes, but the
+same tolerances stopped the sleep benches, so they were not kept.
 
 8 Open items
 ============

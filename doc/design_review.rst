@@ -37,9 +37,10 @@ R6    A write on the edge where READY falls     moderate READY changes only afte
 R7    Q clamp fought a powered driver, and      moderate Q clamp follows SLEEP, output latches reset  wakeup: an all-ones word read after the wake,
       random latches after a wake timed the              while CLAMP is high, Q low after wake-up.    timed on its last bit; q_high_asleep printed.
       wake early.
-R8    CI time of the planned benches exceeded   serious  Budget rebuilt, faults aim at short rows,    Typical checkerboard timed first, see the
-      the limit.                                         Q loaded by an inverter, sleep benches       simulation time record in the datasheet.
-                                                         start settled.
+R8    CI time of the planned benches exceeded   serious  Budget rebuilt, faults aim at short rows,    Typical checkerboard timed first and every
+      the limit.                                         Q loaded by an inverter, sleep benches       corner recorded in the datasheet (51 to 57
+                                                         start settled.                               CPU minutes a corner, 4,842 s for the whole
+                                                                                                      CI run). Over the plan's budget, still open.
 R9    Split at sf, -40 C lost 35 to 45 mV to    serious  Replica h and detector set at sf for a       bitline_split and sense_errors, 30 samples at
       replica mismatch, below 100 mV.                    large nominal split.                         every corner, with the current ratio printed.
 R10   Header drop at slow against its           moderate Off-current measured first, header sized     vddp_drop in the access bench (lowest VDDP
