@@ -277,9 +277,6 @@ def bench_pd_entry():
             f".param tstop={edge(18) + 1:g}n"]
 
 
-SEQUENCER = "xdut.xpower.xsequencer"
-
-
 SLEEP_STATE = {"sleep": 1, "clamp_n": 0, "grant": 0, "release_sync_0": 1, "release_sync_1": 1}
 
 
