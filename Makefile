@@ -61,7 +61,7 @@ spice/sram_array.sp: spice/make_array.py
 # Bench stimulus, typed out by its script
 # ------------------------------------------------------------------------------
 
-$(STIMULUS) &: benches/make_stimulus.py
+$(STIMULUS) &: benches/make_stimulus.py benches/sleep_stimulus.py
 	$(PYTHON) benches/make_stimulus.py
 
 # ------------------------------------------------------------------------------

@@ -264,162 +264,6 @@ def bench_power():
             f".param tstop={edge(sequence.edges - 1):g}n"]
 
 
-def bench_pd_entry():
-    words = [checkerboard(row) for row in range(ROWS)]
-    sequence = Sequence(19)
-    sequence.access(6, 7, True, 0x1234)
-    # a write on the edge that samples PD first is still accepted
-    sequence.access(7, 9, True, 0xBEEF)
-    sequence.pd(7, 13)
-    expected = list(words)
-    expected[7], expected[9] = 0x1234, 0xBEEF
-    return [*sequence.sources(), *cell_ic(words), *storage_checks(expected, edge(18)),
-            f".param tstop={edge(18) + 1:g}n"]
-
-
-SLEEP_STATE = {"sleep": 1, "clamp_n": 0, "grant": 0, "release_sync_0": 1, "release_sync_1": 1}
-
-
-def sleep_ic(prefix="xdut"):
-    """The settled sleep state: SLEEP and CLAMP high, READY low, the clock gate closed.
-
-    Each kit flip-flop keeps its state in its slave latch (net5, with net1 and
-    net2 its inverse), so those nodes are set as well as Q.
-    """
-    sequencer = f"{prefix}.xpower.xsequencer"
-    lines = ["* asleep: sequencer flip-flops, READY latch and clock enable"]
-    for name, bit in SLEEP_STATE.items():
-        level, inverse = ("{vdd}", "0") if bit else ("0", "{vdd}")
-        cell = f"{sequencer}.xreg_{name}"
-        # SLEEP leaves the sequencer, so its node carries the top-level name
-        node = f"{prefix}.sleep" if name == "sleep" else f"{sequencer}.{name}"
-        lines.append(f".ic v({node})={level} v({cell}.net5)={level} "
-                     f"v({cell}.net1)={inverse} v({cell}.net2)={inverse}")
-    lines += [f".ic v({sequencer}.xreg_ready.qint)=0 v({sequencer}.xreg_ready.qint_b)={{vdd}}",
-              f".ic v({prefix}.xpower.xgate.en)=0 v({prefix}.xpower.xgate.enb)={{vdd}} v({prefix}.xpower.gclk)=0"]
-    return lines
-
-
-def asleep(sequence, wake_edge):
-    """PD high from the start, falling 0.2 ns after edge wake_edge - 1; no reset."""
-    sequence.rst_n = [(0.0, 1)]
-    fall = edge(wake_edge - 1) + 0.2
-    sequence.pd_points = [(0.0, 1), (fall, 1), (fall + EDGE_NS, 0)]
-
-
-def wake_figures(first_read, words):
-    lines = ["* wake request to the last bit of the first read at 50 %",
-             ".meas tran t_request when v(pd)='vdd/2' fall=1"]
-    names = []
-    for c in range(BITS):
-        lines.append(f".meas tran t_q{c} when v(q{c})='vdd/2' rise=1 from={edge(first_read):g}n")
-        names.append(f"t_q{c}")
-    lines += largest("t_last", names)
-    lines.append(".meas tran wakeup_ns param='(t_last - t_request)*1e9'")
-    lines += ["* periphery rail and bitlines at the wake request",
-              ".meas tran vddp_at_wake find v(xdut.vddp) when v(pd)='vdd/2' fall=1",
-              ".meas tran vddp_at_wake_mv param='vddp_at_wake*1000'"]
-    names = []
-    for c in range(BITS):
-        for line in ("bl", "blb"):
-            lines.append(f".meas tran w{line}{c} find v(xdut.{line}{c}) when v(pd)='vdd/2' fall=1")
-            names.append(f"w{line}{c}")
-    lines += largest("bl_at_wake", names, "min")
-    lines.append(".meas tran bl_min_at_wake_mv param='bl_at_wake*1000'")
-    lines += ["* Q must be low from the wake until the first read", *held_low(edge(first_read))]
-    return lines
-
-
-def held_low(until):
-    lines, names = [], []
-    for c in range(BITS):
-        lines.append(f".meas tran early_q{c} max v(q{c}) from=1n to={until:g}n")
-        lines.append(f".meas tran e_early_q{c} param='early_q{c} > 0.3*vdd ? 1 : 0'")
-        names.append(f"e_early_q{c}")
-    return lines + sums("q_high_asleep", names)
-
-
-def sleep_words():
-    words = [checkerboard(row) for row in range(ROWS)]
-    words[5] = 0xFFFF
-    return words
-
-
-def bench_wake():
-    sequence = Sequence(7)
-    asleep(sequence, 3)
-    for k in range(3, 6):
-        sequence.access(k, 5, False)
-    sequence.reads.append((5, 5, 0xFFFF))
-    return [*sequence.sources(), *sleep_ic(), *cell_ic(sleep_words()), *sequence.checks(),
-            *wake_figures(5, 0xFFFF), f".param tstop={edge(6) + 1:g}n"]
-
-
-def bench_retention():
-    words = sleep_words()
-    sequence = Sequence(6 + ROWS + 1)
-    asleep(sequence, 4)
-    for k in range(4, 6):
-        sequence.access(k, 0, False)
-    for row in range(ROWS):
-        sequence.read(6 + row, row, words[row])
-    restore = [f"* array supply lowered while asleep, restored from {edge(1):g} ns to {edge(1) + 5:g} ns",
-               f"vvdda vdda_src 0 pwl(0 {{vdda_retain}} {edge(1):g}n {{vdda_retain}} {edge(1) + 5:g}n {{vdda}})"]
-    return [*sequence.sources(), *restore, *sleep_ic(), *cell_ic(words, "vdda_retain"), *sequence.checks(),
-            f".param tstop={edge(6 + ROWS):g}n"]
-
-
-def bench_wake_reset():
-    words = sleep_words()
-    sequence = Sequence(9 + ROWS + 1)
-    asleep(sequence, 3)
-    # reset released 1 ns before edge 4 while a write to the all-ones row is asked for
-    sequence.rst_n = [(0.0, 1), (edge(2) + 0.5, 1), (edge(2) + 0.5 + EDGE_NS, 0),
-                      (edge(4) - 1.0, 0), (edge(4) - 1.0 + EDGE_NS, 1)]
-    for k in range(3, 7):
-        sequence.access(k, 5, True, 0x0000)
-    for row in range(ROWS):
-        sequence.read(9 + row, row, words[row])
-    return [*sequence.sources(), *sleep_ic(), *cell_ic(words), *sequence.checks(),
-            f".param tstop={edge(9 + ROWS):g}n"]
-
-
-def bench_reset_asleep():
-    """RST_N pulsed while asleep with PD held high: the macro must go back to sleep."""
-    sequence = Sequence(9)
-    sequence.rst_n = [(0.0, 1), (edge(1) + 0.5, 1), (edge(1) + 0.5 + EDGE_NS, 0),
-                      (edge(2) + 0.5, 0), (edge(2) + 0.5 + EDGE_NS, 1)]
-    sequence.pd_points = [(0.0, 1)]
-    return [*sequence.sources(), *sleep_ic(), *cell_ic(sleep_words()),
-            "* SLEEP must fall with the reset and rise again through the entry edges",
-            f".meas tran t_sleep_off when v(xdut.sleep)='vdd/2' fall=1",
-            f".meas tran t_released when v(rst_n)='vdd/2' rise=1",
-            f".meas tran t_sleep_on when v(xdut.sleep)='vdd/2' rise=1 from={edge(2):g}n",
-            ".meas tran resleep_ns param='(t_sleep_on - t_released)*1e9'",
-            f".param tstop={edge(8):g}n"]
-
-
-def bench_leakage():
-    """Two macros asleep: one with CLK running, one with CLK held low."""
-    lines = []
-    for prefix in ("xdut", "xdutlow"):
-        lines += [line.replace("xdut.", f"{prefix}.") for line in cell_ic(sleep_words())]
-        lines += sleep_ic(prefix)
-    first, last = 2, 8
-    lines += ["* mean supply currents over whole periods",
-              f".meas tran i_run avg par('i(vvdd) + i(vvdda)') from={edge(first):g}n to={edge(last):g}n",
-              f".meas tran i_low avg par('i(vvddlow) + i(vvddalow)') from={edge(first):g}n to={edge(last):g}n",
-              f".meas tran i_array avg i(vvdda) from={edge(first):g}n to={edge(last):g}n",
-              f".meas tran i_header avg @n.xdut.xpower.xheader.xm5.nsg13_lv_pmos[ids] from={edge(first):g}n to={edge(last):g}n",
-              ".meas tran leakage_na param='-i_run*1e9'",
-              ".meas tran leakage_clk_low_na param='-i_low*1e9'",
-              ".meas tran array_na param='-i_array*1e9'",
-              ".meas tran header_na param='abs(i_header)*1e9'",
-              ".meas tran clock_delta_na param='abs(i_run - i_low)*1e9'",
-              f".param tstop={edge(last):g}n"]
-    return lines
-
-
 def write(name, lines):
     Path(name).write_text("\n".join([f"* {Path(name).name}  generated by benches/make_stimulus.py, do not edit", *lines, ""]))
 
@@ -436,12 +280,11 @@ def main():
                                      f".param tstop={edge(sequence.edges - 1):g}n"])
     write(out / "access.inc", bench_access())
     write(out / "power.inc", bench_power())
-    write(out / "pd_entry.inc", bench_pd_entry())
-    write(out / "wake.inc", bench_wake())
-    write(out / "retention.inc", bench_retention())
-    write(out / "wake_reset.inc", bench_wake_reset())
-    write(out / "leakage.inc", bench_leakage())
-    write(out / "reset_asleep.inc", bench_reset_asleep())
+
+    # power-down benches
+    import sleep_stimulus
+    for name, bench in sleep_stimulus.BENCHES.items():
+        write(out / f"{name}.inc", bench())
 
 
 if __name__ == "__main__":

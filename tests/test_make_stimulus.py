@@ -10,6 +10,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import make_stimulus as stimulus  # noqa: E402
+import sleep_stimulus  # noqa: E402
 
 
 def test_checkerboard_words():
@@ -57,7 +58,7 @@ def test_largest_and_smallest_chain_in_either_order():
 
 
 def test_sleep_state_sets_slave_latches():
-    lines = " ".join(stimulus.sleep_ic())
+    lines = " ".join(sleep_stimulus.sleep_ic())
     assert "v(xdut.sleep)={vdd}" in lines
     assert "xreg_sleep.net5)={vdd}" in lines
     assert "xreg_clamp_n.net5)=0" in lines
