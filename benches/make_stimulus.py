@@ -15,7 +15,7 @@ HIGH_NS = 5.0
 EDGE_NS = 0.1
 INPUT_DELAY_NS = 1.0     # inputs change this long after an edge
 SAMPLE_BEFORE_NS = 0.3   # Q is sampled this long before the next edge
-FIRST_ACCESS = 6         # edge of the first access after a reset at time 0
+FIRST_ACCESS = 3         # first access after the reset released at 3 ns
 
 INPUTS = ["CE", "WE", "A0", "A1", "A2", "A3", *(f"D{c}" for c in range(BITS)), "PD"]
 
@@ -117,18 +117,21 @@ def cell_ic(words, supply="vdda"):
 # Benches
 # ------------------------------------------------------------------------------
 
-def bench_checkerboard():
-    accesses = 4 * ROWS
-    sequence = Sequence(FIRST_ACCESS + accesses + 1)
+def bench_checkerboard(inverse=False):
+    """One pass from the settled awake state: every cell flips in the writes, then all rows are read."""
+    sequence = Sequence(FIRST_ACCESS + 2 * ROWS + 1)
     k = FIRST_ACCESS
-    for inverse in (False, True):
-        for row in range(ROWS):
-            sequence.access(k, row, True, checkerboard(row, inverse))
-            k += 1
-        for row in range(ROWS):
-            sequence.read(k, row, checkerboard(row, inverse))
-            k += 1
-    return sequence
+    for row in range(ROWS):
+        sequence.access(k, row, True, checkerboard(row, inverse))
+        k += 1
+    for row in range(ROWS):
+        sequence.read(k, row, checkerboard(row, inverse))
+        k += 1
+    stored = [checkerboard(row, not inverse) for row in range(ROWS)]
+    return [*sequence.sources(), *cell_ic(stored), *sequence.checks(),
+            "* READY must be up before the first access",
+            f".meas tran ready_first find v(ready) at={edge(FIRST_ACCESS) - 1:g}n",
+            f".param tstop={edge(sequence.edges - 1):g}n"]
 
 
 def write_droop(cycles):
@@ -236,31 +239,59 @@ def power(first, last):
 def bench_access():
     word = 0x5555
     inverse = word ^ 0xFFFF
-    sequence = Sequence(14)
-    sequence.access(6, 15, True, word)
-    sequence.access(7, 0, True, inverse)
-    sequence.read(8, 0, inverse)
-    sequence.read(9, 15, word)
-    sequence.read(10, 0, inverse)
-    sequence.access(11, 3, True, word)
-    sequence.read(12, 3, word)
+    first = FIRST_ACCESS
+    sequence = Sequence(first + 8)
+    sequence.access(first, 15, True, word)
+    sequence.access(first + 1, 0, True, inverse)
+    sequence.read(first + 2, 0, inverse)
+    sequence.read(first + 3, 15, word)
+    sequence.read(first + 4, 0, inverse)
+    sequence.access(first + 5, 3, True, word)
+    sequence.read(first + 6, 3, word)
     # droop on each read after a write (review R1); in a write the drivers start with the word line
-    lines = [*sequence.sources(), *cell_ic([0] * ROWS), *sequence.checks(), *access_times([9, 10]),
-             *held(11, inverse), *write_droop([8, 12]), *restore_drop(sequence, 6), f".param tstop={edge(13):g}n"]
+    return [*sequence.sources(), *cell_ic([0] * ROWS), *sequence.checks(), *access_times([first + 3, first + 4]),
+            *held(first + 5, inverse), *write_droop([first + 2, first + 6]), *restore_drop(sequence, first),
+            f".param tstop={edge(first + 7):g}n"]
+
+
+def cycle_energy(name, cycles):
+    """Mean energy of the given cycles from VDD and from VDDA, in pJ."""
+    lines = [f"* {name} cycle energy"]
+    for supply, source in (("vdd", "vvdd"), ("vdda", "vvdda")):
+        names = []
+        for k in cycles:
+            charge = f"q_{name}_{supply}_{k}"
+            lines.append(f".meas tran {charge} integ i({source}) from={edge(k):g}n to={edge(k + 1):g}n")
+            names.append(charge)
+        lines.append(f".meas tran e_{name}_{supply}_pj param='-({' + '.join(names)})/{len(names)}*{supply}*1e12'")
     return lines
 
 
+def toggles(reads):
+    """Q bits that change between consecutive reads, fewest over the run."""
+    lines = ["* Q toggles between consecutive reads"]
+    names = []
+    for (previous, _, _), (k, _, _) in zip(reads, reads[1:]):
+        bits = [f"(abs(sq_{k}_{c} - sq_{previous}_{c}) > 0.5*vdd ? 1 : 0)" for c in range(BITS)]
+        lines += sums(f"toggles_{k}", bits)
+        names.append(f"toggles_{k}")
+    return lines + largest("q_toggles", names, "min")
+
+
 def bench_power():
+    """Alternating writes and reads, every D bit and every Q bit changing each time, then idle cycles."""
     words = [checkerboard(row) for row in range(ROWS)]
-    sequence = Sequence(FIRST_ACCESS + ROWS + 1)
-    for i in range(ROWS):
-        row = i
-        if i % 2 == 0:
-            sequence.access(FIRST_ACCESS + i, row, True, words[row] ^ 0xFFFF)
-        else:
-            sequence.read(FIRST_ACCESS + i, row, words[row])
-    first = FIRST_ACCESS + 2
-    return [*sequence.sources(), *cell_ic(words), *sequence.checks(), *power(first, first + 12),
+    pairs = ROWS // 2
+    first = FIRST_ACCESS
+    sequence = Sequence(first + 2 * pairs + 3)
+    for i in range(pairs):
+        sequence.access(first + 2 * i, i, True, words[i] ^ 0xFFFF)
+        sequence.read(first + 2 * i + 1, pairs + i, words[pairs + i])
+    start, stop = first + 2, first + 2 * pairs
+    idle = first + 2 * pairs + 1
+    return [*sequence.sources(), *cell_ic(words), *sequence.checks(), *power(start, stop),
+            *cycle_energy("read", range(start + 1, stop, 2)), *cycle_energy("write", range(start, stop, 2)),
+            *cycle_energy("idle", [idle]), *toggles(sequence.reads),
             f".param tstop={edge(sequence.edges - 1):g}n"]
 
 
@@ -275,9 +306,8 @@ def main():
     out = Path(options.out)
     out.mkdir(parents=True, exist_ok=True)
 
-    sequence = bench_checkerboard()
-    write(out / "checkerboard.inc", [*sequence.sources(), *cell_ic([0] * ROWS), *sequence.checks(),
-                                     f".param tstop={edge(sequence.edges - 1):g}n"])
+    write(out / "checkerboard.inc", bench_checkerboard())
+    write(out / "checkerboard_inverse.inc", bench_checkerboard(inverse=True))
     write(out / "access.inc", bench_access())
     write(out / "power.inc", bench_power())
 

@@ -7,5 +7,6 @@ vvdda vdda_src 0 {vdda}
 
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 .save v(clk) v(ready) i(vvdd) i(vvdda)
-.tran 0.1n {tstop} 0 0.5n uic
+* starts from the operating point with the cells set, so no uic
+.tran 0.1n {tstop} 0 0.5n
 .end

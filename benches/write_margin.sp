@@ -55,6 +55,22 @@ let write_bitline_low_mv = bl_low_write1*1000
 print write_failures
 print write_bitline_low_mv
 
+* high side of each write and the written node as the word line falls (review R13)
+meas tran high_side1 min v(bl) from=2n to=3.7n
+meas tran high_side0 min v(blb) from=7n to=8.7n
+meas tran written1 find v(xcell.q) when v(wl)=half fall=1
+meas tran written0 find v(xcell.qb) when v(wl)=half fall=2
+let high_side_min_mv = high_side1*1000
+if high_side0 lt high_side1
+  let high_side_min_mv = high_side0*1000
+end
+let written_node_pct = written1/vdda_level*100
+if written0 lt written1
+  let written_node_pct = written0/vdda_level*100
+end
+print high_side_min_mv
+print written_node_pct
+
 * flip time from the word line at half swing, only when both writes took
 if write_failures = 0
   meas tran wl_rise1 when v(wl)=half rise=1

@@ -1,0 +1,12 @@
+* checkerboard_inverse  Inverse checkerboard written over the checkerboard and read back
+
+.include ../spice/sram16x16.sp
+.include bench_io.inc
+vvdda vdda_src 0 {vdda}
+.include stimulus/checkerboard_inverse.inc
+
+* starts from the operating point with the cells set, so no uic
+.save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+.save v(clk) v(ready)
+.tran 0.1n {tstop} 0 0.5n
+.end
