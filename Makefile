@@ -95,3 +95,20 @@ plots: netlists
 	SPICE_USERINIT_DIR=$(CURDIR)/build/signoff/plots_split/spice PDK=$(PDK) $(PYTHON) tools/plot_figures.py \
 	  --snm $$(ls -d build/signoff/plots_snm/spec/snm/*sample_1) \
 	  --split $$(ls -d build/signoff/plots_split/spec/split/*sample_1) --out doc
+
+# ------------------------------------------------------------------------------
+# Cycle energy by block, outside CI
+# ------------------------------------------------------------------------------
+
+.PHONY: power-breakdown
+power-breakdown: netlists
+	-signoff sim $(CONFIG) power --corner typ -j 1 --out build/signoff/pwr_power
+	$(PYTHON) tools/power_breakdown.py --run build/signoff/pwr_power/spec/power/typ --out build/pwr
+
+# ------------------------------------------------------------------------------
+# CPU minutes of the last sign-off runs
+# ------------------------------------------------------------------------------
+
+.PHONY: cpu-table
+cpu-table:
+	$(PYTHON) tools/cpu_table.py build/signoff
