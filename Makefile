@@ -28,7 +28,7 @@ netlists: $(LEAF_SPICE) spice/sram_array.sp build/sequencer/sequencer.spice $(ST
 checkerboard: netlists
 	signoff sim $(CONFIG) checkerboard --corner typ
 
-check: netlists test signoff
+check: netlists test layout-rules signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -112,3 +112,27 @@ power-breakdown: netlists
 .PHONY: cpu-table
 cpu-table:
 	$(PYTHON) tools/cpu_table.py build/signoff
+
+# ------------------------------------------------------------------------------
+# Array layout and the project's own rule measurement
+# ------------------------------------------------------------------------------
+
+build/layout/sram_array.gds: layout/sram_array.tcl
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/sram_array.tcl < /dev/null > build/layout/magic.log 2>&1
+	test -s $@
+
+.PHONY: layout-rules
+layout-rules: build/layout/sram_array.gds
+	$(PYTHON) tools/layout_rules.py $< --cell sram_array
+
+# ------------------------------------------------------------------------------
+# Kit cell leakage table, outside CI
+# ------------------------------------------------------------------------------
+
+.PHONY: cell-leakage
+cell-leakage: $(LEAF_SPICE)
+	mkdir -p build/cell_leakage
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/cell_leakage/
+	cd build/cell_leakage && ngspice -b ../../benches/cell_leakage.sp > cell_leakage.log 2>&1
+	grep '^|' build/cell_leakage/cell_leakage.log

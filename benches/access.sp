@@ -2,12 +2,19 @@
 
 .include ../spice/sram16x16.sp
 .include bench_io.inc
-vvdda vdda_src 0 {vdda}
+
+* Power-up over the first nanosecond with the cells set by .ic and uic,
+* because the whole macro's operating point stalls in gmin stepping.
+.param supply_start=0
+vvdda vdda_src 0 pwl(0 0 1n {vdda})
+
+* Trapezoidal integration stopped on node vdd at the power-up and at the
+* header's turn-on, so the awake benches run gear at reltol 5e-4.
+.option method=gear reltol=5e-4
 .include stimulus/access.inc
 
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 .save v(clk) v(ready) v(xdut.rwl) v(xdut.vddp)
 .save v(xdut.bl0) v(xdut.blb0) v(xdut.bl1) v(xdut.blb1) v(xdut.bl2) v(xdut.blb2) v(xdut.bl3) v(xdut.blb3) v(xdut.bl4) v(xdut.blb4) v(xdut.bl5) v(xdut.blb5) v(xdut.bl6) v(xdut.blb6) v(xdut.bl7) v(xdut.blb7) v(xdut.bl8) v(xdut.blb8) v(xdut.bl9) v(xdut.blb9) v(xdut.bl10) v(xdut.blb10) v(xdut.bl11) v(xdut.blb11) v(xdut.bl12) v(xdut.blb12) v(xdut.bl13) v(xdut.blb13) v(xdut.bl14) v(xdut.blb14) v(xdut.bl15) v(xdut.blb15)
-* starts from the operating point with the cells set, so no uic
-.tran 0.1n {tstop} 0 0.5n
+.tran 0.1n {tstop} 0 0.5n uic
 .end

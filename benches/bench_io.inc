@@ -1,7 +1,9 @@
 * bench_io.inc  Bench supplies, input drivers and output loads around xdut
 
 * supplies through a small source resistance
-vvdd vdd_src 0 {vdd}
+* An awake bench sets supply_start to 0 and powers up over the first nanosecond.
+.param supply_start={vdd}
+vvdd vdd_src 0 pwl(0 {supply_start} 1n {vdd})
 rvdd vdd_src vdd 0.5
 rvdda vdda_src vdda 0.5
 vdrv vdrv 0 {vdd}

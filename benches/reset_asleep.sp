@@ -1,5 +1,8 @@
 * reset_asleep  RST_N pulsed while asleep with PD high, macro returns to sleep
 
+* Integration settings of this bench, checked against gear at reltol 1e-4
+.option method=gear reltol=3e-4
+
 .include ../spice/sram16x16.sp
 .include bench_io.inc
 vvdda vdda_src 0 {vdda}

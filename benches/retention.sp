@@ -1,5 +1,8 @@
 * retention  Array supply lowered while asleep, restored, wake and all rows read
 
+* Integration settings of this bench, checked against gear at reltol 1e-4
+.option method=gear reltol=3e-4
+
 .include ../spice/sram16x16.sp
 .include bench_io.inc
 .param vdda_retain=0.8

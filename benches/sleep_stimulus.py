@@ -9,19 +9,21 @@ from make_stimulus import (ROWS, BITS, EDGE_NS, Sequence, edge, checkerboard, ce
 
 
 def bench_pd_entry():
+    # The reset ends at 3 ns and edge 0 acts as edge m+1, so edge 1 could
+    # already take an access; edge 2 leaves one idle cycle.
     words = [checkerboard(row) for row in range(ROWS)]
-    sequence = Sequence(19)
-    sequence.access(6, 7, True, 0x1234)
+    sequence = Sequence(15)
+    sequence.access(2, 7, True, 0x1234)
     # a write on the edge that samples PD first is still accepted
-    sequence.access(7, 9, True, 0xBEEF)
-    sequence.pd(7, 13)
+    sequence.access(3, 9, True, 0xBEEF)
+    sequence.pd(3, 9)
     expected = list(words)
     expected[7], expected[9] = 0x1234, 0xBEEF
-    return [*sequence.sources(), *cell_ic(words), *storage_checks(expected, edge(18)),
-            f".param tstop={edge(18) + 1:g}n"]
+    return [*sequence.sources(), *cell_ic(words), *storage_checks(expected, edge(14)),
+            f".param tstop={edge(14) + 1:g}n"]
 
 
-SLEEP_STATE = {"sleep": 1, "clamp_n": 0, "grant": 0, "release_sync_0": 1, "release_sync_1": 1}
+SLEEP_STATE = {"sleep": 1, "clamp_n": 0, "grant": 0}
 
 
 def sleep_ic(prefix="xdut"):
@@ -71,7 +73,18 @@ def wake_figures(first_read, words):
     lines += largest("bl_at_wake", names, "min")
     lines.append(".meas tran bl_min_at_wake_mv param='bl_at_wake*1000'")
     lines += ["* Q must be low from the wake until the first read", *held_low(edge(first_read))]
-    return lines
+    return lines + rail_figures()
+
+
+def rail_figures():
+    """VDDP ramp from SLEEP falling, and VDDP when CLAMP falls, as a share of VDD."""
+    return [".save v(xdut.sleep) v(xdut.clamp) v(xdut.vddp)",
+            "* periphery rail ramp and its level when the clamps release",
+            ".meas tran t_sleep_fall when v(xdut.sleep)='vdd/2' fall=1",
+            ".meas tran t_vddp_95 when v(xdut.vddp)='0.95*vdd' rise=1",
+            ".meas tran vddp_ramp_ns param='(t_vddp_95 - t_sleep_fall)*1e9'",
+            ".meas tran vddp_clamp find v(xdut.vddp) when v(xdut.clamp)='vdd/2' fall=1",
+            ".meas tran vddp_at_clamp_pct param='vddp_clamp/vdd*100'"]
 
 
 def held_low(until):
@@ -114,17 +127,27 @@ def bench_retention():
 
 
 def bench_wake_reset():
+    """Wake by the shortest legal RST_N pulse, one period, released 1 ns before edge 4.
+
+    RST_N is released synchronously by the system, so edge 4 acts as edge m+1
+    and is refused, and edge 5 is the first access accepted. Writes to the
+    all-ones row on edges 3 and 4 must be lost, and the writes to row 6 on
+    edges 5 and 6 must land.
+    """
     words = sleep_words()
     sequence = Sequence(9 + ROWS + 1)
     asleep(sequence, 3)
-    # reset released 1 ns before edge 4 while a write to the all-ones row is asked for
-    sequence.rst_n = [(0.0, 1), (edge(2) + 0.5, 1), (edge(2) + 0.5 + EDGE_NS, 0),
+    sequence.rst_n = [(0.0, 1), (edge(4) - 11.0, 1), (edge(4) - 11.0 + EDGE_NS, 0),
                       (edge(4) - 1.0, 0), (edge(4) - 1.0 + EDGE_NS, 1)]
-    for k in range(3, 7):
+    for k in (3, 4):
         sequence.access(k, 5, True, 0x0000)
+    for k in (5, 6):
+        sequence.access(k, 6, True, 0x1234)
+    expected = list(words)
+    expected[6] = 0x1234
     for row in range(ROWS):
-        sequence.read(9 + row, row, words[row])
-    return [*sequence.sources(), *sleep_ic(), *cell_ic(words), *sequence.checks(),
+        sequence.read(9 + row, row, expected[row])
+    return [*sequence.sources(), *sleep_ic(), *cell_ic(words), *sequence.checks(), *rail_figures(),
             f".param tstop={edge(9 + ROWS):g}n"]
 
 
@@ -150,16 +173,32 @@ def bench_leakage():
         lines += [line.replace("xdut.", f"{prefix}.") for line in cell_ic(sleep_words())]
         lines += sleep_ic(prefix)
     first, last = 2, 8
+    window = f"from={edge(first):g}n to={edge(last):g}n"
     lines += ["* mean supply currents over whole periods",
-              f".meas tran i_run avg par('i(vvdd) + i(vvdda)') from={edge(first):g}n to={edge(last):g}n",
-              f".meas tran i_low avg par('i(vvddlow) + i(vvddalow)') from={edge(first):g}n to={edge(last):g}n",
-              f".meas tran i_array avg i(vvdda) from={edge(first):g}n to={edge(last):g}n",
-              f".meas tran i_header avg @n.xdut.xpower.xheader.xm5.nsg13_lv_pmos[ids] from={edge(first):g}n to={edge(last):g}n",
+              f".meas tran i_run avg par('i(vvdd) + i(vvdda)') {window}",
+              f".meas tran i_low avg par('i(vvddlow) + i(vvddalow)') {window}",
+              f".meas tran i_array avg i(vvdda) {window}",
+              f".meas tran i_vdd avg i(vvdd) {window}",
+              f".meas tran i_header avg @n.xdut.xpower.xheader.xm5.nsg13_lv_pmos[ids] {window}",
               ".meas tran leakage_na param='-i_run*1e9'",
               ".meas tran leakage_clk_low_na param='-i_low*1e9'",
               ".meas tran array_na param='-i_array*1e9'",
               ".meas tran header_na param='abs(i_header)*1e9'",
-              ".meas tran clock_delta_na param='abs(i_run - i_low)*1e9'",
+              ".meas tran always_on_na param='-i_vdd*1e9 - header_na'",
+              ".meas tran clock_delta_na param='abs(i_run - i_low)*1e9'"]
+    # floating bitlines and the collapsed rail, which set the array's share
+    lines.append(".save v(xdut.vddp) " + " ".join(f"v(xdut.{line}{c})" for c in range(BITS) for line in ("bl", "blb")))
+    lines.append(f".meas tran vddp_asleep avg v(xdut.vddp) {window}")
+    lines.append(".meas tran vddp_asleep_mv param='vddp_asleep*1000'")
+    names = []
+    for c in range(BITS):
+        for line in ("bl", "blb"):
+            lines.append(f".meas tran a{line}{c} avg v(xdut.{line}{c}) {window}")
+            names.append(f"a{line}{c}")
+    lines += largest("bl_high", names)
+    lines += largest("bl_low", names, "min")
+    lines += [".meas tran bl_high_mv param='bl_high*1000'",
+              ".meas tran bl_low_mv param='bl_low*1000'",
               f".param tstop={edge(last):g}n"]
     return lines
 

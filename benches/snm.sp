@@ -38,6 +38,9 @@ alter rq = 1e12
 alter rqb = 1e-3
 dc vsweep 0 1 0.001
 wrdata snm_qb.dat v(xcell.q) v(xcell.qb)
+
+* analysis time for the CPU table
+rusage
 .endc
 
 .end

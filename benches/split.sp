@@ -21,9 +21,10 @@ vclamp    clamp       0           0
 vclock    clock_source 0 PWL(0 0 1n 0 1.06n {vdd})
 rclock    clock_source clock 100
 xclkbuf   clkp clock vddp 0 sg13g2_buf_8
-* spine wire and the clock pins of the 19 flip-flops not in this slice
-xc_spine  clkp 0 cparasitic c=18f
-xc_ffclk  clkp 0 cparasitic c=71f
+* spine wire, the clock pins of the two address flip-flops not in this slice
+* and the data clock gate
+xc_spine  clkp 0 cparasitic c=8f
+xc_ffclk  clkp 0 cparasitic c=10.5f
 
 * ==============================================================================
 * Input flip-flops, a read of row 3 after reset
@@ -88,9 +89,9 @@ xcell0_12  bl0 blb0 0   vdda 0 bitcell
 xcell0_13  bl0 blb0 0   vdda 0 bitcell
 xcell0_14  bl0 blb0 0   vdda 0 bitcell
 xcell0_15  bl0 blb0 0   vdda 0 bitcell
-xpc0      bl0 blb0 pre_n vddp precharge
-xwd0      bl0 blb0 0 wen vddp 0 write_driver
-xsa0      bl0 blb0 sae sn0 snb0 vddp 0 sense_amp
+xpc0      bl0 blb0 pre_n vddp vddp precharge
+xwd0      bl0 blb0 0 wen vddp 0 vddp write_driver
+xsa0      bl0 blb0 sae wen sn0 snb0 vddp 0 vddp sense_amp
 xdl0      sn0 snb0 sae clamp q0 vddp 0 dout_latch
 xc_q0     q0 0 cparasitic c=10f
 
@@ -110,9 +111,9 @@ xcell1_12  bl1 blb1 0   vdda 0 bitcell
 xcell1_13  bl1 blb1 0   vdda 0 bitcell
 xcell1_14  bl1 blb1 0   vdda 0 bitcell
 xcell1_15  bl1 blb1 0   vdda 0 bitcell
-xpc1      bl1 blb1 pre_n vddp precharge
-xwd1      bl1 blb1 0 wen vddp 0 write_driver
-xsa1      bl1 blb1 sae sn1 snb1 vddp 0 sense_amp
+xpc1      bl1 blb1 pre_n vddp vddp precharge
+xwd1      bl1 blb1 0 wen vddp 0 vddp write_driver
+xsa1      bl1 blb1 sae wen sn1 snb1 vddp 0 vddp sense_amp
 xdl1      sn1 snb1 sae clamp q1 vddp 0 dout_latch
 xc_q1     q1 0 cparasitic c=10f
 
@@ -250,6 +251,9 @@ let sense_errors = (decide0 lt half) or (decide1 lt half)
 echo "split_mv = $&split_mv"
 echo "sense_errors = $&sense_errors"
 echo "current_ratio = $&ratio"
+
+* analysis time for the CPU table
+rusage
 .endc
 
 .end

@@ -15,9 +15,9 @@ rvdda    vdda_in vdda 1
 * The other 15 cells and 50 um of Metal2 are lumped into 25 fF on each
 * bitline, which slightly overstates the load the driver sees.
 xcell  bl blb wl vdda 0 bitcell
-xpc    bl blb pre_n vddp precharge
-xwd    bl blb d wen vddp 0 write_driver
-xsa    bl blb sae sn snb vddp 0 sense_amp
+xpc    bl blb pre_n vddp vddp precharge
+xwd    bl blb d wen vddp 0 vddp write_driver
+xsa    bl blb sae wen sn snb vddp 0 vddp sense_amp
 xwl    wl_in wl vddp 0 wl_driver
 xc_bl  bl  0 cparasitic c=25f
 xc_blb blb 0 cparasitic c=25f
@@ -85,6 +85,9 @@ if write_failures = 0
   end
   print write_time_ps
 end
+
+* analysis time for the CPU table
+rusage
 .endc
 
 .end

@@ -5,12 +5,12 @@ Periphery header sizing
 1 Design
 ========
 
-The periphery rail VDDP is fed from VDD through one PMOS header of 64 um width
-and 0.3 um length in 32 fingers. Two MIM capacitors of 25 um by 25 um
-(0.94 pF each, 1.88 pF in all) decouple VDDP. The header gate is driven from
-SLEEP by two inverters on VDD. The second inverter has a weak, long pull-down,
-so the gate falls slowly on wake-up and VDDP ramps over a few nanoseconds
-instead of drawing its charge in one step.
+The periphery rail VDDP is fed from VDD through one PMOS header of 80 um width
+and 0.5 um length in 40 fingers. Eight MIM capacitors of 25 um by 25 um
+(0.94 pF each, 7.5 pF in all) decouple VDDP. The header gate is driven from
+SLEEP by two inverters on VDD. The pull-down of the second inverter turns the
+header fully on within about a nanosecond of SLEEP falling, so the ramp of VDDP
+is set by the header current into the decap and the periphery.
 
 The q_clamp cell holds each Q output low while SLEEP is high. Its NMOS
 (0.5 um by 0.13 um) only has to hold a node that the output latch has already
@@ -27,70 +27,58 @@ Device  Type             W / L (um)  Role
 ======= ================ =========== ==========================================
 M1, M2  pmos, nmos       0.3 / 0.2   SLEEP inverter
 M3      pmos             0.3 / 0.2   Gate pull-up, turns the header off
-M4      nmos             0.3 / 0.25  Weak gate pull-down, sets the VDDP ramp
-M5      pmos, 32 fingers 64 / 0.3    Header
-C1, C2  cap_cmim         25 x 25     VDDP decoupling
+M4      nmos             1.0 / 0.13  Gate pull-down, turns the header on
+M5      pmos, 40 fingers 80 / 0.5    Header
+C1-C8   cap_cmim         25 x 25     VDDP decoupling
 ======= ================ =========== ==========================================
 
 3 Sizing
 ========
 
-The width is bounded by the voltage drop at slow (ss, 1.08 V, 85 C) and by the
-off-current at fast (ff, 1.32 V, 85 C). The channel length is chosen for the
-best ratio of on-current at a 54 mV drop (5 % of 1.08 V) to off-current at full
-drain voltage. The on-current was simulated for W = 1 um at slow, and the
-off-currents are the kit measurements at fast and 85 C.
+Three figures bound the header. Its channel leakage at fast, 1.32 V and 85 C
+counts against the power-down limit. The drop of VDDP while the bitlines are
+restored after a write must stay below 5 % at every corner, and it is worst at
+fast, where the precharge restores the bitlines fastest. VDDP must reach 95 % of
+VDD within one period of SLEEP falling, which is worst at slow.
 
-========= ================ ================ ===============
-L (um)    Ion at 54 mV     Ioff             Ion / Ioff
-========= ================ ================ ===============
-0.13      18.8 uA          4.26 nA          4.4 uA/nA
-0.15      16.4 uA          2.23 nA          7.3 uA/nA
-0.20      12.7 uA          1.01 nA          12.6 uA/nA
-0.30      9.0 uA           0.55 nA          16.4 uA/nA
-========= ================ ================ ===============
+The restore lasts less than a nanosecond, so its charge comes mostly from the
+capacitance on VDDP, and the decap sets the drop. The wake-up ramp charges the
+same capacitance through the header in saturation, so more decap needs more
+header width, and the width sets the leakage. At the same wake-up time a 0.5 um
+channel leaks about half as much as a 0.3 um one. A 0.8 um or 1.0 um channel
+gave no further gain, and two stacked devices of twice the width leaked as much
+as one. These comparisons come from a header leaf with 2 pF of periphery and 16
+restored bitlines of 25 fF, run while sizing and not kept in the project.
 
-At 0.3 um the leakage line of 40 nA allows 72 um, which carries 0.65 mA at
-the 5 % drop. 64 um was taken to keep margin on the leakage. The restore of a
-write draws its charge in less than a nanosecond, faster than the header can
-respond, so part of it comes from the VDDP capacitance. The decap was added
-until the drop at slow was below 5 %.
+The first cut (64 um by 0.3 um, 1.9 pF of MIM) dropped 6.5 % at fast and leaked
+30 nA. The NMOS gate pull-down is kept at the minimum length, because the
+NMOS off-current of this kit grows with channel length and the device is off
+while asleep.
 
 4 Results
 =========
 
-The figures below come from transistor runs of the header leaf with kit cells
-driving SLEEP through a 0.5 ohm supply resistance. The drop load is either 16
-bitlines of 25 fF at 0 V restored through 0.6 um precharge PMOS, or an NMOS
-sink drawing 0.49 mA for 2 ns. VDDP also carries 2 pF of periphery gates and
-wells in every run.
+The figures below come from whole-macro runs of the schematic netlists, each
+named by its signoff output folder under build/signoff.
 
-=================================== ======== ==================== ============
-Figure                              Corner   Value                Limit
-=================================== ======== ==================== ============
-VDDP drop, bitline restore          slow     4.64 % (50 mV)       5 %
-VDDP drop, 0.49 mA for 2 ns         slow     4.45 % (48 mV)       5 %
-VDDP drop, bitline restore, no MIM  slow     5.89 %               5 %
-Header current, VDDP at 0 V         fast 85  30.1 nA              40 nA
-Header gate driver, asleep          fast 85  3.3 nA
-=================================== ======== ==================== ============
+=================================== ======== =========== ======== ====================
+Figure                              Corner   Value       Limit    Run
+=================================== ======== =========== ======== ====================
+VDDP drop, restore after a write    fast     4.84 %      5 %      pdn_access
+VDDP ramp, SLEEP fall to 95 %       slow     8.06 ns     10 ns    pdn_wake_slow_ref
+VDDP when CLAMP falls               slow     97.1 %      95 %     pdn_wake_slow_ref
+Header channel, VDDP collapsed      fast 85  21.9 nA              pdn_leak_ref
+VDDP asleep                         fast 85  7.8 mV               pdn_leak_ref
+=================================== ======== =========== ======== ====================
 
-Wake-up was simulated from VDDP and every bitline at 0 V, with 2 pF of
-periphery, 32 bitlines of 25 fF behind their precharge devices and the decap.
-The time runs from SLEEP falling through 50 % to VDDP reaching 95 % of VDD,
-and must stay below one clock period (10 ns).
+The header leaf alone, in the kit cell leakage run (``make cell_leakage``), draws
+23.3 nA through its channel with VDDP held at 0 V and 2.4 nA in its gate driver.
+Awake it draws 22.0 nA from VDD against 13.2 nA for the first cut, about in
+the ratio of the gate areas (40 and 19 um2), so it is taken to be gate current of
+the header. It counts only against the power of the awake macro.
 
-========= ========== ============== ===================
-Corner    VDDP 95 %  Bitline 95 %   Peak supply current
-========= ========== ============== ===================
-typ       5.50 ns    5.59 ns        3.0 mA
-slow      7.49 ns    7.65 ns        1.9 mA
-fast      4.30 ns    4.35 ns        4.6 mA
-sf        6.00 ns    6.10 ns        2.7 mA
-fs        6.68 ns    6.82 ns        2.1 mA
-========= ========== ============== ===================
-
-The load assumed for wake-up is 32 bitlines of 25 fF (0.8 pF) and 2 pF of
-periphery, which is an estimate until the periphery is netlisted. The MIM
-capacitors can be placed over the periphery, since they sit between the top
-metal layers.
+The access bench also reports the lowest VDDP anywhere in its run, 9.45 % below
+VDD at fast, 0.9 ns after a read edge. That dip comes from the clock buffer,
+the input flip-flops and the decoder switching together and is not a restore,
+so no row reads it. The MIM capacitors can be placed over the periphery, since
+they sit between the top metal layers.

@@ -12,57 +12,40 @@ module sequencer (
 );
 
   // ---------------------------------------------------------------------------
-  // States as {sleep, clamp, grant}
+  // State
   // ---------------------------------------------------------------------------
 
-  // Wake and reset share one state, with the header on and the clamps still
-  // set, so a reset during power-down never skips the rail restore.
-  localparam logic [2:0] ACTIVE  = 3'b001;
-  localparam logic [2:0] DRAIN   = 3'b000;
-  localparam logic [2:0] WAKE    = 3'b010;
-  localparam logic [2:0] ASLEEP  = 3'b110;
+  // The state is {sleep, clamp, grant}, one flip-flop each, so SLEEP and CLAMP
+  // come straight from a flip-flop and never glitch. CLAMP is kept inverted,
+  // so that every flip-flop resets to 0 in WAKE.
+  //
+  //   ACTIVE 001   DRAIN 000   WAKE 010   ASLEEP 110
+  logic grant;
+  logic clamp_n;
+  logic sleep_next;
+  logic clamp_next;
+  logic grant_next;
 
-  logic [1:0] release_sync;
-  logic       running;
-  logic       grant;
-  logic       clamp_n;
-  logic [2:0] state;
-  logic [2:0] next_state;
-
-  // CLAMP is kept inverted, so every state flip-flop resets to 0 and keeps
-  // its own name in the netlist for the benches' initial conditions.
-  assign clamp   = ~clamp_n;
-  assign state   = {sleep, clamp, grant};
-  assign running = release_sync[1];
-
-  // ---------------------------------------------------------------------------
-  // Reset release
-  // ---------------------------------------------------------------------------
-
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) release_sync <= 2'b00;
-    else        release_sync <= {release_sync[0], 1'b1};
-  end
+  assign clamp = ~clamp_n;
 
   // ---------------------------------------------------------------------------
   // Next state
   // ---------------------------------------------------------------------------
 
-  // A request that changes during entry or wake-up moves on to the end state
-  // it now asks for. Leaving ASLEEP always passes WAKE.
-  always_comb begin
-    case (state)
-      ACTIVE:  next_state = pd ? DRAIN  : ACTIVE;
-      DRAIN:   next_state = pd ? WAKE   : ACTIVE;
-      WAKE:    next_state = pd ? ASLEEP : ACTIVE;
-      ASLEEP:  next_state = pd ? ASLEEP : WAKE;
-      default: next_state = WAKE;
-    endcase
-  end
+  // ACTIVE -> DRAIN -> WAKE -> ASLEEP while PD is high, ASLEEP -> WAKE ->
+  // ACTIVE once it is low, and DRAIN -> ACTIVE on a short request.
+  // SLEEP rises only from a clamped state without grant, and a state with
+  // SLEEP always goes on to one with CLAMP, so every code, legal or not,
+  // reaches ACTIVE only through WAKE once the header has been off.
+  assign sleep_next = pd & clamp & ~grant;
+  assign clamp_next = sleep | (pd & ~grant);
+  assign grant_next = ~pd & ~sleep;
 
+  // RST_N is released synchronously to clk by the system, so the first edge
+  // after the release is edge m+1 and no release flip-flops are needed.
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n)       {sleep, clamp_n, grant} <= WAKE ^ 3'b010;
-    else if (running) {sleep, clamp_n, grant} <= next_state ^ 3'b010;
+    if (!rst_n) {sleep, clamp_n, grant} <= 3'b000;
+    else        {sleep, clamp_n, grant} <= {sleep_next, ~clamp_next, grant_next};
   end
 
   // ---------------------------------------------------------------------------
@@ -71,9 +54,13 @@ module sequencer (
 
   // Latch open while clk is low: grant settles in the high phase, so READY
   // moves only after a falling edge and is steady around every rising edge.
-  always_latch begin
-    if (!rst_n)   ready = 1'b0;
-    else if (!clk) ready = grant;
-  end
+  // The kit latch with reset is placed by hand, because synthesis folds the
+  // reset into the gate and data of a plain latch and adds two gates.
+  sg13g2_dllrq_1 ready_latch (
+    .D       (grant),
+    .GATE_N  (clk),
+    .RESET_B (rst_n),
+    .Q       (ready)
+  );
 
 endmodule

@@ -19,14 +19,25 @@ synth -top sequencer -flatten
 # Map to kit cells
 # ------------------------------------------------------------------------------
 
-# Enables become multiplexers and the set flip-flop a reset one between
-# inverters, so that one flip-flop type and one latch type remain.
-dfflegalize -cell {$_DFF_PN0_} 01 -cell {$_DLATCH_P_} x
+# The flip-flops keep their asynchronous reset and the READY latch its reset
+# and low-active gate, which the kit has as dfrbpq and dllrq.
+dfflegalize -cell {$_DFF_PN0_} 01 -cell {$_DLATCH_NN0_} 01
 
-# The flip-flops with Q_N and the scan and set-reset cells leak more at the
-# fast corner and add nothing here.
-dfflibmap -liberty $liberty -dont_use *dfrbp_* -dont_use *sdf* -dont_use *dlygate*
-abc -liberty $liberty -dont_use *dlygate* -dont_use *sighold* -dont_use *antenna*
+# Only cells with a low sleep leakage at ff, 1.32 V, 85 C are offered (kit
+# cell leakage table). AND, OR and multiplexer cells leak 5 to 13 nA in the
+# sleep state and the NAND with an inverted input 10.6 nA, against 1.3 to
+# 6.6 nA for the NOR gates that replace them. ABC needs a buffer in the
+# library, so buf_1 stays offered.
+set unused {
+  *_2 *_4 *_8 *_16 *a21o_* *a221oi* *a22oi* *sg13g2_and* *sg13g2_or* *mux* *xor* *xnor*
+  *ebufn* *einvn* *nand3* *nand4* *nor3* *nor4* *nand3b* *nand2b* *dly* *sighold*
+  *antenna* *lgcp* *dfrbp_* *sdf* *dlh* *dllr_* *decap* *fill*
+}
+set dont_use {}
+foreach pattern $unused { lappend dont_use -dont_use $pattern }
+
+dfflibmap -liberty $liberty {*}$dont_use
+abc -liberty $liberty {*}$dont_use
 opt_clean -purge
 hilomap -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 setundef -zero

@@ -28,28 +28,30 @@ xffa0 A_Q0 CLKP A0 VDDP VDDP VSS sg13g2_dfrbpq_1
 xffa1 A_Q1 CLKP A1 VDDP VDDP VSS sg13g2_dfrbpq_1
 xffa2 A_Q2 CLKP A2 VDDP VDDP VSS sg13g2_dfrbpq_1
 xffa3 A_Q3 CLKP A3 VDDP VDDP VSS sg13g2_dfrbpq_1
-xffd0 D_Q0 CLKP D0 VDDP VDDP VSS sg13g2_dfrbpq_1
-xffd1 D_Q1 CLKP D1 VDDP VDDP VSS sg13g2_dfrbpq_1
-xffd2 D_Q2 CLKP D2 VDDP VDDP VSS sg13g2_dfrbpq_1
-xffd3 D_Q3 CLKP D3 VDDP VDDP VSS sg13g2_dfrbpq_1
-xffd4 D_Q4 CLKP D4 VDDP VDDP VSS sg13g2_dfrbpq_1
-xffd5 D_Q5 CLKP D5 VDDP VDDP VSS sg13g2_dfrbpq_1
-xffd6 D_Q6 CLKP D6 VDDP VDDP VSS sg13g2_dfrbpq_1
-xffd7 D_Q7 CLKP D7 VDDP VDDP VSS sg13g2_dfrbpq_1
-xffd8 D_Q8 CLKP D8 VDDP VDDP VSS sg13g2_dfrbpq_1
-xffd9 D_Q9 CLKP D9 VDDP VDDP VSS sg13g2_dfrbpq_1
-xffd10 D_Q10 CLKP D10 VDDP VDDP VSS sg13g2_dfrbpq_1
-xffd11 D_Q11 CLKP D11 VDDP VDDP VSS sg13g2_dfrbpq_1
-xffd12 D_Q12 CLKP D12 VDDP VDDP VSS sg13g2_dfrbpq_1
-xffd13 D_Q13 CLKP D13 VDDP VDDP VSS sg13g2_dfrbpq_1
-xffd14 D_Q14 CLKP D14 VDDP VDDP VSS sg13g2_dfrbpq_1
-xffd15 D_Q15 CLKP D15 VDDP VDDP VSS sg13g2_dfrbpq_1
+* data registers clocked only in writes; the gate latches WE while CLK is low
+xdgate DCLK CLKP WE VDDP VSS sg13g2_lgcp_1
+xffd0 D_Q0 DCLK D0 VDDP VDDP VSS sg13g2_dfrbpq_1
+xffd1 D_Q1 DCLK D1 VDDP VDDP VSS sg13g2_dfrbpq_1
+xffd2 D_Q2 DCLK D2 VDDP VDDP VSS sg13g2_dfrbpq_1
+xffd3 D_Q3 DCLK D3 VDDP VDDP VSS sg13g2_dfrbpq_1
+xffd4 D_Q4 DCLK D4 VDDP VDDP VSS sg13g2_dfrbpq_1
+xffd5 D_Q5 DCLK D5 VDDP VDDP VSS sg13g2_dfrbpq_1
+xffd6 D_Q6 DCLK D6 VDDP VDDP VSS sg13g2_dfrbpq_1
+xffd7 D_Q7 DCLK D7 VDDP VDDP VSS sg13g2_dfrbpq_1
+xffd8 D_Q8 DCLK D8 VDDP VDDP VSS sg13g2_dfrbpq_1
+xffd9 D_Q9 DCLK D9 VDDP VDDP VSS sg13g2_dfrbpq_1
+xffd10 D_Q10 DCLK D10 VDDP VDDP VSS sg13g2_dfrbpq_1
+xffd11 D_Q11 DCLK D11 VDDP VDDP VSS sg13g2_dfrbpq_1
+xffd12 D_Q12 DCLK D12 VDDP VDDP VSS sg13g2_dfrbpq_1
+xffd13 D_Q13 DCLK D13 VDDP VDDP VSS sg13g2_dfrbpq_1
+xffd14 D_Q14 DCLK D14 VDDP VDDP VSS sg13g2_dfrbpq_1
+xffd15 D_Q15 DCLK D15 VDDP VDDP VSS sg13g2_dfrbpq_1
 
 * control, decoder, array and column periphery
 xtiming CLKP CE_Q WE_Q RBL RWL PRE_N WLEN_N SAE WEN CLAMP VDDP VSS timing_control
 xrows A_Q0 A_Q1 A_Q2 A_Q3 WLEN_N CLAMP WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDDP VSS row_decoder
 xarray BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWL RBL VDDA VSS sram_array
-xcolumns BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 D_Q0 D_Q1 D_Q2 D_Q3 D_Q4 D_Q5 D_Q6 D_Q7 D_Q8 D_Q9 D_Q10 D_Q11 D_Q12 D_Q13 D_Q14 D_Q15 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 PRE_N WEN SAE CLAMP SLEEP VDDP VSS column_io
+xcolumns BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 D_Q0 D_Q1 D_Q2 D_Q3 D_Q4 D_Q5 D_Q6 D_Q7 D_Q8 D_Q9 D_Q10 D_Q11 D_Q12 D_Q13 D_Q14 D_Q15 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 PRE_N WEN SAE CLAMP SLEEP VDDP VSS VDD column_io
 
 * estimated wire loads
 xarray_wires BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWL RBL VDDA VSS sram_array_wires
@@ -57,17 +59,19 @@ xrows_wires A_Q0 A_Q1 A_Q2 A_Q3 WLEN_N CLAMP WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8
 xcolumns_wires D_Q0 D_Q1 D_Q2 D_Q3 D_Q4 D_Q5 D_Q6 D_Q7 D_Q8 D_Q9 D_Q10 D_Q11 D_Q12 D_Q13 D_Q14 D_Q15 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 PRE_N WEN SAE CLAMP SLEEP VSS column_io_wires
 xtiming_wires CLKP CE_Q WE_Q RBL RWL PRE_N WLEN_N SAE WEN CLAMP VDDP VSS timing_control_wires
 xpower_wires SLEEP CLAMP READY VSS power_control_wires
-xtop_wires CLKP CE_Q WE_Q A_Q0 A_Q1 A_Q2 A_Q3 D_Q0 D_Q1 D_Q2 D_Q3 D_Q4 D_Q5 D_Q6 D_Q7 D_Q8 D_Q9 D_Q10 D_Q11 D_Q12 D_Q13 D_Q14 D_Q15 VSS sram16x16_wires
+xtop_wires CLKP DCLK CE_Q WE_Q A_Q0 A_Q1 A_Q2 A_Q3 D_Q0 D_Q1 D_Q2 D_Q3 D_Q4 D_Q5 D_Q6 D_Q7 D_Q8 D_Q9 D_Q10 D_Q11 D_Q12 D_Q13 D_Q14 D_Q15 VSS sram16x16_wires
 
 .ends sram16x16
 
 * ==============================================================================
 * Top-level wire loads
 * ==============================================================================
-* Clock spine across 23 flip-flops and the control, about 120 um of Metal2;
+* Clock spine across 7 flip-flops, the data clock gate and the control, and the
+* data clock along 16 flip-flops, about 120 um of Metal2 in all;
 * address and data from the flip-flops to the decoder and write drivers, 40 um each.
-.subckt sram16x16_wires CLKP CE_Q WE_Q A_Q0 A_Q1 A_Q2 A_Q3 D_Q0 D_Q1 D_Q2 D_Q3 D_Q4 D_Q5 D_Q6 D_Q7 D_Q8 D_Q9 D_Q10 D_Q11 D_Q12 D_Q13 D_Q14 D_Q15 VSS
-xcclk CLKP VSS cparasitic c=18f
+.subckt sram16x16_wires CLKP DCLK CE_Q WE_Q A_Q0 A_Q1 A_Q2 A_Q3 D_Q0 D_Q1 D_Q2 D_Q3 D_Q4 D_Q5 D_Q6 D_Q7 D_Q8 D_Q9 D_Q10 D_Q11 D_Q12 D_Q13 D_Q14 D_Q15 VSS
+xcclk CLKP VSS cparasitic c=8f
+xcdclk DCLK VSS cparasitic c=10f
 xcce CE_Q VSS cparasitic c=6f
 xcwe WE_Q VSS cparasitic c=6f
 xca0 A_Q0 VSS cparasitic c=6f

@@ -93,6 +93,21 @@ def test_kit_nand2_order():
     assert ports["sg13g2_dfrbpq_1"] == ["Q", "CLK", "D", "RESET_B", "VDD", "VSS"]
 
 
+def test_latch_named_after_q(tmp_path):
+    # A kit latch placed by hand in the RTL keeps its Q name, as a flip-flop does
+    cells = CELLS + ".subckt sg13g2_dllrq_1 Q D GATE_N RESET_B VDD VSS\n.ends\n"
+    netlist = NETLIST.replace("endmodule", """  sg13g2_dllrq_1 ready_latch (
+    .D(q),
+    .GATE_N(clk),
+    .RESET_B(b),
+    .Q(\\hold[1] )
+  );
+endmodule""").replace("wire \\hold[0] ;", "wire \\hold[0] ;\n  wire \\hold[1] ;")
+    result = run(tmp_path, netlist, cells)
+    assert result.returncode == 0, result.stderr
+    assert "xreg_hold_1 hold_1 q clk b VDD VSS sg13g2_dllrq_1" in result.stdout.splitlines()
+
+
 # ------------------------------------------------------------------------------
 # Faults
 # ------------------------------------------------------------------------------

@@ -5,18 +5,18 @@ V {}
 S {}
 E {}
 T {sense_amp.sch  Latch sense amplifier, PMOS isolated} -400 -400 0 0 0.3 0.3 {}
-T {isolation, on while SAE low} -60 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {isolation, on while SAE low, twice the width it had alone to make up for M8 in series} -60 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=SAE}
-C {lab_pin.sym} 20 -30 0 1 {name=l2 lab=BL}
+C {lab_pin.sym} 20 -30 0 1 {name=l2 lab=iso}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=SN}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDDP}
+C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
 T {isolation, matches M1} 240 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=M2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=M2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 0 0 0 {name=l5 lab=SAE}
-C {lab_pin.sym} 320 -30 0 1 {name=l6 lab=BLB}
+C {lab_pin.sym} 320 -30 0 1 {name=l6 lab=isob}
 C {lab_pin.sym} 320 30 0 1 {name=l7 lab=SNB}
-C {lab_pin.sym} 320 0 0 1 {name=l8 lab=VDDP}
+C {lab_pin.sym} 320 0 0 1 {name=l8 lab=VDD}
 T {input pair, offset sigma 10.9 mV over 16 samples at tt} 540 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M3 l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 0 0 0 {name=l9 lab=SNB}
@@ -50,7 +50,21 @@ C {lab_pin.sym} 20 300 0 1 {name=l28 lab=VSS}
 C {iopin.sym} -600 -300 0 0 {name=p1 lab=BL}
 C {iopin.sym} -600 -260 0 0 {name=p2 lab=BLB}
 C {ipin.sym} -600 -220 0 0 {name=p3 lab=SAE}
+C {ipin.sym} -600 -200 0 0 {name=p8 lab=WEN}
 C {opin.sym} -600 -180 0 0 {name=p4 lab=SN}
 C {opin.sym} -600 -140 0 0 {name=p5 lab=SNB}
 C {iopin.sym} -600 -100 0 0 {name=p6 lab=VDDP}
 C {iopin.sym} -600 -60 0 0 {name=p7 lab=VSS}
+T {write isolation, off while WEN is high so the sense nodes and the latch inputs stay high through a write} -60 1250 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=M8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 1200 0 0 {name=l91 lab=WEN}
+C {lab_pin.sym} 20 1170 0 1 {name=l92 lab=BL}
+C {lab_pin.sym} 20 1230 0 1 {name=l93 lab=iso}
+C {lab_pin.sym} 20 1200 0 1 {name=l94 lab=VDD}
+T {matches M8} 240 1250 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1200 0 0 {name=M9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 1200 0 0 {name=l95 lab=WEN}
+C {lab_pin.sym} 320 1170 0 1 {name=l96 lab=BLB}
+C {lab_pin.sym} 320 1230 0 1 {name=l97 lab=isob}
+C {lab_pin.sym} 320 1200 0 1 {name=l98 lab=VDD}
+C {iopin.sym} -600 -20 0 0 {name=p99 lab=VDD}

@@ -11,12 +11,12 @@ C {lab_pin.sym} -20 0 0 0 {name=l1 lab=PD_BL}
 C {lab_pin.sym} 20 -30 0 1 {name=l2 lab=BL}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {BL pull-up, holds the high side against the flipping cell} 240 50 0 0 0.15 0.15 {}
+T {BL pull-up, holds the high side against the flipping cell; n-well on VDD so asleep the bitline junctions stay reverse biased} 240 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=M2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 0 0 0 {name=l5 lab=PU_BL_N}
 C {lab_pin.sym} 320 -30 0 1 {name=l6 lab=BL}
 C {lab_pin.sym} 320 30 0 1 {name=l7 lab=VDDP}
-C {lab_pin.sym} 320 0 0 1 {name=l8 lab=VDDP}
+C {lab_pin.sym} 320 0 0 1 {name=l8 lab=VDD}
 T {matches M1} 540 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 0 0 0 {name=l9 lab=PD_BLB}
@@ -28,7 +28,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=M4 l=0.13u w=0.5u ng=1 m=1 model=
 C {lab_pin.sym} 880 0 0 0 {name=l13 lab=PU_BLB_N}
 C {lab_pin.sym} 920 -30 0 1 {name=l14 lab=BLB}
 C {lab_pin.sym} 920 30 0 1 {name=l15 lab=VDDP}
-C {lab_pin.sym} 920 0 0 1 {name=l16 lab=VDDP}
+C {lab_pin.sym} 920 0 0 1 {name=l16 lab=VDD}
 T {data inverter, settles before WEN} 1140 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=M5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 0 0 0 {name=l17 lab=D}
@@ -110,3 +110,4 @@ C {ipin.sym} -600 -220 0 0 {name=p3 lab=D}
 C {ipin.sym} -600 -180 0 0 {name=p4 lab=WEN}
 C {iopin.sym} -600 -140 0 0 {name=p5 lab=VDDP}
 C {iopin.sym} -600 -100 0 0 {name=p6 lab=VSS}
+C {iopin.sym} -600 -60 0 0 {name=p99 lab=VDD}

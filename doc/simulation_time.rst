@@ -1,0 +1,68 @@
+=================
+Simulation time
+=================
+
+1 Sleep benches
+===============
+
+Each sleep bench carries its own ``.option`` line after the configuration's
+``method=gear reltol=1e-4``, and the later line takes effect. The settings were
+chosen as the cheapest that keep the bench's figures within 1 % of the run at
+gear, reltol 1e-4, or on the pessimistic side by at most 5 %, with the counts of
+wrong bits unchanged. Each bench was run once in both settings at its worst
+corner, on the schematic netlists, with ``signoff sim signoff/sram16x16.toml
+BENCH --corner CORNER -j 1 --out build/signoff/RUN``. CPU seconds are the
+'Total analysis time' at the end of each run.log, on a machine shared with
+other runs.
+
+=============== ======== ===================== ============================== ======== ====================
+Bench           Corner   Settings              Figures                        CPU s    Run
+=============== ======== ===================== ============================== ======== ====================
+leakage         fast 85  gear, reltol 1e-4     463.66 nA, clock 0.18 nA       1017     pdn_leak_ref
+leakage         fast 85  gear, reltol 3e-4     466.26 nA, clock 1.78 nA       507      pdn_leak_g3
+leakage         fast 85  trap, reltol 1e-3     470.41 nA, clock 2.38 nA       425      pdn_leak_trap
+wake            slow     gear, reltol 1e-4     31.796 ns, 19.88 mV, 0 errors  172      pdn_wake_slow_ref
+wake            slow     gear, reltol 3e-4     31.721 ns, 19.75 mV, 0 errors  126      pdn_wake_slow_g3
+wake            slow     trap, reltol 1e-3     31.769 ns, 19.76 mV, 0 errors  90       pdn_wake_slow_trap
+pd_entry        fast     gear, reltol 1e-4     0 errors                       342      pdn_pde_ref
+pd_entry        fast     gear, reltol 3e-4     0 errors                       200      pdn_pde_g3
+pd_entry        fast     trap, reltol 1e-3     0 errors                       118      pdn_pde_trap
+wake_reset      typ      gear, reltol 1e-4     0 errors, VDDP 97.66 %         869      pdn_wr_ref
+wake_reset      typ      gear, reltol 3e-4     0 errors, VDDP 97.23 %         697      pdn_wr_g3
+reset_asleep    typ      gear, reltol 1e-4     9.942 ns                       250      pdn_ra_ref
+reset_asleep    typ      gear, reltol 3e-4     9.947 ns                       203      pdn_ra_g3
+reset_asleep    typ      trap, reltol 1e-3     stopped at 18.5 ns                      pdn_ra_trap
+retention       fast     gear, reltol 1e-4     0 errors                       714      pdn_ret_ref
+retention       fast     gear, reltol 3e-4     0 errors                       557      pdn_ret_g3
+retention       fast     trap, reltol 1e-3     stopped at 46.3 ns                      pdn_ret_trap
+=============== ======== ===================== ============================== ======== ====================
+
+Trapezoidal integration stopped with 'timestep too small' on VDD where the
+header turns on hard (failure note on the trapezoidal rule at the header
+turn-on), so every bench with a wake-up runs at gear, reltol 3e-4. The leakage
+bench keeps reltol 1e-4. Its total moves by less than 1.5 % in the looser
+settings, but the clock's share, a difference of two currents of about 460 nA,
+moves by 1.6 to 2.2 nA against a limit of 5 nA.
+
+The retention run at reltol 1e-4 was made after a change of the sense
+amplifier, and the run at 3e-4 before it, so that pair compares the count of
+wrong bits only.
+
+The settings in use give the CPU time below for one run a corner. The
+wake_reset and reset_asleep rows run at typ only and the leakage rows at fast
+only.
+
+=============== ===================== ==================== ===============
+Bench           Settings              CPU s a run          Corners
+=============== ===================== ==================== ===============
+leakage         gear, reltol 1e-4     1017                 1
+wake            gear, reltol 3e-4     126 (slow)           5
+pd_entry        gear, reltol 3e-4     200 (fast)           5
+wake_reset      gear, reltol 3e-4     697                  1
+reset_asleep    gear, reltol 3e-4     203                  1
+retention       gear, reltol 3e-4     557 (fast)           5
+=============== ===================== ==================== ===============
+
+The pd_entry bench now leaves the reset at 3 ns and writes from edge 2, since
+without release flip-flops edge 0 already acts as edge m+1. It runs 146 ns
+instead of 186 ns.
