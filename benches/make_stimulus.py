@@ -144,7 +144,8 @@ def write_droop(cycles):
                 name = f"d{line}{c}_{k}"
                 lines.append(f".meas tran a{name} find v(xdut.{line}{c}) at={edge(k):g}n")
                 lines.append(f".meas tran b{name} find v(xdut.{line}{c}) when v(xdut.rwl)='0.1*vdd' rise=1 from={edge(k):g}n")
-                lines.append(f".meas tran {name} param='a{name} - b{name}'")
+                # a bitline that the last restore is still raising has no droop
+                lines.append(f".meas tran {name} param='max(a{name} - b{name}, 0)'")
                 names.append(name)
             pair = f"s{c}_{k}"
             lines.append(f".meas tran {pair} param='abs(dbl{c}_{k} - dblb{c}_{k})'")
