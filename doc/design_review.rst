@@ -70,3 +70,34 @@ S3    Power-down entry was never simulated on   serious  None needed in the circ
       transistors, so data lost on entry                 runs the entry on transistors.               edges n to n+2, wake, all 256 storage nodes
       passed.                                                                                         compared, every corner.
 ===== ========================================= ======== ============================================ =============================================
+
+3 Findings on the first cut and the revised plan
+================================================
+
+The first cut was read as built and its CI rerun, and the revised plan was
+reviewed again. The findings below carry the run or bench row that covers
+each. Figures are from the schematic netlists.
+
+===== ========================================= ======== ============================================ =============================================
+Id    Failing case                              Severity Fix                                          Test or run
+===== ========================================= ======== ============================================ =============================================
+R12   Every read of the power bench returned    serious  Reads alternate between the two words and    power: q_toggles (16 in every read) and the
+      one word, so no Q bit toggled and the              every write inverts the stored word and      read, write and idle cycle energies from VDD
+      odd data bits never changed.                       every D bit.                                 and VDDA. Breakdown by block outside CI
+                                                                                                      (make power-breakdown).
+R13   The high-side bitline floated in a write  moderate The write driver drives both bitlines from   written_node: written node at the word-line
+      and a flipping cell pulled it to 0.42 V,           gated single devices, a PMOS holding the     fall, at least 90 % of VDDA over 30 samples at
+      so the written one stood low.                      high side.                                   every corner; high_side_min_mv printed.
+R14   A nominal split of 150 to 250 mV cannot   serious  Large split kept, word line ends at DONE.    bitline_split, sense_errors; the split bench
+      be reached after the replica trip.                                                              prints the trip-to-SAE delay.
+R15   The leakage budget did not close.         serious  Three-bit sequencer without release          pd_leakage (still missed, on the pending
+                                                         flip-flops, 80 um by 0.5 um header,          list); leakage prints array, header,
+                                                         periphery n-wells on VDD.                    always-on and the bitline levels asleep;
+                                                                                                      kit cell table (make cell-leakage).
+R16   CI time could not meet its budget.        serious  Awake benches from power-up, checkerboard    CPU table of the CI run printed by .ci/run
+                                                         in two passes, settings per bench.           and kept in the simulation time note.
+R17   A wake by RST_N expected the first edge   moderate The case expects the first edge refused and  wake_reset_errors; vddp_at_clamp_pct
+      after release to be accepted.                      later edges accepted.                        printed after a one-period RST_N pulse.
+R18   The power levers could not reach the      moderate Data registers clocked only in writes,       power (still missed, on the pending list).
+      goal.                                              sense nodes isolated during writes.
+===== ========================================= ======== ============================================ =============================================

@@ -226,3 +226,15 @@ ngspice runs no .measure in batch mode with a raw file, so the bench's own
 figures (power_uw and the function check) are not in the tool's log. The tool
 recomputes the cycle energies from the same windows and counts the Q toggles
 from the saved outputs.
+
+Changes made after this breakdown
+=================================
+
+Three levers were then taken into the design: the data registers are clocked
+only in writes through a kit clock gate that latches WE while CLK is low, the
+write drivers drive both bitlines from gated single devices, and the sense
+nodes are isolated from the bitlines while WEN is high. The power bench then
+gave 287.6 uW at typ, with 2.75 pJ a read, 2.97 pJ a write and 0.38 pJ an idle
+cycle from VDD and VDDA together, and 16 Q toggles on every read (run
+me_power, ``signoff sim signoff/sram16x16.toml power --corner typ``, schematic,
+gear at reltol 5e-4). The breakdown was not run again on that circuit.

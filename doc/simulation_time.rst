@@ -66,3 +66,45 @@ retention       gear, reltol 3e-4     557 (fast)           5
 The pd_entry bench now leaves the reset at 3 ns and writes from edge 2, since
 without release flip-flops edge 0 already acts as edge m+1. It runs 146 ns
 instead of 186 ns.
+
+2 Awake benches
+===============
+
+The awake benches (checkerboard and its inverse, access, power) power up over
+the first nanosecond with the storage nodes set by .ic, because the operating
+point of the whole macro stalled in gmin stepping (failure note on the awake
+operating point). They were compared in the settings below at one corner each,
+on the schematic netlists, with ``signoff sim`` runs into
+``build/signoff/RUN``. The circuits were those of the working tree at the time
+of each run, so the two runs of one pair always share a circuit, but different
+pairs do not. Seconds are the 'Total analysis time' or 'Total elapsed time' at
+the end of each run.log.
+
+========== ====== ================= ================================== ====== =================
+Bench      Corner Settings          Figures                            CPU s  Run
+========== ====== ================= ================================== ====== =================
+access     typ    gear, 1e-4        1.2760 ns, VDDP drop 4.468 %       329    me_acc_gear
+access     typ    gear, 3e-4        1.2849 ns (+0.7 %), 4.456 %        251    me_acc_gear_3e-4
+access     typ    trap, 5e-4        1.2885 ns (+1.0 %), 4.448 %        158    me_acc_trap_5e-4
+access     typ    trap, 1e-3        1.3483 ns (+5.7 %), 4.396 %        115    me_acc_trap
+access     typ    trap, 3e-4        stopped at 0.56 ns on vdd                 me_acc_trap_3e-4
+access     slow   gear, 1e-4        1.9758 ns, 3.792 %                 360    me_acc_slow_gear
+access     slow   trap, 5e-4        1.9997 ns (+1.2 %), 3.766 %        167    me_acc_all_t5
+access     fast   trap, 5e-4        stopped at 0.49 ns on vdd                 me_acc_all_t5
+checker.   sf     gear, 1e-4        0 wrong bits                       1218   me_cb_gear
+checker.   sf     trap, 1e-3        0 wrong bits                       438    me_cb_trap
+checker.   fast   trap, 1e-3        stopped at 0.46 ns on vdd                 me_cb_trap_fast
+split      sf     gear, 1e-4        6 samples, 411.9 to 470.1 mV       8.3    me_split_gear
+split      sf     trap, 1e-3        6 samples, 0.2 to 0.3 % smaller    9.3    me_split_trap
+========== ====== ================= ================================== ====== =================
+
+Trapezoidal integration stopped with 'timestep too small' on node vdd at the
+cold corners during the power-up, and again at typ and sf once the awake
+benches started with the rails charged, where the header's gate moved at the
+start. The awake benches therefore run gear at reltol 5e-4, which ran at every
+corner for access (run me_acc_final) and at fast and sf before it (run
+me_acc_g5). Gear at 5e-4 was not compared against gear at 1e-4 on one circuit,
+so the 1 % check of that setting is still open. The split bench keeps gear at
+1e-4, because trapezoidal integration was no faster there. The write margin
+and read SNM benches take about a second of analysis a run, so reading the
+models dominates them and no setting was tried.
