@@ -46,16 +46,19 @@ VSS       supply Ground
 3.1 Read and write
 ------------------
 
-Kit flip-flops on VDDP take A, CE, WE and D on the rising edge. The CE
-flip-flop takes CE and READY, so an access starts only on an edge at which
-READY is high. A delay matched to a flip-flop and a predecoder gives CLK_D,
+Kit flip-flops on VDDP take A, CE, WE and D on the rising edge. The data
+flip-flops are clocked only in writes, through a kit clock gate that latches
+WE while CLK is low. The CE flip-flop takes CE and READY, so an access starts
+only on an edge at which READY is high. A delay matched to a flip-flop and a predecoder gives CLK_D,
 and the word line rises on CLK_D. PRE_N turns the precharge off at the edge,
 so the bitlines float until the word line rises. In a read the replica
 bitline falls through the detector's trip point, DONE ends the word line and
 fires SAE, and the output latches take the sense amplifiers only while SAE is
-high. In a write the word line stays up for the whole high phase. After CLK
-falls the word line falls first, then the write drivers release, then the
-precharge returns.
+high. In a write the word line stays up for the whole high phase, and each write
+driver pulls one bitline low and holds the other high, from single devices
+whose gates are decoded from WEN and D. The sense nodes are isolated from the
+bitlines while WEN is high. After CLK falls the word line falls first, then
+the write drivers release, then the precharge returns.
 
 3.2 Power-down and wake-up
 --------------------------
@@ -75,8 +78,11 @@ m+1    0    CLAMP falls, READY rises after the next falling edge
 m+2         First access accepted
 ====== ==== ===========================================================
 
-RST_N puts the sequencer in the state after edge m and is released through two
-flip-flops. The sequencer, its clock gate and the header are described in the
+RST_N puts the sequencer in the state after edge m. It is asserted
+asynchronously and must be released synchronously to CLK by the system, at
+least one clock period after it fell, which covers the VDDP ramp. The first
+rising edge after the release acts as edge m+1 and is refused, and the next
+edge accepts an access. The sequencer, its clock gate and the header are described in the
 sequencer and header sizing notes.
 
 4 Characteristics
@@ -159,55 +165,50 @@ through 0.5 ohm.
 =============== ====================================================================
 Bench           What it runs
 =============== ====================================================================
-checkerboard    All rows written and read with a checkerboard, then the inverse, no
-                idle cycle between a write and the next read
+checkerboard    From the inverse stored, all rows written with the checkerboard and
+                read, no idle cycle between the last write and the first read
+checkerboard_   From the checkerboard stored, all rows written with the inverse and
+inverse         read
 access          Row 15 and row 0 read after the opposite word, CLK to Q on every
                 bit; Q held while the inverse of Q is written; bitline droop from
                 the edge to the word line after a write; VDDP during restores
 split           One column slice with the replica column and the real timing
                 control, split at SAE, sense decision and current ratio
 snm             Bitcell butterfly in read condition, largest square
-write_margin    Both values written into one bitcell through the write driver
+write_margin    Both values written into one bitcell through the write driver, the
+                high-side bitline and the written node at the word-line fall
 wake            From a settled sleep, PD falling just after an edge, all-ones read
-wake_reset      Wake by RST_N released 1 ns before an edge with CE and WE high,
-                all 16 rows read
+wake_reset      Wake by a one-period RST_N pulse released 1 ns before an edge;
+                writes on the next two edges refused, later ones accepted, all
+                rows read, VDDP when CLAMP falls
 reset_asleep    RST_N pulsed while asleep with PD high, SLEEP must return
 pd_entry        Last write and a write on edge n, entry, wake, 256 storage nodes
 leakage         Sleep current with CLK running and with CLK held low
-power           Alternating writes and reads of the checkerboard at 100 MHz
+power           Alternating writes and reads at 100 MHz, every D bit and every Q bit
+                changing each time, cycle energies from VDD and VDDA
 retention       As wake, with VDDA lowered while asleep, all 16 rows read
 =============== ====================================================================
 
 7 Simulation time
 =================
 
-The whole CI run (``.ci/run`` on a clean clone with an empty HOME) took
-4,842 s of wall time on 8 cores, against an aim of 30 minutes and a limit of
-120. The checkerboard is the long pole. Each of its five corners took 51 to
-57 CPU minutes in that run, above the 20 of the plan's budget. The whole
-macro with its bench holds about 3,800 MOSFETs, and about 85 % of the time is
-device evaluation of the PSP 103 models, at about 32 ms an iteration. The
-table below gives the CPU time of each checkerboard run.
-
-========== =============== ==========================
-Corner     CPU minutes     Run
-========== =============== ==========================
-typ        54.9            CI run of commit d2ca4de
-slow       52.4            CI run of commit d2ca4de
-fast       57.3            CI run of commit d2ca4de
-sf         55.1            CI run of commit d2ca4de
-fs         51.4            CI run of commit d2ca4de
-========== =============== ==========================
-
-An earlier typical run with looser tolerances took 37.3 CPU minutes, but the
-same tolerances stopped the sleep benches, so they were not kept.
+The CPU time of every ngspice run of the last whole CI run, by bench, is
+printed by ``.ci/run`` (tools/cpu_table.py) and kept in the simulation time
+note, with the integration settings of each bench and the runs that chose
+them. The awake benches run gear at reltol 5e-4, the split bench gear at
+1e-4, and the sleep benches gear at 3e-4 (leakage at 1e-4), because
+trapezoidal integration stopped on node vdd at the power-up and at the
+header's turn-on. No checkerboard pass took more than 20 CPU minutes.
 
 8 Open items
 ============
 
 The rows and parts still open are listed in signoff/pending, which CI prints.
-The array is not drawn yet, so the read access row of the specification is
-held on the schematic by the project row read_access_schematic. The model, the
-sequencer's logic bench, reset test and flow, and the planted faults are not
-built yet. Power-down leakage and power at 100 MHz miss their limits, with
-their best figures on the pending list.
+The array is drawn by layout/sram_array.tcl and passes Magic's own DRC and
+the project's LU.b and wide-metal measurement, but its schematic does not yet
+match it and the kit's DRC, LVS and extraction have not run, so the read
+access row of the specification is held on the schematic by the project row
+read_access_schematic. The model, the sequencer's logic bench, reset test and
+flow, and the planted faults are not built yet. Power-down leakage and power
+at 100 MHz miss their limits after three recorded attempts each, with their
+best figures on the pending list.
