@@ -14,6 +14,10 @@ that node (2 um of junction) to the floating bitline. On the other side the
 data device stays on through the precharge and charges its node from the
 bitline after the precharge turns off.
 
-Fix: not made yet. The WEN-gated device belongs at the bitline, so that the
-stack node reaches the bitline only while the write is enabled. The row stays
-on the pending list until the change is run at every corner.
+Fix: the write driver now drives each bitline from one device, an NMOS to
+VSS and a PMOS to VDDP, whose gates are decoded from WEN and D by NAND gates
+and inverters. With WEN low every driver device is off whatever D does, so a
+data change reaches no bitline, and in a write the high side is held at
+VDDP. The access bench then gave no fall at all between the edge and the word
+line at any corner (the bitlines still rise 14 to 17 mV as the restore ends),
+in the CI run recorded in the simulation time note.
