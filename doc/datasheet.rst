@@ -89,50 +89,50 @@ sequencer and header sizing notes.
 =================
 
 Every figure below comes from a transient of the schematic netlists with
-estimated wire loads. They were made by the CI run of commit d2ca4de on
-2026-12-24 (``signoff run signoff/sram16x16.toml`` on a clean clone), except
-the split and sense rows, which come from ``signoff sim signoff/sram16x16.toml
-split`` after the split bench's operating-point fix (one sf sample had failed
-to converge in the CI run). No figure comes from the model or an extracted
-layout yet. Rows with samples give the worst of 30 mismatch samples.
+estimated wire loads, in the CI run of commit b129cec on 2026-12-24
+(``.ci/run`` on a clean clone with an empty HOME, ``signoff run
+signoff/sram16x16.toml``, SIGNOFF OPEN). No figure comes from the model or an
+extracted layout yet. Rows with samples give the worst of 30 mismatch
+samples.
 
 The rows of the specification are listed below.
 
 ========================================== ============ ====== ====== ====== ====== ======
 Row                                        Limit        typ    slow   fast   sf     fs
 ========================================== ============ ====== ====== ====== ====== ======
-Checkerboard and inverse, wrong bits       0            0      0      0      0      0
-Read access, schematic array (ns)          at most 4    1.31   2.11   0.86   1.62   1.71
-Bitline split at SAE (mV)                  at least 100 484    389    546    344    491
+Checkerboard over its inverse, wrong bits  0            0      0      0      0      0
+Read access, schematic array (ns)          at most 4    1.25   2.02   0.83   1.56   1.63
+Bitline split at SAE (mV)                  at least 100 446    367    490    325    464
 Sense amplifier errors                     0            0      0      0      0      0
 Read SNM at 1.08 V (mV)                    at least 100 165    177    156    208    117
-Wake-up to first correct data (ns)         at most 40   31.1   31.9   30.6   31.4   31.5
-Power-down leakage, 85 C (nA)              at most 384                570
-Power at 100 MHz (uW)                      at most 250  311
-Retention at 0.8 V, wrong bits (stretch)   0            0      0      note   0      0
+Wake-up to first correct data (ns)         at most 40   31.0   31.7   30.6   31.3   31.4
+Power-down leakage, 85 C (nA)              at most 384                448
+Power at 100 MHz (uW)                      at most 250  288
+Retention at 0.8 V, wrong bits (stretch)   0            note   0      0      0      0
 ========================================== ============ ====== ====== ====== ====== ======
 
-The retention run at fast did not finish within the bench's 30 minutes in the
-CI run, so that corner has no figure. The leakage of 570 nA splits into
-322 nA of array (VDDA), 29 nA through the header and about 219 nA of
-sequencer, clock gate and drivers on VDD. The sleep current with CLK running
-differs from that with CLK held low by 0.007 nA.
+The retention run at typ did not finish within the bench's 30 minutes, so
+that corner has no figure. The leakage of 448 nA splits into 305 nA of array
+(VDDA), 22 nA through the header and 121 nA of sequencer, clock gate and
+header driver on VDD. The power run reads 2.75 pJ a read, 2.97 pJ a write and
+0.38 pJ an idle cycle, with all 16 Q bits toggling on every read.
 
 The project's own rows, one or more for each review finding, are listed below.
 
 ========================================== ============ ====== ====== ====== ====== ======
 Row                                        Limit        typ    slow   fast   sf     fs
 ========================================== ============ ====== ====== ====== ====== ======
-Bitline droop before the word line (mV)    at most 50   81     72     89     69     74
-Split left by that droop (mV, printed)                  10.8   11.5   6.7    19.7   14.1
-VDDP drop in the restore after a write (%) at most 5    5.7    4.9    6.5    5.0    5.6
-VDDP drop anywhere in the run (%, printed)              10.2   8.8    11.3   8.1    10.1
+Inverse over the checkerboard, wrong bits  0            0      0      0      0      0
+Bitline droop before the word line (mV)    at most 50   0      0      0      0      0
+VDDP drop in the restore after a write (%) at most 5    4.06   3.62   4.58   3.54   3.98
 Q bits moved by a write of the inverse     0            0      0      0      0      0
 Failed writes under mismatch               0            0      0      0      0      0
-VDDP at the wake request (mV)              at most 100  9      22     13     28     9
+Written node at word-line fall (% VDDA)    at least 90  98.1   98.2   98.0   98.4   98.0
+VDDP at the wake request (mV)              at most 100  5.4    22.9   10.5   32.0   5.8
 Wake by RST_N, wrong bits                  0            0
 Entry and wake, storage nodes changed      0            0      0      0      0      0
-RST_N asleep with PD high, to SLEEP (ns)   at most 50   30.0
+Sleep current, CLK running less low (nA)   at most 5                  1.10
+RST_N asleep with PD high, to SLEEP (ns)   at most 50   9.95
 ========================================== ============ ====== ====== ====== ====== ======
 
 5 Blocks

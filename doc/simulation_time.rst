@@ -108,3 +108,42 @@ so the 1 % check of that setting is still open. The split bench keeps gear at
 1e-4, because trapezoidal integration was no faster there. The write margin
 and read SNM benches take about a second of analysis a run, so reading the
 models dominates them and no setting was tried.
+
+3 CPU time of the CI run
+========================
+
+The table below is the CPU time of every ngspice run of the CI run of commit
+b129cec (``.ci/run`` on a clean clone with an empty HOME, 2,637 s of wall time
+on 8 cores, SIGNOFF OPEN), summed from the 'Total elapsed time' of each
+run.log by tools/cpu_table.py. The retention run at typ stopped at the
+bench's 30-minute limit and printed no time, so it is counted at 30 minutes
+by hand. That gap made the table step in ``.ci/run`` report a failure, which
+does not gate CI.
+
+======================= ==== ========== ==========
+Bench                   Runs CPU min    Longest
+======================= ==== ========== ==========
+checkerboard            5    64.6       13.4
+checkerboard_inverse    5    65.2       13.6
+access                  5    18.6       4.0
+power                   1    7.4        7.4
+split                   150  24.3       0.7
+snm                     150  0.8        0.0
+write_margin            150  3.1        0.0
+wake                    5    14.3       3.7
+pd_entry                5    21.1       4.6
+retention               5    69.8       30.0
+wake_reset              1    11.0       11.0
+reset_asleep            1    2.8        2.8
+leakage                 1    6.6        6.6
+Total                        309.5
+======================= ==== ========== ==========
+
+The total is 309.5 CPU minutes against the budget of 160, and the longest run
+is the retention run at typ, which did not finish, against 20. Without it the
+longest is a checkerboard pass at 13.6 minutes. The checkerboard passes at
+gear, reltol 5e-4 take 130 minutes together, so the budget needs trapezoidal
+integration to run on the awake benches, which first needs a power-up that it
+survives (section 2). The table does not count reading the models into each
+of the 450 mismatch runs beyond what ngspice itself reports, nor the time of
+signoff and Python.

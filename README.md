@@ -22,36 +22,25 @@ sram16x16 is a single-port synchronous SRAM hard macro of 16 words by 16 bits fo
 
 ## 2 Results
 
-Every figure below is from transistor-level transients of the schematic netlists with estimated wire loads (no model and no extracted layout yet). They come from the CI run of commit d2ca4de on 2026-12-24 (`.ci/run` on a clean clone, `signoff run signoff/sram16x16.toml`), except the split rows, which come from `signoff sim signoff/sram16x16.toml split` after the operating-point fix of the split bench. Worst values over mismatch samples are given where a row has 30 samples.
+Every figure below is from transistor-level transients of the schematic netlists with estimated wire loads, in the CI run of commit b129cec on 2026-12-24 (`.ci/run` on a clean clone, `signoff run signoff/sram16x16.toml`, SIGNOFF OPEN). No figure comes from the model or an extracted layout yet. Rows with samples give the worst of 30 mismatch samples.
 
 | Row | Limit | typ | slow | fast | sf | fs | Status |
 |---|---|---|---|---|---|---|---|
-| Checkerboard and inverse, wrong bits | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| Read access CLK to Q, schematic array (ns) | at most 4 | 1.31 | 2.11 | 0.86 | 1.62 | 1.71 | met on schematic, extracted row pending |
-| Bitline split at SAE, worst of 30 (mV) | at least 100 | 484 | 389 | 546 | 344 | 491 | met |
-| Sense errors, 30 samples | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| Read SNM at 1.08 V, worst of 30 (mV) | at least 100 | 165 | 177 | 156 | 208 | 117 | met |
-| Wake-up to first correct data (ns) | at most 40 | 31.1 | 31.9 | 30.6 | 31.4 | 31.5 | met |
-| Power-down leakage, fast, 85 C (nA) | at most 384 | | | 570 | | | missed, pending |
-| Power at 100 MHz (uW) | at most 250 | 311 | | | | | missed, pending |
+| Checkerboard over its inverse, wrong bits | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| Inverse over the checkerboard, wrong bits | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| Read access CLK to Q, schematic array (ns) | at most 4 | 1.25 | 2.02 | 0.83 | 1.56 | 1.63 | met on schematic, extracted row pending |
+| Bitline split at SAE (mV) | at least 100 | 446 | 367 | 490 | 325 | 464 | met |
+| Sense errors | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| Read SNM at 1.08 V (mV) | at least 100 | 165 | 177 | 156 | 208 | 117 | met |
+| Wake-up to first correct data (ns) | at most 40 | 31.0 | 31.7 | 30.6 | 31.3 | 31.4 | met |
+| Power-down leakage, fast, 85 C (nA) | at most 384 | | | 448 | | | missed after three attempts, pending |
+| Power at 100 MHz, every Q and D toggling (uW) | at most 250 | 288 | | | | | missed after three attempts, pending |
 | Model access error (%) | at most 10 | | | | | | not built, pending |
-| Retention at 0.8 V, wrong bits (stretch) | 0 | 0 | 0 | not finished in 30 min | 0 | 0 | stretch |
+| Retention at 0.8 V, wrong bits (stretch) | 0 | not finished in 30 min | 0 | 0 | 0 | 0 | stretch |
 
-The project's own rows, which cover the design review's findings, are below.
+The project's own rows (bitline droop, VDDP drop in the restore, Q held through a write, failed writes, the written node, VDDP at the wake, the wake by RST_N, entry and wake, the sleep clock current and RST_N asleep) are all met; the datasheet gives them by corner. The array is drawn by layout/sram_array.tcl, which passes Magic's own DRC and the project's LU.b and wide-metal measurement (largest N+ distance to a substrate tie 1.69 um), but it has not been through the kit's DRC, LVS and extraction yet.
 
-| Row | Limit | typ | slow | fast | sf | fs | Status |
-|---|---|---|---|---|---|---|---|
-| Bitline droop, edge to word line after a write (mV) | at most 50 | 81 | 72 | 89 | 69 | 74 | missed, pending |
-| VDDP drop during the restore after a write (%) | at most 5 | 5.7 | 4.9 | 6.5 | 5.0 | 5.6 | missed, pending |
-| Q bits moved while the inverse is written | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| Failed writes, 30 samples | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| VDDP at the wake request (mV) | at most 100 | 9 | 22 | 13 | 28 | 9 | met |
-| Wake by RST_N, wrong bits | 0 | 0 | | | | | met |
-| Entry and wake, storage nodes changed | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| Sleep current, CLK running less CLK low (nA) | at most 5 | | | 0.007 | | | met |
-| RST_N asleep with PD high, back to sleep (ns) | at most 50 | 30.0 | | | | | met |
-
-The whole CI run took 4,842 s of wall time on 8 cores. The typical checkerboard took 55 CPU minutes in that run (about 3,800 MOSFETs, most of the time in PSP device evaluation); section 7 of the datasheet gives the record.
+The CI run took 2,637 s of wall time on 8 cores and about 310 CPU minutes of ngspice, against a budget of 160; doc/simulation_time.rst gives the table by bench.
 
 ## 3 Use
 
