@@ -23,7 +23,7 @@ STIMULUS    := $(wildcard benches/stimulus/*.inc)
 
 all: checkerboard
 
-netlists: $(LEAF_SPICE) spice/sram_array.sp build/sequencer/sequencer.spice $(STIMULUS)
+netlists: $(LEAF_SPICE) spice/sram_array.sp spice/array_slice.sp build/layout/sram_array.gds build/sequencer/sequencer.spice $(STIMULUS)
 
 checkerboard: netlists
 	signoff sim $(CONFIG) checkerboard --corner typ
@@ -54,8 +54,11 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 # Array, typed out by its script
 # ------------------------------------------------------------------------------
 
-spice/sram_array.sp: spice/make_array.py
+spice/sram_array.sp: spice/make_array.py build/xschem/bitcell.spice
 	$(PYTHON) spice/make_array.py > $@
+
+spice/array_slice.sp: spice/make_array.py
+	$(PYTHON) spice/make_array.py --slice > $@
 
 # ------------------------------------------------------------------------------
 # Bench stimulus, typed out by its script
@@ -136,3 +139,13 @@ cell-leakage: $(LEAF_SPICE)
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/cell_leakage/
 	cd build/cell_leakage && ngspice -b ../../benches/cell_leakage.sp > cell_leakage.log 2>&1
 	grep '^|' build/cell_leakage/cell_leakage.log
+
+# ------------------------------------------------------------------------------
+# Layout pictures of the documents, outside CI
+# ------------------------------------------------------------------------------
+
+.PHONY: layout-png
+layout-png: build/layout/sram_array.gds
+	$(PYTHON_EXE) tools/layout_png.py $< --cell sram_array --out doc/array_layout.png --width 640 --height 640
+	$(PYTHON_EXE) tools/layout_png.py $< --cell sram_array --out doc/bitcell_layout.png --width 700 --height 600 \
+	  --window 0.9 -0.5 7.2 6.9

@@ -109,7 +109,7 @@ def cell_ic(words, supply="vdda"):
         for c in range(BITS):
             bit = (words[row] >> c) & 1
             node = f"xdut.xarray.xc{row}_{c}"
-            lines.append(f".ic v({node}.q)={{{supply}*{bit}}} v({node}.qb)={{{supply}*{1 - bit}}}")
+            lines.append(f".ic v({node}_q)={{{supply}*{bit}}} v({node}_qb)={{{supply}*{1 - bit}}}")
     return lines
 
 
@@ -219,12 +219,12 @@ def storage_checks(words, at, total="errors"):
     lines = [f"* storage nodes at {at:g} ns"]
     names = []
     for row in range(ROWS):
-        lines.append(".save " + " ".join(f"v(xdut.xarray.xc{row}_{c}.q)" for c in range(BITS)))
+        lines.append(".save " + " ".join(f"v(xdut.xarray.xc{row}_{c}_q)" for c in range(BITS)))
     for row in range(ROWS):
         for c in range(BITS):
             bit = (words[row] >> c) & 1
             name = f"n_{row}_{c}"
-            lines.append(f".meas tran s{name} find v(xdut.xarray.xc{row}_{c}.q) at={at:g}n")
+            lines.append(f".meas tran s{name} find v(xdut.xarray.xc{row}_{c}_q) at={at:g}n")
             lines.append(f".meas tran e{name} param='abs(s{name} - {bit}*vdda) > 0.3*vdda ? 1 : 0'")
             names.append(f"e{name}")
     return lines + sums(total, names)

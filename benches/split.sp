@@ -1,7 +1,7 @@
 * split.sp  Bitline split at sense enable, one column pair and replica
 * ==============================================================================
 
-.include ../spice/sram_array.sp
+.include ../spice/array_slice.sp
 .include ../spice/timing_control.sp
 .include ../build/xschem/predecoder.spice
 .include ../build/xschem/precharge.spice

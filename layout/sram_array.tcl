@@ -91,9 +91,9 @@ proc bitcell {kind} {
     global width height wl_low wl_high
     set w $width
 
-    # wells and ties
+    # wells and ties, the ptap implant sized for the pSD area rule
     r nwell 1.44 0 $w $height
-    r psd -0.15 1.36 0.15 1.82
+    r psd -0.15 1.24 0.15 1.94
     r psc -0.08 1.51 0.08 1.67
     r nsd [expr {$w - 0.15}] 1.36 [expr {$w + 0.15}] 1.82
     r nsc [expr {$w - 0.08}] 1.51 [expr {$w + 0.08}] 1.67

@@ -1,23 +1,29 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# make_array.py  Types out the 16x16 array with its replica column
+# make_array.py  Types out the 16x16 array netlists
 # ==============================================================================
-"""Writes spice/sram_array.sp to standard output. The output is generated; edit this script."""
+"""Writes the array as drawn by layout/sram_array.tcl (default) or the column
+slice of the split bench (--slice). The output is generated; edit this script."""
 
 import argparse
+import pathlib
+import re
 
 ROWS = 16
 COLUMNS = 16
 
-# Replica column: active cells on RWL, cut to REPLICA_ROWS rows of load
-REPLICA_ROWS = 2
+# replica column: rows 0 and 1 active on RWL, row 2 cut but sharing its
+# bitline contact with row 1, the rest cut and tied to VSS
 REPLICA_CELLS = 2
+REPLICA_SHARED = 3
 
-# Estimated wire loads, Metal2 bitlines and Metal1/poly word lines
-CELL_HEIGHT_UM = 2.5
-CELL_WIDTH_UM = 3.0
-BITLINE_FF_PER_UM = 0.15
-WORDLINE_FF_PER_UM = 0.15
+# wire loads of the split slice, taken from the capacitance extraction of the
+# drawn array (doc: array layout, section 3)
+BITLINE_TO_VSS_FF = 4.8
+BITLINE_PAIR_FF = 8.1
+WORDLINE_FF = 16.5
+REPLICA_WORDLINE_FF = 4.7
+REPLICA_BITLINE_FF = 1.1
 
 
 def ports():
@@ -25,64 +31,88 @@ def ports():
     return " ".join(bitlines + [f"WL{r}" for r in range(ROWS)] + ["RWL", "RBL", "VDDA", "VSS"])
 
 
-def replica_column(rows, cells):
-    lines = [f".subckt replica_column RBL RWL VDDA VSS"]
-    for row in range(ROWS):
-        if row < rows:
-            word_line = "RWL" if row < cells else "VSS"
-            lines.append(f"xr{row} RBL VDDA {word_line} VDDA VSS replica_cell")
-        else:
-            # cut part of the column, kept for the array's regular pitch
-            lines.append(f"xr{row} VDDA VDDA VSS VDDA VSS replica_cell")
-    lines.append(".ends replica_column")
+def bitcell_devices(path):
+    """Device lines of the bitcell subcircuit, with its port names."""
+    text = pathlib.Path(path).read_text()
+    body = re.search(r"^\.subckt bitcell (.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not body:
+        raise SystemExit(f"make_array: no bitcell subcircuit in {path}")
+    ports = body.group(1).split()
+    devices = [line.split() for line in body.group(2).splitlines() if line and line[0] in "Xx"]
+    if len(devices) != 6:
+        raise SystemExit(f"make_array: expected 6 devices in the bitcell, found {len(devices)}")
+    return ports, devices
+
+
+def data_cell(row, column, ports, devices):
+    """One bitcell typed out flat, so that its storage nodes are xcROW_COLUMN_q and _qb in the
+    schematic as in the extracted array."""
+    prefix = f"xc{row}_{column}"
+    nets = dict(zip(ports, [f"BL{column}", f"BLB{column}", f"WL{row}", "VDDA", "VSS"]))
+    lines = []
+    for name, *words in devices:
+        terminals = [nets.get(net, f"{prefix}_{net}") for net in words[:4]]
+        lines.append(" ".join([f"{prefix}_{name.lower()}", *terminals, *words[4:]]))
     return lines
 
 
-def array():
+def replica_cell(row, prefix):
+    if row < REPLICA_CELLS:
+        return f"{prefix}{row} RBL VDDA RWL VDDA VSS replica_cell"
+    bitline = "RBL" if row < REPLICA_SHARED else "VSS"
+    return f"{prefix}{row} {bitline} VSS VSS VDDA VSS dummy_cell"
+
+
+def array(bitcell):
+    cell_ports, devices = bitcell_devices(bitcell)
     lines = [f".subckt sram_array {ports()}"]
+
+    # data cells
     for row in range(ROWS):
         for column in range(COLUMNS):
-            lines.append(f"xc{row}_{column} BL{column} BLB{column} WL{row} VDDA VSS bitcell")
-    lines.append("xreplica RBL RWL VDDA VSS replica_column")
+            lines += data_cell(row, column, cell_ports, devices)
+
+    # replica column, then the dummy column beyond it
+    lines += [replica_cell(row, "xr") for row in range(ROWS)]
+    lines += [f"xd{row} VSS VSS VSS VDDA VSS dummy_cell" for row in range(ROWS)]
     lines.append(".ends sram_array")
     return lines
 
 
-def wires(rows):
-    bitline = ROWS * CELL_HEIGHT_UM * BITLINE_FF_PER_UM
-    word_line = (COLUMNS + 1) * CELL_WIDTH_UM * WORDLINE_FF_PER_UM
-    lines = [f".subckt sram_array_wires {ports()}"]
+def slice_netlist():
+    lines = [".subckt replica_column RBL RWL VDDA VSS"]
+    lines += [replica_cell(row, "xr") for row in range(ROWS)]
+    lines += [".ends replica_column", "", f".subckt sram_array_wires {ports()}"]
     for column in range(COLUMNS):
-        lines.append(f"xcbl{column} BL{column} VSS cparasitic c={bitline:.3g}f")
-        lines.append(f"xcblb{column} BLB{column} VSS cparasitic c={bitline:.3g}f")
+        lines.append(f"xcbl{column} BL{column} VSS cparasitic c={BITLINE_TO_VSS_FF}f")
+        lines.append(f"xcblb{column} BLB{column} VSS cparasitic c={BITLINE_TO_VSS_FF}f")
+        lines.append(f"xcpair{column} BL{column} BLB{column} cparasitic c={BITLINE_PAIR_FF}f")
     for row in range(ROWS):
-        lines.append(f"xcwl{row} WL{row} VSS cparasitic c={word_line:.3g}f")
-    lines.append(f"xcrwl RWL VSS cparasitic c={word_line:.3g}f")
-    lines.append(f"xcrbl RBL VSS cparasitic c={bitline * rows / ROWS:.3g}f")
+        lines.append(f"xcwl{row} WL{row} VSS cparasitic c={WORDLINE_FF}f")
+    lines.append(f"xcrwl RWL VSS cparasitic c={REPLICA_WORDLINE_FF}f")
+    lines.append(f"xcrbl RBL VSS cparasitic c={REPLICA_BITLINE_FF}f")
     lines.append(".ends sram_array_wires")
     return lines
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--replica-rows", type=int, default=REPLICA_ROWS)
-    parser.add_argument("--replica-cells", type=int, default=REPLICA_CELLS)
+    parser.add_argument("--slice", action="store_true", help="replica column and wire loads of the split bench")
+    parser.add_argument("--bitcell", default="build/xschem/bitcell.spice", help="netlist of the bitcell")
     options = parser.parse_args()
-    if not 0 < options.replica_cells <= options.replica_rows <= ROWS:
-        parser.error("need 0 < replica cells <= replica rows <= 16")
 
-    text = [
-        "* sram_array.sp  16x16 array with replica column (generated by spice/make_array.py, do not edit)",
-        f"* replica bitline: {options.replica_rows} rows, {options.replica_cells} active cell(s)",
-        ".include ../build/xschem/bitcell.spice",
-        ".include ../build/xschem/replica_cell.spice",
-        "",
-        *replica_column(options.replica_rows, options.replica_cells),
-        "",
-        *array(),
-        "",
-        *wires(options.replica_rows),
-    ]
+    if options.slice:
+        text = ["* array_slice.sp  replica column and wire loads of the split bench",
+                "* generated by spice/make_array.py --slice, do not edit"]
+        body = slice_netlist()
+    else:
+        text = ["* sram_array.sp  16x16 array with replica and dummy columns",
+                "* generated by spice/make_array.py, do not edit"]
+        body = array(options.bitcell)
+    text += [".include ../build/xschem/bitcell.spice",
+             ".include ../build/xschem/replica_cell.spice",
+             ".include ../build/xschem/dummy_cell.spice",
+             "", *body]
     print("\n".join(text))
 
 
