@@ -1,6 +1,6 @@
-==============================================
+===============================================
 Floating bitlines drain into the collapsed rail
-==============================================
+===============================================
 
 Asleep at fast, 1.32 V, 85 C, each data cell leaks 1.18 nA inside the macro
 against 1.07 nA in a column whose bitlines float free (leakage bench, run

@@ -1,6 +1,6 @@
-=====================================
+======================================
 Clock gate drew current from the clock
-=====================================
+======================================
 
 The first clock gate drew 18 nA more from VDD with CLK running than with CLK
 held low, asleep at fast, 85 C.

@@ -1,6 +1,6 @@
-==========================================
+===========================================
 Skewed word-line drivers let bitlines empty
-==========================================
+===========================================
 
 With the first skewed word-line drivers a read bitline discharged to 0 V.
 

@@ -1,6 +1,6 @@
-=====================================
+=======================================
 Read SNM below 100 mV at fs with 0.3 um
-=====================================
+=======================================
 
 With a 0.3 um pull-down the worst of 30 mismatch samples of benches/snm.sp
 gave 95 mV of read SNM at fs, 1.08 V, 85 C (schematic).

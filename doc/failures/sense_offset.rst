@@ -1,6 +1,6 @@
-=============================
+===============================
 Sense amplifier offset too high
-=============================
+===============================
 
 The first sense amplifier, with a 1 um by 0.26 um input pair, showed 16.7 to
 18 mV of offset sigma over 16 mismatch samples at typical, against the 15 mV

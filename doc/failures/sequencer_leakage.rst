@@ -1,6 +1,6 @@
-==========================================
+===========================================
 Synthesised sequencer leaks beyond its line
-==========================================
+===========================================
 
 Asleep at fast, 1.32 V, 85 C, the synthesised sequencer draws 201 nA from VDD
 against the 60 nA line of the leakage budget (block run of power_control).

@@ -1,6 +1,6 @@
-==============================================
+==================================================
 Split bench lost one sample to its operating point
-==============================================
+==================================================
 
 In the CI run of commit d2ca4de, sample 28 of the split bench at sf could not
 find its operating point: dynamic and true gmin stepping, source stepping and

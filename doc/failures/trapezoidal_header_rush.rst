@@ -1,6 +1,6 @@
-==============================================
+===================================================
 Trapezoidal integration stops at the header turn-on
-==============================================
+===================================================
 
 With trapezoidal integration at reltol 1e-3, the reset_asleep bench stopped at
 18.5 ns (typ) and the retention bench at 46.3 ns (fast), both with 'timestep

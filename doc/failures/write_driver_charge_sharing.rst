@@ -1,6 +1,6 @@
-==============================================
+================================================
 Bitlines fall before the word line after a write
-==============================================
+================================================
 
 On a read that follows a write, both bitlines of the columns whose data input
 changed fell 69 to 89 mV between the clock edge and the word line (access
