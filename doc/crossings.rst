@@ -28,8 +28,8 @@ The res and cap corners reach the kit's cparasitic wire loads and the MIM
 decap of the header. The capacitances of the extracted array are plain
 capacitors from Magic's extraction and stay at their nominal values at every
 condition, so in the access and wake benches only the periphery's estimated
-loads move with the cap corner. The split bench keeps its column slice with
-estimated loads, so its bitlines and replica bitline follow the cap corner in
+loads move with the cap corner. The split bench keeps its column slice, with
+loads taken from the extraction as kit capacitors, so its bitlines and replica bitline follow the cap corner in
 full. The read SNM row is defined at 1.08 V, so snm ran at 1.08 V at the two
 1.20 V conditions as well.
 
@@ -50,7 +50,8 @@ Run                        Bench                             Deck setting at the
 cross_snm                  snm, DC sweep of one bitcell      gear, reltol 1e-4
 cross_snm30                snm, 30 samples at ff_hot_low     gear, reltol 1e-4
 cross_write_margin         write_margin                      gear, reltol 1e-4
-cross_split                split                             gear, reltol 1e-4, rshunt 1e12
+cross_split2               split, slice loads from the       gear, reltol 1e-4, rshunt 1e12
+                           extraction
 cross_access               access, power-up ramp with uic    gear, reltol 5e-4
 cross_access2              access, from the operating point  trapezoidal, reltol 5e-4, KLU
 cross_wake                 wake                              gear, reltol 3e-4
@@ -85,14 +86,10 @@ write_margin ff_capwcs  0 failed writes, written node 98.1 %,      cross_write_m
                         high side 1140 mV, write 82 ps
 write_margin ss_capbcs  0 failed writes, written node 98.2 %,      cross_write_margin           6.1
                         high side 1140 mV, write 136 ps
-split        ss_cold    split 371.6 mV, 0 sense errors,            cross_split                  35.6
-                        current ratio 0.744
-split        ff_hot_low split 380.5 mV, 0 sense errors,            cross_split                  37.5
-                        current ratio 0.804
-split        ff_capwcs  split 423.3 mV, 0 sense errors,            cross_split                  38.6
-                        current ratio 0.824
-split        ss_capbcs  split 426.7 mV, 0 sense errors,            cross_split                  40.4
-                        current ratio 0.804
+split        ss_cold    split 191.2 mV, 0 sense errors           cross_split2                 37.6
+split        ff_hot_low split 217.4 mV, 0 sense errors           cross_split2                 30.5
+split        ff_capwcs  split 224.8 mV, 0 sense errors           cross_split2                 35.6
+split        ss_capbcs  split 237.6 mV, 0 sense errors           cross_split2                 34.4
 access       ss_cold    2.002 ns, 0 errors, VDDP drop 2.73 %       cross_access                 284.9
 access       ff_hot_low 1.315 ns, 0 errors, VDDP drop 4.44 %       cross_access                 249.6
 access       ff_capwcs  1.042 ns, 0 errors, VDDP drop 4.12 %       cross_access                 292.8
