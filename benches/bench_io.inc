@@ -1,9 +1,7 @@
 * bench_io.inc  Bench supplies, input drivers and output loads around xdut
 
 * supplies through a small source resistance
-* An awake bench sets supply_start to 0 and powers up over the first nanosecond.
-.param supply_start={vdd}
-vvdd vdd_src 0 pwl(0 {supply_start} 1n {vdd})
+vvdd vdd_src 0 {vdd}
 rvdd vdd_src vdd 0.5
 rvdda vdda_src vdda 0.5
 vdrv vdrv 0 {vdd}

@@ -1,5 +1,8 @@
 * checkerboard_inverse  Inverse checkerboard written over the checkerboard and read back
 
+* Integration settings of this bench, checked against gear at reltol 1e-4
+.option method=trap reltol=1e-3 klu
+
 .include ../spice/sram16x16.sp
 .include bench_io.inc
 .include power_up.inc
@@ -7,5 +10,5 @@
 
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 .save v(clk) v(ready)
-.tran 0.1n {tstop} 0 0.5n uic
+.tran 0.1n {tstop} 0 0.5n
 .end

@@ -1,7 +1,8 @@
 * leakage  Sleep current of the whole macro with CLK running and with CLK held low
 
-* Runs with the configuration's gear at reltol 1e-4. Looser settings move the
-* clock's share, a difference of two currents of 460 nA, by 1.6 to 2.2 nA.
+* Runs at gear, reltol 1e-4. Looser settings move the clock's share, a
+* difference of two currents of 460 nA, by 1.6 to 2.2 nA.
+.option method=gear reltol=1e-4 klu
 
 .include ../spice/sram16x16.sp
 .include stimulus/leakage.inc

@@ -15,7 +15,7 @@ HIGH_NS = 5.0
 EDGE_NS = 0.1
 INPUT_DELAY_NS = 1.0     # inputs change this long after an edge
 SAMPLE_BEFORE_NS = 0.3   # Q is sampled this long before the next edge
-FIRST_ACCESS = 3         # first access after the reset released at 3 ns
+FIRST_ACCESS = 1         # edge 0 after the reset acts as edge m+1
 
 INPUTS = ["CE", "WE", "A0", "A1", "A2", "A3", *(f"D{c}" for c in range(BITS)), "PD"]
 
@@ -71,7 +71,7 @@ class Sequence:
         lines.append(pwl("vrst_n_in", "rst_n_in", self.rst_n))
         return lines
 
-    def checks(self):
+    def checks(self, total="errors"):
         lines = ["* read checks: Q sampled before the next edge, 1 for a wrong bit"]
         names = []
         for k, row, word in self.reads:
@@ -82,7 +82,7 @@ class Sequence:
                 lines.append(f".meas tran s{name} find v(q{c}) at={at:g}n")
                 lines.append(f".meas tran e{name} param='abs(s{name} - {expected}*vdd) > 0.3*vdd ? 1 : 0'")
                 names.append(f"e{name}")
-        lines += sums("errors", names)
+        lines += sums(total, names)
         return lines
 
 

@@ -1,5 +1,8 @@
 * power  Supply power at 100 MHz, alternating writes and reads of the checkerboard
 
+* Integration settings of this bench, checked against gear at reltol 1e-4
+.option method=trap reltol=5e-4 klu
+
 .include ../spice/sram16x16.sp
 .include bench_io.inc
 .include power_up.inc
@@ -7,5 +10,5 @@
 
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 .save v(clk) v(ready) i(vvdd) i(vvdda)
-.tran 0.1n {tstop} 0 0.5n uic
+.tran 0.1n {tstop} 0 0.5n
 .end

@@ -1,10 +1,6 @@
 * power_up.inc  Start of the awake benches, after bench_io.inc
 
-* Power-up over the first nanosecond with the cells set by .ic and uic,
-* because the whole macro's operating point stalls in gmin stepping.
-.param supply_start=0
-vvdda vdda_src 0 pwl(0 0 1n {vdda})
-
-* Trapezoidal integration stopped on node vdd at the power-up and at the
-* header's turn-on, so the awake benches run gear at reltol 5e-4.
-.option method=gear reltol=5e-4
+* Both rails start at their value and the deck starts from its operating
+* point, with the cells set by .ic and RST_N low, so the .tran takes no uic.
+* A ramp from 0 V stopped trapezoidal integration on node vdd.
+vvdda vdda_src 0 {vdda}

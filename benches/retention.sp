@@ -1,7 +1,7 @@
 * retention  Array supply lowered while asleep, restored, wake and all rows read
 
 * Integration settings of this bench, checked against gear at reltol 1e-4
-.option method=gear reltol=3e-4
+.option method=gear reltol=3e-4 klu
 
 .include ../spice/sram16x16.sp
 .include bench_io.inc

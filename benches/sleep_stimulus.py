@@ -9,18 +9,19 @@ from make_stimulus import (ROWS, BITS, EDGE_NS, Sequence, edge, checkerboard, ce
 
 
 def bench_pd_entry():
-    # The reset ends at 3 ns and edge 0 acts as edge m+1, so edge 1 could
-    # already take an access; edge 2 leaves one idle cycle.
+    # The reset ends at 3 ns and edge 0 acts as edge m+1, so edge 1 takes the
+    # first access. Edges 5 and 6 stay asleep, and the nodes are compared two
+    # edges after the clamps release.
     words = [checkerboard(row) for row in range(ROWS)]
-    sequence = Sequence(15)
-    sequence.access(2, 7, True, 0x1234)
+    sequence = Sequence(11)
+    sequence.access(1, 7, True, 0x1234)
     # a write on the edge that samples PD first is still accepted
-    sequence.access(3, 9, True, 0xBEEF)
-    sequence.pd(3, 9)
+    sequence.access(2, 9, True, 0xBEEF)
+    sequence.pd(2, 7)
     expected = list(words)
     expected[7], expected[9] = 0x1234, 0xBEEF
-    return [*sequence.sources(), *cell_ic(words), *storage_checks(expected, edge(14)),
-            f".param tstop={edge(14) + 1:g}n"]
+    return [*sequence.sources(), *cell_ic(words), *storage_checks(expected, edge(10)),
+            f".param tstop={edge(10) + 1:g}n"]
 
 
 SLEEP_STATE = {"sleep": 1, "clamp_n": 0, "grant": 0}
@@ -114,16 +115,16 @@ def bench_wake():
 
 def bench_retention():
     words = sleep_words()
-    sequence = Sequence(6 + ROWS + 1)
-    asleep(sequence, 4)
-    for k in range(4, 6):
+    sequence = Sequence(4 + ROWS + 1)
+    asleep(sequence, 2)
+    for k in range(2, 4):
         sequence.access(k, 0, False)
     for row in range(ROWS):
-        sequence.read(6 + row, row, words[row])
-    restore = [f"* array supply lowered while asleep, restored from {edge(1):g} ns to {edge(1) + 5:g} ns",
-               f"vvdda vdda_src 0 pwl(0 {{vdda_retain}} {edge(1):g}n {{vdda_retain}} {edge(1) + 5:g}n {{vdda}})"]
+        sequence.read(4 + row, row, words[row])
+    restore = [f"* array supply lowered while asleep, restored from {edge(0):g} ns to {edge(0) + 5:g} ns",
+               f"vvdda vdda_src 0 pwl(0 {{vdda_retain}} {edge(0):g}n {{vdda_retain}} {edge(0) + 5:g}n {{vdda}})"]
     return [*sequence.sources(), *restore, *sleep_ic(), *cell_ic(words, "vdda_retain"), *sequence.checks(),
-            f".param tstop={edge(6 + ROWS):g}n"]
+            f".param tstop={edge(4 + ROWS):g}n"]
 
 
 def bench_wake_reset():
@@ -132,10 +133,11 @@ def bench_wake_reset():
     RST_N is released synchronously by the system, so edge 4 acts as edge m+1
     and is refused, and edge 5 is the first access accepted. Writes to the
     all-ones row on edges 3 and 4 must be lost, and the writes to row 6 on
-    edges 5 and 6 must land.
+    edges 5 and 6 must land. Both rows are read back, and then every storage
+    node is compared.
     """
     words = sleep_words()
-    sequence = Sequence(9 + ROWS + 1)
+    sequence = Sequence(10)
     asleep(sequence, 3)
     sequence.rst_n = [(0.0, 1), (edge(4) - 11.0, 1), (edge(4) - 11.0 + EDGE_NS, 0),
                       (edge(4) - 1.0, 0), (edge(4) - 1.0 + EDGE_NS, 1)]
@@ -145,10 +147,12 @@ def bench_wake_reset():
         sequence.access(k, 6, True, 0x1234)
     expected = list(words)
     expected[6] = 0x1234
-    for row in range(ROWS):
-        sequence.read(9 + row, row, expected[row])
-    return [*sequence.sources(), *sleep_ic(), *cell_ic(words), *sequence.checks(), *rail_figures(),
-            f".param tstop={edge(9 + ROWS):g}n"]
+    sequence.read(7, 5, expected[5])
+    sequence.read(8, 6, expected[6])
+    return [*sequence.sources(), *sleep_ic(), *cell_ic(words), *sequence.checks("read_errors"),
+            *storage_checks(expected, edge(9), "cell_errors"),
+            ".meas tran errors param='read_errors + cell_errors'", *rail_figures(),
+            f".param tstop={edge(9) + 1:g}n"]
 
 
 def bench_reset_asleep():

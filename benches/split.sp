@@ -198,7 +198,7 @@ xc_precol pre_n 0 cparasitic c=25f
 * A shunt of 1e12 ohm on every node lets the operating point of every
 * mismatch sample converge (sf sample 28 failed without it). It draws about
 * 1 pA a node, nothing against the microamperes of a read.
-.option method=gear reltol=1e-4 rshunt=1e12
+.option method=gear reltol=1e-4 rshunt=1e12 klu
 
 * ==============================================================================
 * Measurement
@@ -207,7 +207,8 @@ xc_precol pre_n 0 cparasitic c=25f
 save xtiming.xlogic.wlen xtiming.xlogic.done_n clock vddp clkp wl3 wl0 rwl xtiming.clk_d xtiming.done wlen_n pre_n rbl sae bl0 blb0 bl1 blb1 sn0 snb0 sn1 snb1
 save @n.xcell0_3.xm5.nsg13_lv_nmos[ids] @n.xcell1_3.xm6.nsg13_lv_nmos[ids]
 save @n.xreplica.xr0.xm5.nsg13_lv_nmos[ids] @n.xreplica.xr1.xm5.nsg13_lv_nmos[ids]
-tran 10p 3n
+* Steps up to 100 ps in the quiet phases, against 10 ps from the output step alone
+tran 10p 3n 0 100p
 let half = v(vddp)[0] / 2
 meas tran t_sae when v(sae)=$&half rise=1
 meas tran t_rwl when v(rwl)=$&half rise=1
