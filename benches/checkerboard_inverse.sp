@@ -1,7 +1,7 @@
 * checkerboard_inverse  Inverse checkerboard written over the checkerboard and read back
 
 * Integration settings of this bench, checked against gear at reltol 1e-4
-.option method=trap reltol=1e-3 klu
+.option method=trap reltol=5e-4 klu
 
 .include ../spice/sram16x16.sp
 .include bench_io.inc

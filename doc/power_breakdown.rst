@@ -23,18 +23,29 @@ Periphery clock buffer             VDDP       xclkbuf
 CE and READY gate                  VDDP       xceand, xclampn
 CE and WE flip-flops               VDDP       xffce, xffwe
 Address flip-flops                 VDDP       xffa0 to xffa3
+Data clock gate                    VDDP       xdgate
 Data flip-flops                    VDDP       xffd0 to xffd15
-Timing control                     VDDP       xtiming
+Timing control                     VDDP       xtiming, split into clock delay, replica
+                                              detector, phase gates, replica word line
 Row decoder                        VDDP       xrows
 Column periphery                   VDDP       xcolumns, split into precharge, write
                                               drivers, sense amplifiers, output latches
 Array and replica column           VDDA       xarray
 Sequencer clock gate, sequencer    VDD        xgate, xsequencer inside xpower
 Header                             VDD        xheader, less the charge it delivers on VDDP
+Column n-wells                     VDD        the VDD pin of xcolumns
 ================================== ========== ==========================================
 
+Two leaf cells are split further by device, with the probes placed inside
+the cell's own netlist in the copied cells.spice, so that every instance
+carries them. control_logic is split into the SAE driver, the WLEN_N gate and
+driver, the WEN gate and driver and the PRE_N gate and driver. dout_latch is
+split into the input inverters on SN and SNB, the set and reset gates with
+the clamp inverter, the latch and the Q driver, summed over the 16 columns.
+
 A second set of probes sits in series with signal lines. The clock line CLKP
-has one branch a group of loads, and SAE, WEN, PRE_N and WLEN_N are probed
+has one branch a group of loads, the data clock DCLK has one into the data
+flip-flops, and SAE, WEN, PRE_N and WLEN_N are probed
 between the timing control and their loads (sense amplifiers, write drivers,
 precharge, output latches, wire loads and the row decoder). Each Q output is
 probed between its output latch and the pin. The positive charge through such
@@ -218,7 +229,10 @@ through signoff to obtain the deck and then the tool, about 25 CPU minutes in
 all. The tool writes the probed copy (sram16x16_probed.sp), the deck, its log,
 the raw file and the tables (power_breakdown.txt and .json) into build/pwr/.
 ``--no-sim`` rereads the last raw file, and ``--options`` replaces the deck's
-integration settings. The tool stops with an error when an instance on a rail
+integration settings. Without ``--options`` the tool keeps the deck's settings
+but drops klu, because the probed copy found no operating point under KLU.
+The raw file also holds the voltages of column 0, the timing lines and VDDP,
+for reading the waveforms of a cycle. The tool stops with an error when an instance on a rail
 belongs to no group, when a probe is missing from the raw file, or when the
 groups do not add up to the bench supplies within 1 %.
 
@@ -238,3 +252,154 @@ gave 287.6 uW at typ, with 2.75 pJ a read, 2.97 pJ a write and 0.38 pJ an idle
 cycle from VDD and VDDA together, and 16 Q toggles on every read (run
 me_power, ``signoff sim signoff/sram16x16.toml power --corner typ``, schematic,
 gear at reltol 5e-4). The breakdown was not run again on that circuit.
+
+6 Fourth attempt on the extracted array
+=======================================
+
+6.1 Starting point
+------------------
+
+With the array extracted from its layout, the power bench gave 305.7 uW at typ
+(read 2.89 pJ, write 3.21 pJ, idle 0.39 pJ a cycle, run pwr_power, ``signoff
+sim signoff/sram16x16.toml power --corner typ -j 1 --out
+build/signoff/pwr_power``). Its deck carried ``.option method=trap
+reltol=5e-4 klu`` after the signoff line ``.option seed=1 method=gear
+reltol=1e-4``, started from its operating point, and took 405.5 s of
+analysis. The breakdown of that deck (``python3 tools/power_breakdown.py --run
+build/signoff/pwr_power/spec/power/typ --out build/pwr --options
+'method=trap reltol=5e-4'``) gave 305.6 uW in 583.9 s. Every figure of this
+section is from the extracted array with the schematic netlists of every
+other block and their estimated wire loads.
+
+The breakdown put half of a read into the column periphery and a quarter into
+the phase gates of control_logic. The SAE driver took 0.34 pJ a read, of which
+0.28 pJ was the SAE line (sense amplifier isolation and foot devices and the
+latch gates of 16 columns). The precharge took 0.66 pJ a read against 0.33 pJ a
+write. A write restores one bitline from 0 V, which gives the bitline
+capacitance to VSS as about 14 fF. A read discharges the low bitline to about
+0.05 V and pulls the high one to 0.78 V through the 8.1 fF between them, which
+accounts for about 0.42 pJ. The remaining 0.23 pJ is the sense node that
+resolves to 0 V, restored through the bitline when SAE falls. In writes, the
+16 data flip-flops with their clock gate took 0.90 pJ and the write drivers
+0.65 pJ.
+
+6.2 Attempts
+------------
+
+The levers were first tried on copies of the typ deck of run pwr_power, with
+only the changed subcircuits replaced in its cells.spice, so that every
+attempt ran the same stimulus and settings (``ngspice -b run.sp`` in
+build/pwr_exp/NAME). The change taken into the design was then rerun through
+signoff. Attempts 4 and 5 change spice/sram16x16.sp and are not in the design.
+
+=== ============================================================ ========= ======= ======= ================================== ======
+No. Change                                                       Power     Read    Write   Run folder                         CPU
+                                                                 (uW)      (pJ)    (pJ)                                       (s)
+=== ============================================================ ========= ======= ======= ================================== ======
+0   none, extracted array                                        305.7     2.885   3.207   build/signoff/pwr_power            405.5
+1   sense amplifier input pair 1.2 um, foot 1.2 um, isolation    284.9     2.569   3.105   build/pwr_exp/e1                   433.9
+    0.6 um, latch input inverters 0.2/0.8 um, SAE driver 10 um
+2   1 with smaller latch gates and WLEN_N, WEN, PRE_N and SAE    274.3     2.404   3.060   build/pwr_exp/e4                   363.7
+    drivers
+3   2 with WLEN_N as a NAND2 of done_n (word line cut two        276.7     2.427   3.083   build/pwr_exp/e3                   393.4
+    stages sooner), dropped
+4   2 with the clock buffer a sg13g2_buf_2 and the data          251.8     2.747   2.271   build/pwr_exp/e56                  373.6
+    registers kit latches open in the low phase before a write
+5   2 with foot 0.8 um, isolation 0.45 um, SAE driver 4 um,      267.2     2.317   3.005   build/pwr_exp/e7                   319.4
+    WLEN_N and WEN drivers cut again
+5   taken into the schematics, through signoff                   267.2     2.317   3.005   build/signoff/pwr_r1_power         346.6
+6   5 with the clock buffer a sg13g2_buf_2                       262.4     2.268   2.963   build/pwr_exp/r1_e5                358.6
+7   5 with the data registers as latches                         248.7     2.702   2.253   build/pwr_exp/r1_e6                325.2
+8   5 with both                                                  244.3     2.661   2.205   build/pwr_exp/r1_e56               348.0
+=== ============================================================ ========= ======= ======= ================================== ======
+
+Read and write are the cycle energies from VDD and VDDA together. Every run
+has 16 Q toggles on every read and no wrong word. Attempt 3 is recorded as a
+design failure (faster word-line cut). Moving the data registers to latches
+moves their energy from the write window into the read window before it,
+because the latch opens in the low phase that ends the read cycle.
+
+6.3 Breakdown after the change
+------------------------------
+
+The breakdown of attempt 5 through signoff (``python3
+tools/power_breakdown.py --run build/signoff/pwr_r1_power/spec/power/typ --out
+build/pwr_r1``, trapezoidal at reltol 5e-4 without klu, 1,308.8 s on a loaded
+machine) gives 267.2 uW. The table below compares the parts that changed with
+the starting point.
+
+==================================== ======= ======= ======= =======
+Part                                 Read            Write
+------------------------------------ --------------- ---------------
+(pJ)                                 before  after   before  after
+==================================== ======= ======= ======= =======
+SAE driver and line                  0.342   0.158   0.000   0.000
+WLEN_N gate and driver               0.212   0.164   0.207   0.156
+WEN gate and driver                  0.002   0.002   0.208   0.153
+PRE_N gate and driver                0.124   0.116   0.120   0.111
+Precharge and equalise               0.658   0.493   0.325   0.262
+Sense amplifiers                     0.174   0.102   0.001   0.000
+Output latches, inside the latch     0.407   0.306   0.004   0.001
+Output latches, Q driver and Q loads 0.247   0.249   0.000   0.000
+All blocks, VDD and VDDA             2.895   2.325   3.217   3.018
+==================================== ======= ======= ======= =======
+
+The sense node is now about half as large (input pair of 1.2 by 0.3 um, load
+pair of 0.4 um, latch inverters of 0.2 and 0.8 um), so both its share of the
+precharge and the sense amplifier's own draw fell. The SAE line carries 2.6 um
+of gate a column against 5.8 um. Outside the changed cells only the write
+drivers moved, by 0.01 pJ a write, with the slower WEN edge.
+
+6.4 Rows checked
+----------------
+
+The locked rows that the change can move were rerun through signoff on the
+changed netlists, each at one corner, as listed below. The access and
+checkerboard decks carried trapezoidal integration at reltol 5e-4 and 1e-3
+with klu, and the split decks gear at reltol 1e-4 with klu.
+
+============================== ================================= ======= =============== ========
+Row                            Run                               Corner  Figure          CPU (s)
+============================== ================================= ======= =============== ========
+Read access (ns)               build/signoff/pwr_r1_access_typ   typ     1.309           203.1
+Read access (ns)               build/signoff/pwr_r1_access_slow  slow    2.139           197.9
+Bitline droop (mV)             both access runs                  typ,    0, 0
+                                                                 slow
+VDDP drop in the restore (%)   both access runs                  typ,    3.59, 3.14
+                                                                 slow
+Q held through a write         both access runs                  typ,    0, 0
+                                                                 slow
+Bitline split, 5 samples (mV)  build/signoff/pwr_r1_split_sf     sf      288.5 to 331.3  8 to 10
+Bitline split, 5 samples (mV)  build/signoff/pwr_r1_split_fs     fs      414.7 to 461.3  8 to 10
+Sense errors, 5 samples        both split runs                   sf, fs  0, 0
+Checkerboard, wrong bits       build/signoff/pwr_r1_checkerboard typ     0               490.7
+============================== ================================= ======= =============== ========
+
+The split bench holds the SAE and WEN gates of the 14 columns outside its
+slice as fixed capacitors of 125 and 105 fF, sized for the old gates. With
+the smaller SAE driver they make SAE slower in the bench than in the macro,
+so the split runs above are optimistic. The same decks with those capacitors
+scaled to the new gates (56 and 74 fF, build/pwr_exp/split_r1caps) give 220.1
+to 254.2 mV at sf and 302.6 to 340.6 mV at fs with no sense error, against
+181.8 to 209.9 mV and 239.7 to 271.0 mV before the change (runs
+pwr_split_sf_base and pwr_split_fs_base with the old capacitors). A slower SAE
+widens the split, so the margin of the split row grew. The access at slow is
+2.14 ns against the limit of 4 ns. The unchanged circuit was not rerun on the
+access bench, so no before figure is given. The input pair's
+offset was not simulated; 14 mV is the first cut's 10.9 mV scaled by the
+square root of the gate area.
+
+6.5 What is left
+----------------
+
+With the changes in the column periphery and control_logic alone, the row
+stays 17.2 uW (0.17 pJ a cycle) above the limit. The two levers in the top
+level bring it to 244.3 uW, 5.7 uW below the limit, on the copy of the deck:
+the clock buffer as a sg13g2_buf_2 (4.8 uW, since CLKP now carries only six
+flip-flops, the data gate and the timing control) and the 16 data registers
+as kit latches (sg13g2_dlhq_1) open while CLK is low and WE is high (18.5 uW).
+These two were not run through the access, split and checkerboard benches.
+The remaining parts are the bitline swing of a read (0.49 pJ), which only a
+faster word-line cut in row_nor and wl_driver can shorten, the write drivers
+(0.64 pJ a write), the Q outputs (0.25 pJ a read) and the clock and sequencer
+floor (0.39 pJ every cycle).

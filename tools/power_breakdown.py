@@ -28,6 +28,7 @@ TOP_GROUPS = [
     ("cegate", "CE and READY gate, CLAMP inverter", "VDDP", r"xceand|xclampn"),
     ("ffctrl", "CE and WE flip-flops", "VDDP", r"xffce|xffwe"),
     ("ffaddr", "Address flip-flops (4)", "VDDP", r"xffa\d+"),
+    ("dclkgate", "Data clock gate", "VDDP", r"xdgate"),
     ("ffdata", "Data flip-flops (16)", "VDDP", r"xffd\d+"),
     ("timing", "Timing control", "VDDP", r"xtiming|xtiming_wires"),
     ("rows", "Row decoder and word-line drivers", "VDDP", r"xrows|xrows_wires"),
@@ -49,8 +50,37 @@ POWER_GROUPS = [
     ("header", "Header (VDD)", r"xheader"),
 ]
 
+# Groups inside a subcircuit, probed in place so that every instance carries them
+# (subcircuit, rail, file, instances whose probes are read, groups by element name)
+INNER_SPLITS = [
+    ("timing_control", "VDDP", "run", ["xtiming"], [
+        ("delay", "Clock delay", r"xdelay"),
+        ("detect", "Replica precharge and detector", r"xdetect"),
+        ("logic", "Phase gates", r"xlogic"),
+        ("replica", "Replica word-line driver", r"xrnor|xrdrv|xrclamp"),
+    ]),
+    ("control_logic", "VDDP", "cells", ["xtiming.xlogic"], [
+        ("sae", "SAE driver", r"xmns\d|xmps\d"),
+        ("wlen", "WLEN_N gate and driver", r"xmnw\d|xmpw\d"),
+        ("wen", "WEN gate and driver", r"xmne\d|xmpe\d"),
+        ("pre", "PRE_N gate and driver", r"xmnp\d|xmpp\d"),
+    ]),
+    ("dout_latch", "VDDP", "cells", [f"xcolumns.xdl{bit}" for bit in range(16)], [
+        ("input", "Input inverters on SN and SNB", r"xm[1-4]"),
+        ("gates", "Set and reset gates, clamp inverter", r"xm(5|6|7|8|9|10|13|14|15|16)"),
+        ("latch", "Latch", r"xm(17|18|19|20|21|22|23|24|25|26)"),
+        ("qdrv", "Q driver", r"xm(27|28)"),
+    ]),
+]
+
+# Node voltages of one column and the timing lines, for reading the waveforms
+WAVEFORMS = ["xdut.bl0", "xdut.blb0", "xdut.xcolumns.sn0", "xdut.xcolumns.snb0", "xdut.sae",
+             "xdut.pre_n", "xdut.wen", "xdut.wlen_n", "xdut.rwl", "xdut.rbl", "xdut.clkp",
+             "xdut.xtiming.clk_d", "xdut.xtiming.done", "xdut.wl1", "xdut.wl2", "xdut.vddp"]
+
 # Clock and control lines split into the load each group presents
-CLOCK_LOADS = ["ffctrl", "ffaddr", "ffdata", "timing"]
+CLOCK_LOADS = ["ffctrl", "ffaddr", "dclkgate", "timing"]
+CLOCK_LABELS = ["CE and WE flip-flops", "address flip-flops", "data clock gate", "timing control"]
 CONTROL_LINES = ["SAE", "WEN", "PRE_N", "WLEN_N"]
 
 
@@ -135,6 +165,26 @@ def probed_columns(lines):
     return body, supplies
 
 
+def split_in_place(lines, subckt, rail, groups):
+    """Give each group of a subcircuit its own rail node behind a probe, ports unchanged."""
+    start, end = find_subckt(lines, subckt)
+    body = [lines[start]]
+    body += [f"vp_{key} {rail} {rail}_{key.upper()} 0" for key, _, _ in groups]
+    for line in lines[start + 1:end]:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        group = group_of(words[0], groups, 2)
+        if group is None:
+            if any(word.upper() == rail for word in words[1:]):
+                raise BreakdownError(f"{subckt}: {words[0]} on {rail} belongs to no group")
+            body.append(line)
+            continue
+        body.append(" ".join(swap(words, rail, f"{rail}_{group[0].upper()}")))
+    body.append(lines[end])
+    return lines[:start] + body + lines[end + 1:]
+
+
 def probed_power_control(lines):
     start, end = find_subckt(lines, "power_control")
     ports = lines[start].split()[2:]
@@ -174,12 +224,16 @@ def probed_top(lines, column_supplies, power_supplies):
         key = node.split("_", 1)[1].lower()
         body.append(f"vp_{key} VDD {node} 0")
         probes.append(f"vp_{key}")
+    body.append("vp_colwell VDD VDD_COLWELL 0")
+    probes.append("vp_colwell")
 
     body.append("")
     body.append("* clock line, one branch a group of loads")
     for key in CLOCK_LOADS:
         body.append(f"vk_{key} CLKP CLKP_{key.upper()} 0")
         probes.append(f"vk_{key}")
+    body.append("vk_dclk DCLK DCLK_FFDATA 0")
+    probes.append("vk_dclk")
     body.append("")
     body.append("* control lines, probed between the timing control and their loads")
     for line_name in CONTROL_LINES:
@@ -196,6 +250,7 @@ def probed_top(lines, column_supplies, power_supplies):
         instance = words[0]
         if instance.lower() == "xcolumns":
             words = swap(words, "VDDP", " ".join(column_supplies))
+            words = swap(words, "VDD", "VDD_COLWELL")
             words[-1] = "column_io_probed"
             seen.add("xcolumns")
         elif instance.lower() == "xpower":
@@ -214,6 +269,8 @@ def probed_top(lines, column_supplies, power_supplies):
             words = swap(words, rail, f"{rail}_{key.upper()}")
             if key in CLOCK_LOADS:
                 words = swap(words, "CLKP", f"CLKP_{key.upper()}")
+            if key == "ffdata":
+                words = swap(words, "DCLK", "DCLK_FFDATA")
             if instance.lower() == "xtiming":
                 for line_name in CONTROL_LINES:
                     words = swap(words, line_name, f"{line_name}_DRV")
@@ -236,11 +293,22 @@ def write_deck(run_dir, out_dir, options):
         if not os.path.isfile(path):
             raise BreakdownError(f"{path}: missing, run the power bench first")
     os.makedirs(out_dir, exist_ok=True)
-    shutil.copy(cells, os.path.join(out_dir, "cells.spice"))
     shutil.copy(spiceinit, os.path.join(out_dir, ".spiceinit"))
 
+    with open(cells) as handle:
+        cell_lines = joined_lines(handle.read())
     with open(run_sp) as handle:
         lines = joined_lines(handle.read())
+    original = list(lines)
+    inner_probes = []
+    for subckt, rail, where, instances, groups in INNER_SPLITS:
+        if where == "cells":
+            cell_lines = split_in_place(cell_lines, subckt, rail, groups)
+        else:
+            lines = split_in_place(lines, subckt, rail, groups)
+        inner_probes += [f"{instance}.vp_{key}" for instance in instances for key, _, _ in groups]
+    with open(os.path.join(out_dir, "cells.spice"), "w") as handle:
+        handle.write("\n".join(cell_lines) + "\n")
     columns, column_supplies = probed_columns(lines)
     power, power_supplies = probed_power_control(lines)
     top, probes = probed_top(lines, column_supplies, power_supplies)
@@ -255,7 +323,13 @@ def write_deck(run_dir, out_dir, options):
     if options:
         deck = [f".option seed=1 {options}" if line.lower().startswith(".option") else line
                 for line in deck]
-    saves = [f"i(v.xdut.{probe})" for probe in probes]
+    else:
+        # The probed copy's operating point failed under KLU (singular matrix at a
+        # probe branch) and converges with the default solver, so KLU is dropped.
+        deck = [" ".join(word for word in line.split() if word.lower() != "klu")
+                if line.lower().startswith(".option") else line for line in deck]
+    saves = [f"i(v.xdut.{probe})" for probe in probes + inner_probes]
+    saves += [f"v({node})" for node in WAVEFORMS]
     saves += [f"i(v.xdut.xcolumns.vq{bit})" for bit in range(16)]
     saves += ["i(vvdd)", "i(vvdda)"]
     ends = [index for index, line in enumerate(deck) if line.strip().lower() == ".end"]
@@ -267,7 +341,7 @@ def write_deck(run_dir, out_dir, options):
     path = os.path.join(out_dir, "power_breakdown.sp")
     with open(path, "w") as handle:
         handle.write("\n".join(deck) + "\n")
-    return path, lines
+    return path, original
 
 
 # ------------------------------------------------------------------------------
@@ -390,17 +464,31 @@ def breakdown(raw, spans, vdd, vdda):
                   for kind in spans}
     column_total = {kind: sum(energy[kind] for _, _, energy in columns) for kind in spans}
 
-    rows = blocks[:7] + [("columns", "Column periphery", column_total)] + blocks[7:]
+    split = [key for key, _, _ in blocks].index("array")
+    rows = blocks[:split] + [("columns", "Column periphery", column_total)] + blocks[split:]
     rows += [("clkgate", "Sequencer clock gate (VDD)", power["clkgate"]),
              ("sequencer", "Sequencer (VDD)", power["sequencer"]),
-             ("header", "Header, own (VDD less VDDP)", header_own)]
+             ("header", "Header, own (VDD less VDDP)", header_own),
+             ("colwell", "Column n-wells on VDD", cycle_energy(time, probe("vp_colwell"), spans, vdd))]
+
+    inner = []
+    for subckt, _, _, instances, groups in INNER_SPLITS:
+        parts = []
+        for key, label, _ in groups:
+            energy = {kind: 0.0 for kind in spans}
+            for instance in instances:
+                part = cycle_energy(time, probe(f"{instance}.vp_{key}"), spans, vdd)
+                for kind in spans:
+                    energy[kind] += part[kind]
+            parts.append((key, label, energy))
+        inner.append((subckt, len(instances), parts))
 
     bench = {kind: -cycle_energy(time, raw["i(vvdd)"], spans, vdd)[kind]
              - cycle_energy(time, raw["i(vvdda)"], spans, vdda)[kind] for kind in spans}
 
     lines = [(f"clk_{key}", f"Clock line into {label}", cycle_energy(time, probe(f"vk_{key}"), spans, vdd, True))
-             for key, label in zip(CLOCK_LOADS, ["CE and WE flip-flops", "address flip-flops",
-                                                   "data flip-flops", "timing control"])]
+             for key, label in zip(CLOCK_LOADS, CLOCK_LABELS)]
+    lines.append(("clk_ffdata", "Data clock into data flip-flops", cycle_energy(time, probe("vk_dclk"), spans, vdd, True)))
     lines += [(f"line_{name.lower()}", f"{name} line load", cycle_energy(time, probe(f"vs_{name.lower()}"),
                                                                          spans, vdd, True))
               for name in CONTROL_LINES]
@@ -413,7 +501,7 @@ def breakdown(raw, spans, vdd, vdda):
         for kind in spans:
             q_energy[kind] += energy[kind]
     lines.append(("line_q", "Q outputs and their loads (16)", q_energy))
-    return rows, columns, lines, bench
+    return rows, columns, inner, lines, bench
 
 
 # ------------------------------------------------------------------------------
@@ -476,7 +564,7 @@ def main():
         raw = read_raw(os.path.join(args.out, "power_breakdown.raw"))
         spans = windows(lines)
         vdd, vdda = parameter(lines, "vdd"), parameter(lines, "vdda")
-        rows, columns, loads, bench = breakdown(raw, spans, vdd, vdda)
+        rows, columns, inner, loads, bench = breakdown(raw, spans, vdd, vdda)
         toggles = q_toggles(raw, spans, vdd)
     except BreakdownError as error:
         print(f"power_breakdown: {error}", file=sys.stderr)
@@ -490,6 +578,10 @@ def main():
     report += table("Column periphery (pJ) and share of the column total", columns,
                     {kind: sum(energy[kind] for _, _, energy in columns) for kind in KINDS})
     report.append("")
+    for subckt, count, parts in inner:
+        report += table(f"Inside {subckt}, {count} instance{'s' if count > 1 else ''} (pJ) and share", parts,
+                        {kind: sum(energy[kind] for _, _, energy in parts) for kind in KINDS})
+        report.append("")
     report += table("Charge drawn into line loads, as supply energy (pJ)", loads)
     report.append("")
     report.append(f"Windows: {', '.join(f'{kind} {len(spans[kind])}' for kind in KINDS)}; "
@@ -508,7 +600,7 @@ def main():
             failed = True
 
     with open(os.path.join(args.out, "power_breakdown.json"), "w") as handle:
-        json.dump({"deck": deck, "windows": spans, "blocks": rows, "columns": columns,
+        json.dump({"deck": deck, "windows": spans, "blocks": rows, "columns": columns, "inner": inner,
                    "lines": loads, "supplies": bench, "q_toggles": int(toggles)}, handle, indent=1)
     with open(os.path.join(args.out, "power_breakdown.txt"), "w") as handle:
         handle.write("\n".join(report) + "\n")
