@@ -141,8 +141,8 @@ xarray_wires bl0 bl1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 blb0 blb1 0 0 0 0 0 0 0 0 0 0 0
 xc_sae    sae   0 cparasitic c=10f
 xc_wen    wen   0 cparasitic c=10f
 xc_pre    pre_n 0 cparasitic c=10f
-xc_saecol sae   0 cparasitic c=56f
-xc_wencol wen   0 cparasitic c=74f
+xc_saecol sae   0 cparasitic c=125f
+xc_wencol wen   0 cparasitic c=105f
 xc_precol pre_n 0 cparasitic c=25f
 
 * ==============================================================================

@@ -88,12 +88,11 @@ sequencer and header sizing notes.
 4 Characteristics
 =================
 
-Every figure below comes from a transient of the schematic netlists with
-estimated wire loads, in the CI run of commit b129cec on 2026-12-24
-(``.ci/run`` on a clean clone with an empty HOME, ``signoff run
-signoff/sram16x16.toml``, SIGNOFF OPEN). No figure comes from the model or an
-extracted layout yet. Rows with samples give the worst of 30 mismatch
-samples.
+Every figure below comes from a transient of the macro with the array
+extracted from its layout (capacitance only) and the periphery schematic, in
+the CI run of commit a9d1d80 on 2026-12-24 (``.ci/run`` on a clean clone with
+an empty HOME). No figure comes from the model. Rows with samples give the
+worst of 30 mismatch samples. That run carried a smaller sense amplifier, output latch and control drivers, which gave one sense error at slow (sample 9 of 150) and were taken back afterwards (failure note on the sense amplifier shrink). The committed design has not been through a whole CI run since. Its power, 306 uW, is signoff sim run pwr_power, and ten split samples at slow gave no sense error (run rev_split_slow).
 
 The rows of the specification are listed below.
 
@@ -101,23 +100,27 @@ The rows of the specification are listed below.
 Row                                        Limit        typ    slow   fast   sf     fs
 ========================================== ============ ====== ====== ====== ====== ======
 Checkerboard over its inverse, wrong bits  0            0      0      0      0      0
-Read access, schematic array (ns)          at most 4    1.25   2.02   0.83   1.56   1.63
-Bitline split at SAE (mV)                  at least 100 446    367    490    325    464
-Sense amplifier errors                     0            0      0      0      0      0
-Read SNM at 1.08 V (mV)                    at least 100 165    177    156    208    117
-Wake-up to first correct data (ns)         at most 40   31.0   31.7   30.6   31.3   31.4
-Power-down leakage, 85 C (nA)              at most 384                448
-Power at 100 MHz (uW)                      at most 250  288
-Retention at 0.8 V, wrong bits (stretch)   0            note   0      0      0      0
+Read access, extracted array (ns)          at most 4    1.31   2.14   0.86   1.63   1.71
+Bitline split at SAE (mV)                  at least 100 285    226    327    206    293
+Sense amplifier errors                     0            0      1      0      0      0
+Wake-up to first correct data (ns)         at most 40   31.0   31.8   30.6   31.4   31.4
+Power-down leakage, 85 C (nA)              at most 384                425
+Power at 100 MHz (uW)                      at most 250  306
+Retention at 0.8 V, wrong bits (stretch)   0            0      0      0      0      0
 ========================================== ============ ====== ====== ====== ====== ======
 
-The retention run at typ did not finish within the bench's 30 minutes, so
-that corner has no figure. The leakage of 448 nA splits into 305 nA of array
+The read SNM row is judged on the bitcell schematic, which this run did not
+change, and its figures are those of the CI run of commit b129cec: 165, 177,
+156, 208 and 117 mV. The leakage of 425 nA splits into 283 nA of array
 (VDDA), 22 nA through the header and 121 nA of sequencer, clock gate and
-header driver on VDD. The power run reads 2.75 pJ a read, 2.97 pJ a write and
-0.38 pJ an idle cycle, with all 16 Q bits toggling on every read.
+header driver on VDD. In that run the power bench read 267 uW, 2.32 pJ a read and 2.94 pJ a write
+from VDD, with all 16 Q bits toggling on every read. The split fell from the
+earlier 325 to 490 mV once the slice took the extracted bitline loads, of
+which 8.1 fF lie between the two lines of a column.
 
-The project's own rows, one or more for each review finding, are listed below.
+The project's own rows, one or more for each review finding, are listed below
+as the CI run of commit b129cec gave them on the schematic array. The run of
+commit a9d1d80 met every one of them, with a VDDP drop of 3.07 to 4.08 %.
 
 ========================================== ============ ====== ====== ====== ====== ======
 Row                                        Limit        typ    slow   fast   sf     fs
@@ -149,6 +152,10 @@ bitcell_sizing.rst       Bitcell, replica cell and column periphery
 replica_timing.rst       Replica column, detector and read path delays
 header_sizing.rst        Header, decap and wake ramp
 sequencer.rst            Sequencer, clock gate and reset
+array_layout.rst         Drawn array, its checks and extracted capacitance
+power_breakdown.rst      Cycle energy by block and the power attempts
+simulation_time.rst      Integration settings and CPU time of the benches
+crossings.rst            Shortest benches at the crossing conditions
 design_review.rst        Review findings and the rows that cover them
 failures/                One note for each design failure met, cause and fix
 ======================== ========================================================
@@ -187,6 +194,8 @@ leakage         Sleep current with CLK running and with CLK held low
 power           Alternating writes and reads at 100 MHz, every D bit and every Q bit
                 changing each time, cycle energies from VDD and VDDA
 retention       As wake, with VDDA lowered while asleep, all 16 rows read
+array_swing     Extracted array alone, word line 3 and RWL raised, the smallest main
+                bitline swing when RBL falls through 0.55 of VDD
 =============== ====================================================================
 
 7 Simulation time
@@ -195,20 +204,28 @@ retention       As wake, with VDDA lowered while asleep, all 16 rows read
 The CPU time of every ngspice run of the last whole CI run, by bench, is
 printed by ``.ci/run`` (tools/cpu_table.py) and kept in the simulation time
 note, with the integration settings of each bench and the runs that chose
-them. The awake benches run gear at reltol 5e-4, the split bench gear at
-1e-4, and the sleep benches gear at 3e-4 (leakage at 1e-4), because
-trapezoidal integration stopped on node vdd at the power-up and at the
-header's turn-on. No checkerboard pass took more than 20 CPU minutes.
+them. The awake benches start from their operating point with the cells set
+by .ic and run the trapezoidal rule at reltol 5e-4 under KLU. The sleep
+benches run gear at 3e-4 and the leakage and split benches gear at 1e-4.
 
-8 Open items
+8 Layout and crossings
+======================
+
+The array with its replica and dummy columns is drawn by a Magic script and
+signed off alone by signoff/sram_array.toml, with the kit's DRC and LVS and
+the bitline swing at the replica trip (array layout note). Every macro bench
+simulates this array as extracted, with capacitance only. The periphery is
+not drawn. Each block's shortest bench was also run outside CI at ss and
+-40 C, at ff, 1.08 V and 85 C, and with the passives against the transistors
+(crossings note). Every row held there, with the lowest read SNM of 103.7 mV
+at ff, 1.08 V, 85 C. The sleeping macro has no operating point at ss and
+-40 C, so that wake run needed a node shunt and is listed as open.
+
+9 Open items
 ============
 
 The rows and parts still open are listed in signoff/pending, which CI prints.
-The array is drawn by layout/sram_array.tcl and passes Magic's own DRC and
-the project's LU.b and wide-metal measurement, but its schematic does not yet
-match it and the kit's DRC, LVS and extraction have not run, so the read
-access row of the specification is held on the schematic by the project row
-read_access_schematic. The model, the sequencer's logic bench, reset test and
-flow, and the planted faults are not built yet. Power-down leakage and power
-at 100 MHz miss their limits after three recorded attempts each, with their
-best figures on the pending list.
+Power-down leakage and power at 100 MHz miss their limits after four recorded
+attempts each, with their best figures and the analysis on the pending list.
+The model of the macro, the sequencer's logic bench, reset test and flow, and
+the planted faults in the model and the logic are not built yet.

@@ -22,25 +22,21 @@ sram16x16 is a single-port synchronous SRAM hard macro of 16 words by 16 bits fo
 
 ## 2 Results
 
-Every figure below is from transistor-level transients of the schematic netlists with estimated wire loads, in the CI run of commit b129cec on 2026-12-24 (`.ci/run` on a clean clone, `signoff run signoff/sram16x16.toml`, SIGNOFF OPEN). No figure comes from the model or an extracted layout yet. Rows with samples give the worst of 30 mismatch samples.
+Every figure below is from transistor-level transients in the CI run of commit a9d1d80 on 2026-12-24 (`.ci/run` on a clean clone, `signoff run` on both configurations). The array is the extracted layout in every macro bench, and the periphery is schematic. No figure comes from the model. Rows with samples give the worst of 30 mismatch samples. That run carried a smaller sense amplifier, output latch and control drivers, which gave one sense error at slow (sample 9 of 150) and were taken back afterwards (failure note on the sense amplifier shrink). The committed design has not been through a whole CI run since. Its power, 306 uW, is signoff sim run pwr_power, and ten split samples at slow gave no sense error (run rev_split_slow).
 
 | Row | Limit | typ | slow | fast | sf | fs | Status |
 |---|---|---|---|---|---|---|---|
 | Checkerboard over its inverse, wrong bits | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| Inverse over the checkerboard, wrong bits | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| Read access CLK to Q, schematic array (ns) | at most 4 | 1.25 | 2.02 | 0.83 | 1.56 | 1.63 | met on schematic, extracted row pending |
-| Bitline split at SAE (mV) | at least 100 | 446 | 367 | 490 | 325 | 464 | met |
-| Sense errors | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| Read SNM at 1.08 V (mV) | at least 100 | 165 | 177 | 156 | 208 | 117 | met |
-| Wake-up to first correct data (ns) | at most 40 | 31.0 | 31.7 | 30.6 | 31.3 | 31.4 | met |
-| Power-down leakage, fast, 85 C (nA) | at most 384 | | | 448 | | | missed after three attempts, pending |
-| Power at 100 MHz, every Q and D toggling (uW) | at most 250 | 288 | | | | | missed after three attempts, pending |
+| Read access CLK to Q, extracted array (ns) | at most 4 | 1.31 | 2.14 | 0.86 | 1.63 | 1.71 | met |
+| Bitline split at SAE (mV) | at least 100 | 285 | 226 | 327 | 206 | 293 | met |
+| Sense errors | 0 | 0 | 1 | 0 | 0 | 0 | missed at slow, cells taken back, not rerun in CI |
+| Wake-up to first correct data (ns) | at most 40 | 31.0 | 31.8 | 30.6 | 31.4 | 31.4 | met |
+| Power-down leakage, fast, 85 C (nA) | at most 384 | | | 425 | | | missed after four attempts, pending |
+| Power at 100 MHz, every Q and D toggling (uW) | at most 250 | 306 | | | | | missed after four attempts, pending |
 | Model access error (%) | at most 10 | | | | | | not built, pending |
-| Retention at 0.8 V, wrong bits (stretch) | 0 | not finished in 30 min | 0 | 0 | 0 | 0 | stretch |
+| Retention at 0.8 V, wrong bits (stretch) | 0 | 0 | 0 | 0 | 0 | 0 | stretch |
 
-The project's own rows (bitline droop, VDDP drop in the restore, Q held through a write, failed writes, the written node, VDDP at the wake, the wake by RST_N, entry and wake, the sleep clock current and RST_N asleep) are all met; the datasheet gives them by corner. The array is drawn by layout/sram_array.tcl, which passes Magic's own DRC and the project's LU.b and wide-metal measurement (largest N+ distance to a substrate tie 1.69 um), but it has not been through the kit's DRC, LVS and extraction yet.
-
-The CI run took 2,637 s of wall time on 8 cores and about 310 CPU minutes of ngspice, against a budget of 160; doc/simulation_time.rst gives the table by bench.
+The read SNM row and the project's own rows are given by corner in the datasheet. The drawn array passes the kit's DRC and LVS and its bitline swing row in signoff/sram_array.toml (doc/array_layout.rst). The CPU time of the run, by bench, is in doc/simulation_time.rst.
 
 ## 3 Use
 
