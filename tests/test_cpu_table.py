@@ -66,3 +66,14 @@ def test_garbled_time_fails(tmp_path):
 def test_missing_or_empty_folder_fails(tmp_path):
     assert run_tool(tmp_path / "nothing").returncode != 0
     assert "no run.log" in run_tool(tmp_path).stderr
+
+
+def test_fault_log_of_signoff_is_no_run(tmp_path):
+    write_run(tmp_path, "sram16x16", "split", "typ", [60.0])
+    fault = tmp_path / "sram16x16" / "faults" / "planted"
+    fault.mkdir(parents=True)
+    (fault / "run.log").write_text("signoff 1.6c: sram16x16\nFAIL  spec\n")
+    write_run(fault / "run", "sram16x16", "snm", "fs_sample_1", [30.0])
+    result = run_tool(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert row(result.stdout, "spec/split")[2] == "1"

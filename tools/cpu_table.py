@@ -34,6 +34,9 @@ def bench_of(log, top):
 def table(top):
     runs = defaultdict(list)
     for log in sorted(top.rglob("run.log")):
+        # signoff's own log of a fault run is no ngspice run; those sit under spec/
+        if "spec" not in log.relative_to(top).parts[:-1]:
+            continue
         runs[bench_of(log, top)].append(run_seconds(log))
     if not runs:
         raise ValueError(f"{top}: no run.log found")
