@@ -186,8 +186,9 @@ write_margin    Both values written into one bitcell through the write driver, t
                 high-side bitline and the written node at the word-line fall
 wake            From a settled sleep, PD falling just after an edge, all-ones read
 wake_reset      Wake by a one-period RST_N pulse released 1 ns before an edge;
-                writes on the next two edges refused, later ones accepted, all
-                rows read, VDDP when CLAMP falls
+                writes on the next two edges refused, later ones accepted, rows
+                5 and 6 read and all 256 storage nodes compared, VDDP when CLAMP
+                falls
 reset_asleep    RST_N pulsed while asleep with PD high, SLEEP must return
 pd_entry        Last write and a write on edge n, entry, wake, 256 storage nodes
 leakage         Sleep current with CLK running and with CLK held low

@@ -2,18 +2,213 @@
 Simulation time
 =================
 
-1 Sleep benches
-===============
+1 Settings by bench
+===================
 
-Each sleep bench carries its own ``.option`` line after the configuration's
-``method=gear reltol=1e-4``, and the later line takes effect. The settings were
-chosen as the cheapest that keep the bench's figures within 1 % of the run at
-gear, reltol 1e-4, or on the pessimistic side by at most 5 %, with the counts of
-wrong bits unchanged. Each bench was run once in both settings at its worst
-corner, on the schematic netlists, with ``signoff sim signoff/sram16x16.toml
-BENCH --corner CORNER -j 1 --out build/signoff/RUN``. CPU seconds are the
-'Total analysis time' at the end of each run.log, on a machine shared with
-other runs.
+Each bench carries its own ``.option`` line, which takes effect over the
+configuration's ``method=gear reltol=1e-4``. Every whole-macro bench and the
+split bench solve with KLU, which ngspice 45 offers but does not use unless
+asked. The one bench run with and without it gave the same figure, in half
+the time (section 3). The benches use the settings below.
+
+=================== ================= ==================== ====================
+Bench               Start             Integration          Largest step
+=================== ================= ==================== ====================
+checkerboard        awake OP          trap, reltol 5e-4    0.5 ns
+checkerboard_inv.   awake OP          trap, reltol 5e-4    0.5 ns
+access              awake OP          trap, reltol 5e-4    0.5 ns
+power               awake OP          trap, reltol 5e-4    0.5 ns
+split               OP                gear, reltol 1e-4    100 ps
+wake, pd_entry      sleep OP          gear, reltol 3e-4    0.5 ns
+retention           sleep OP          gear, reltol 3e-4    0.5 ns
+wake_reset          sleep OP          gear, reltol 3e-4    0.5 ns
+reset_asleep        sleep OP          gear, reltol 3e-4    0.5 ns
+leakage             sleep OP          gear, reltol 1e-4    0.5 ns
+snm, write_margin   own               gear, reltol 1e-4    own
+=================== ================= ==================== ====================
+
+The awake benches start from an operating point with both rails at their
+value, every storage node set by .ic and RST_N low until 3 ns, so the .tran
+takes no uic. Edge 0 then acts as edge m+1 and edge 1 takes the first access.
+With the extracted array and KLU the operating point converges through
+dynamic gmin stepping in 316 iterations and 56 CPU s at typ, and it converged
+at every corner in the runs below, where it had stalled before (failure note
+on the awake operating point). The earlier power-up from 0 V stopped
+trapezoidal integration on node vdd at fast at 0.57 ns, and at 0.48 ns with
+damping (xmu 0.3), and it is no longer used.
+
+2 Shorter sequences
+===================
+
+The stimulus generators were changed so that no bench spends cycles that its
+checks do not need. Each check is kept, with the changes below.
+
+============== ======== ======== =================================================
+Bench          Before   Now      Change
+============== ======== ======== =================================================
+checkerboard   355 ns   335 ns   First access on edge 1 instead of edge 3
+access         105 ns   85 ns    Same
+power          215 ns   195 ns   Same
+pd_entry       146 ns   106 ns   Writes on edges 1 and 2, asleep for three periods
+                                 instead of four, nodes compared two edges after
+                                 m+1 instead of four
+retention      225 ns   205 ns   VDDA restored from 5 to 10 ns, wake request after
+                                 edge 1, all 16 rows read as before
+wake_reset     255 ns   96 ns    Rows 5 and 6 read, then all 256 storage nodes
+                                 compared, in place of reading all 16 rows
+============== ======== ======== =================================================
+
+The wake_reset figure is now the sum of the read errors and the storage node
+errors. Row 5 must keep the all-ones word that the refused writes tried to
+clear, and row 6 must hold the accepted word, and both are read through the
+periphery after the wake. The other 14 rows are compared at their storage
+nodes, which checks every cell directly.
+
+3 Comparisons on the extracted array
+====================================
+
+Each setting was compared with gear at reltol 1e-4 at the bench's worst
+corner, with ``signoff sim CONFIG BENCH --corner CORNER -j 1 --out
+build/signoff/RUN``. The reference and test decks of one pair differ only in
+their ``.option`` line. The reference decks live in build/cpu/decks and are
+run through build/cpu/cpu.toml, which includes the project's configuration.
+CPU seconds are the 'Total elapsed time' at the end of each run.log, on a
+machine shared with up to twelve other ngspice runs. Two runs of one pair
+always share a circuit. The control logic, sense amplifier and output latch
+were resized while these runs were made (commit a9d1d80), after the access,
+checkerboard sf and reset_asleep pairs and before the others, and the split
+pair predates the resized SAE and WEN loads of its slice. All figures are
+from the extracted array with the other blocks as schematics. The KLU run of
+reset_asleep and the short trials named below were made by hand with
+ngspice on copies of signoff's run.sp in build/cpu/hand.
+
+============= ====== ==================== ============================== ====== ====================
+Bench         Corner Settings             Figures                        CPU s  Run
+============= ====== ==================== ============================== ====== ====================
+access        slow   gear 1e-4, SPARSE    2.0403 ns, VDDP drop 3.3656 %  1090   cpu_acc_slow_g1
+access        slow   gear 5e-4, KLU       2.0667 ns (+1.30 %), 3.3239 %  245    cpu_acc_slow_g5
+                                          (-1.24 %)
+access        slow   trap 5e-4, KLU       2.0624 ns (+1.08 %), 3.3705 %  194    cpu_acc_slow_t5
+                                          (+0.15 %)
+checkerboard  sf     gear 1e-4, KLU       0 wrong bits                   1472   cpu_cb_sf_g1
+checkerboard  sf     trap 1e-3, KLU       0 wrong bits                   525    cpu_cb_sf_t1
+checkerboard  sf     trap 1e-3, trtol 20  stopped at 60.7 ns on vdd      201
+checkerboard  fs     trap 1e-3, KLU       inverse pass stopped at        328    cpu_cbi_fs_t1
+                                          206.4 ns on vdd
+checkerboard  fs     trap 5e-4, KLU       inverse pass, 0 wrong bits     580    cpu_cbi_fs_t5
+checkerboard  fs     gear 5e-4, KLU       inverse pass, 0 wrong bits     777    cpu_cbi_fs_g5
+power         typ    gear 1e-4, KLU       262.58 uW                      798    cpu_pow_typ_g1
+power         typ    trap 5e-4, KLU       267.21 uW (+1.76 %)            397    cpu_pow_typ_t5b
+split         sf     gear 1e-4, SPARSE,   29 samples, 272.9 mV smallest, 449    cpu_split_sf_old
+                     10 ps largest step   sample 30 failed
+split         sf     gear 1e-4, KLU,      30 samples, 273.5 mV smallest, 248    cpu_split_sf_new
+                     100 ps largest step  0 sense errors, each within
+                                          0.22 %
+reset_asleep  typ    gear 3e-4, SPARSE    9.94609 ns                     283    cpu_ra_typ_g3
+reset_asleep  typ    gear 3e-4, KLU       9.94609 ns                     135    build/cpu/hand
+============= ====== ==================== ============================== ====== ====================
+
+Gear at 5e-4, the setting of the awake benches until now, moved the VDDP drop
+by 1.24 % to the optimistic side, so it would have failed the rule for the
+access bench. Trapezoidal integration at 5e-4 keeps both access figures
+within the rule (the access 1.08 % longer, the drop 0.15 % larger) at 18 % of
+the reference's time. The power bench at trap 5e-4 reads 1.76 % more power,
+on the pessimistic side of the 250 uW limit.
+
+The checkerboard at trap 1e-3 counted the same wrong bits as gear at 1e-4,
+but its inverse pass at fs stopped on node vdd (failure note on looser
+trapezoidal settings), so both passes run at trap 5e-4, which costs about
+25 % more (section 4). The folder of the run at trtol 20 was removed, so that row names no
+run.
+
+The split deck's largest step was the 10 ps output step, because ngspice caps
+the step at the output step when no maximum is given. At 100 ps and with KLU
+the 30 samples at sf run in 55 % of the time. Sample 30 at sf no longer finds
+its operating point with SPARSE 1.3 on the slice of that time (failure note on the
+split bench and the old solver), so this change is needed as well as cheaper.
+
+The sleep benches keep the integration settings chosen on the schematic
+array (section 5), and only KLU was added. That pair at reset_asleep gave
+the same figure to six digits. The other sleep benches were not run in pairs
+with and without KLU. Trapezoidal integration with xmu 0.2 stopped
+at the header turn-on of reset_asleep at 18.2 ns, as it did without damping.
+An attempt to change the method between a stop and a resume of one .tran
+left the method unchanged, and the .meas lines ran at the stop and failed.
+
+4 Expected CPU of the whole CI
+==============================
+
+The table below is this measurement, not a CI run. Each row is the number of
+runs in a whole ``signoff run`` of both configurations times the CPU seconds
+of one run, taken from the runs named. Where several corners were run, the
+largest run is used.
+
+======================= ==== ============ ========= ==============================
+Bench                   Runs s a run      CPU min   From
+======================= ==== ============ ========= ==============================
+checkerboard            5    664          55.3      cpu_cb_*_t5 (slow)
+checkerboard_inverse    5    678          56.5      cpu_cbi_*_t5 (sf)
+access                  5    241          20.1      cpu_acc_*_t5 (fs)
+power                   1    397          6.6       cpu_pow_typ_t5b
+split                   150  8.3          20.6      cpu_split_sf_new
+snm                     150  0.3          0.8       CI run of b129cec
+write_margin            150  1.2          3.1       CI run of b129cec
+wake                    5    139          11.6      cpu_wake_slow_k
+pd_entry                5    187          15.6      cpu_pde_fast_new
+retention               5    544          45.3      cpu_ret_typ_new
+wake_reset              1    234          3.9       cpu_wr_typ_new
+reset_asleep            1    155          2.6       cpu_ra_typ_k
+leakage                 1    221          3.7       cpu_lk_fast_k
+sram_array.toml         3    41           2.0       build/signoff/sram_array
+Total                                     247.8
+======================= ==== ============ ========= ==============================
+
+The expected total is 247.8 CPU minutes against the budget of 160, so the
+budget is missed by about 88 minutes. The longest run is an inverse pass at
+sf at 11.3 minutes, within the 20-minute limit, and the retention run at
+typ now finishes in 9.1 minutes. Against the CI run of commit b129cec
+(section 6) the saving is about 60 minutes, although the extracted array made
+each run dearer. The gear, reltol 5e-4 checkerboard pass from the old
+power-up took 1030 s at typ on the extracted array (run cpu_cb_typ_g5), where
+the CI run took about 800 s on the schematic.
+
+The two checkerboard passes and retention take 157 minutes, nearly the whole
+budget. Most of their time is in the PSP models: at typ a trapezoidal
+iteration costs about 24 ms, of which the matrix load takes about 90 %, and
+ngspice needs about five iterations a time point. The two levers that are
+left both need a decision on the benches. Node vdd sees the whole macro's
+supply current behind the bench's 0.5 ohm source with no capacitance of the
+bench, and every stop of trapezoidal integration in this work fell on it.
+If trapezoidal integration at reltol 1e-3 ran through that node at every
+corner, the checkerboard passes would save about 20 %, and the sleep benches
+might leave gear altogether. Running both passes in one deck a corner would save five
+operating points, about 6 minutes.
+
+The runs were made on a machine with a load of 10 to 13 on 8 cores, and the
+same inverse pass at fs took 580 s and 602 s in two runs, so each figure is
+good to about 5 %. The write_margin and snm rows are from the CI run, and the
+sram_array.toml row is from the three runs in build/signoff/sram_array,
+made by others on the same machine.
+
+All ten checkerboard passes at trap 5e-4 ran with no wrong bit, in 580 to
+678 s, and the access bench ran at every corner in 186 to 241 s, so none of
+these settings has yet stopped at any corner.
+
+=================== ======= ======= ======= ======= =======
+Run (CPU s)         typ     slow    fast    sf      fs
+=================== ======= ======= ======= ======= =======
+checkerboard        640     664     655     621     663
+checkerboard_inv.   634     632     639     678     580
+access              186     194     224     215     241
+=================== ======= ======= ======= ======= =======
+
+5 Sleep bench settings on the schematic array
+=============================================
+
+The sleep benches' integration settings were chosen on the schematic array,
+with SPARSE 1.3, as the cheapest that keep each figure within 1 % of gear at
+reltol 1e-4, or on the pessimistic side by at most 5 %, with the counts of
+wrong bits unchanged.
 
 =============== ======== ===================== ============================== ======== ====================
 Bench           Corner   Settings              Figures                        CPU s    Run
@@ -39,86 +234,22 @@ retention       fast     trap, reltol 1e-3     stopped at 46.3 ns               
 
 Trapezoidal integration stopped with 'timestep too small' on VDD where the
 header turns on hard (failure note on the trapezoidal rule at the header
-turn-on), so every bench with a wake-up runs at gear, reltol 3e-4. The leakage
-bench keeps reltol 1e-4. Its total moves by less than 1.5 % in the looser
-settings, but the clock's share, a difference of two currents of about 460 nA,
-moves by 1.6 to 2.2 nA against a limit of 5 nA.
-
-The retention run at reltol 1e-4 was made after a change of the sense
-amplifier, and the run at 3e-4 before it, so that pair compares the count of
+turn-on), so every bench with a wake-up runs with gear at reltol 3e-4. The
+leakage bench keeps reltol 1e-4. Its total moves by less than 1.5 % in the
+looser settings, but the clock's share, a difference of two currents of
+about 460 nA, moves by 1.6 to 2.2 nA against a limit of 5 nA. The retention
+pair straddles a change of the sense amplifier, so it compares the count of
 wrong bits only.
 
-The settings in use give the CPU time below for one run a corner. The
-wake_reset and reset_asleep rows run at typ only and the leakage rows at fast
-only.
-
-=============== ===================== ==================== ===============
-Bench           Settings              CPU s a run          Corners
-=============== ===================== ==================== ===============
-leakage         gear, reltol 1e-4     1017                 1
-wake            gear, reltol 3e-4     126 (slow)           5
-pd_entry        gear, reltol 3e-4     200 (fast)           5
-wake_reset      gear, reltol 3e-4     697                  1
-reset_asleep    gear, reltol 3e-4     203                  1
-retention       gear, reltol 3e-4     557 (fast)           5
-=============== ===================== ==================== ===============
-
-The pd_entry bench now leaves the reset at 3 ns and writes from edge 2, since
-without release flip-flops edge 0 already acts as edge m+1. It runs 146 ns
-instead of 186 ns.
-
-2 Awake benches
-===============
-
-The awake benches (checkerboard and its inverse, access, power) power up over
-the first nanosecond with the storage nodes set by .ic, because the operating
-point of the whole macro stalled in gmin stepping (failure note on the awake
-operating point). They were compared in the settings below at one corner each,
-on the schematic netlists, with ``signoff sim`` runs into
-``build/signoff/RUN``. The circuits were those of the working tree at the time
-of each run, so the two runs of one pair always share a circuit, but different
-pairs do not. Seconds are the 'Total analysis time' or 'Total elapsed time' at
-the end of each run.log.
-
-========== ====== ================= ================================== ====== =================
-Bench      Corner Settings          Figures                            CPU s  Run
-========== ====== ================= ================================== ====== =================
-access     typ    gear, 1e-4        1.2760 ns, VDDP drop 4.468 %       329    me_acc_gear
-access     typ    gear, 3e-4        1.2849 ns (+0.7 %), 4.456 %        251    me_acc_gear_3e-4
-access     typ    trap, 5e-4        1.2885 ns (+1.0 %), 4.448 %        158    me_acc_trap_5e-4
-access     typ    trap, 1e-3        1.3483 ns (+5.7 %), 4.396 %        115    me_acc_trap
-access     typ    trap, 3e-4        stopped at 0.56 ns on vdd                 me_acc_trap_3e-4
-access     slow   gear, 1e-4        1.9758 ns, 3.792 %                 360    me_acc_slow_gear
-access     slow   trap, 5e-4        1.9997 ns (+1.2 %), 3.766 %        167    me_acc_all_t5
-access     fast   trap, 5e-4        stopped at 0.49 ns on vdd                 me_acc_all_t5
-checker.   sf     gear, 1e-4        0 wrong bits                       1218   me_cb_gear
-checker.   sf     trap, 1e-3        0 wrong bits                       438    me_cb_trap
-checker.   fast   trap, 1e-3        stopped at 0.46 ns on vdd                 me_cb_trap_fast
-split      sf     gear, 1e-4        6 samples, 411.9 to 470.1 mV       8.3    me_split_gear
-split      sf     trap, 1e-3        6 samples, 0.2 to 0.3 % smaller    9.3    me_split_trap
-========== ====== ================= ================================== ====== =================
-
-Trapezoidal integration stopped with 'timestep too small' on node vdd at the
-cold corners during the power-up, and again at typ and sf once the awake
-benches started with the rails charged, where the header's gate moved at the
-start. The awake benches therefore run gear at reltol 5e-4, which ran at every
-corner for access (run me_acc_final) and at fast and sf before it (run
-me_acc_g5). Gear at 5e-4 was not compared against gear at 1e-4 on one circuit,
-so the 1 % check of that setting is still open. The split bench keeps gear at
-1e-4, because trapezoidal integration was no faster there. The write margin
-and read SNM benches take about a second of analysis a run, so reading the
-models dominates them and no setting was tried.
-
-3 CPU time of the CI run
-========================
+6 CPU time of the CI run of commit b129cec
+==========================================
 
 The table below is the CPU time of every ngspice run of the CI run of commit
 b129cec (``.ci/run`` on a clean clone with an empty HOME, 2,637 s of wall time
 on 8 cores, SIGNOFF OPEN), summed from the 'Total elapsed time' of each
-run.log by tools/cpu_table.py. The retention run at typ stopped at the
-bench's 30-minute limit and printed no time, so it is counted at 30 minutes
-by hand. That gap made the table step in ``.ci/run`` report a failure, which
-does not gate CI.
+run.log by tools/cpu_table.py, with the schematic array and the settings of
+that commit. The retention run at typ stopped at the bench's 30-minute limit
+and is counted at 30 minutes.
 
 ======================= ==== ========== ==========
 Bench                   Runs CPU min    Longest
@@ -138,12 +269,3 @@ reset_asleep            1    2.8        2.8
 leakage                 1    6.6        6.6
 Total                        309.5
 ======================= ==== ========== ==========
-
-The total is 309.5 CPU minutes against the budget of 160, and the longest run
-is the retention run at typ, which did not finish, against 20. Without it the
-longest is a checkerboard pass at 13.6 minutes. The checkerboard passes at
-gear, reltol 5e-4 take 130 minutes together, so the budget needs trapezoidal
-integration to run on the awake benches, which first needs a power-up that it
-survives (section 2). The table does not count reading the models into each
-of the 450 mismatch runs beyond what ngspice itself reports, nor the time of
-signoff and Python.

@@ -8,12 +8,14 @@ too small' on node vdd. A 100 ns run at sf with xmu 0.3 added stopped at
 10.3 ns on the same node. The same deck at reltol 1e-3 with the default trtol
 ran through 100 ns.
 
-Cause: node vdd sits behind the bench's 0.5 ohm source with little
-capacitance of its own, so its time constant is far below the steps that
-trapezoidal integration takes between accesses. A larger trtol lets the step
-grow, and at the next supply current step the step was cut down to 6e-22 s
-without a converged point. Damping the rule with xmu made the stop earlier.
+Cause: every stop falls on node vdd, which the bench feeds through its
+0.5 ohm source and which carries the supply current steps of the whole
+macro. A larger trtol or reltol lets the step grow between accesses,
+and at a later current step the step was cut down to 6e-22 s without a
+converged point. Damping the rule with xmu made the stop earlier.
 
-Fix: the checkerboard keeps trtol at its default of 7. A looser charge
-tolerance (chgtol 1e-13 against 1e-14) stopped the same way at typ, at 40.7 ns,
-and is not used either.
+Fix: trtol stays at its default of 7. A looser charge tolerance (chgtol
+1e-13 against 1e-14) stopped the same way at typ, at 40.7 ns. At reltol 1e-3
+with the default trtol the inverse pass at fs then stopped as well, at
+206.4 ns, so both checkerboard passes run trapezoidal integration at reltol
+5e-4, which ran that case with no wrong bit.
