@@ -165,12 +165,10 @@ def probed_columns(lines):
     return body, supplies
 
 
-def split_in_place(lines, subckt, rail, groups):
-    """Give each group of a subcircuit its own rail node behind a probe, ports unchanged."""
-    start, end = find_subckt(lines, subckt)
-    body = [lines[start]]
-    body += [f"vp_{key} {rail} {rail}_{key.upper()} 0" for key, _, _ in groups]
-    for line in lines[start + 1:end]:
+def regrouped(lines, subckt, rail, groups):
+    """Instance lines with the rail of each group's devices moved to RAIL_GROUP."""
+    body = []
+    for line in lines:
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
@@ -181,6 +179,15 @@ def split_in_place(lines, subckt, rail, groups):
             body.append(line)
             continue
         body.append(" ".join(swap(words, rail, f"{rail}_{group[0].upper()}")))
+    return body
+
+
+def split_in_place(lines, subckt, rail, groups):
+    """Give each group of a subcircuit its own rail node behind a probe, ports unchanged."""
+    start, end = find_subckt(lines, subckt)
+    body = [lines[start]]
+    body += [f"vp_{key} {rail} {rail}_{key.upper()} 0" for key, _, _ in groups]
+    body += regrouped(lines[start + 1:end], subckt, rail, groups)
     body.append(lines[end])
     return lines[:start] + body + lines[end + 1:]
 
@@ -193,17 +200,7 @@ def probed_power_control(lines):
     for port in ports:
         new_ports += supplies if port.upper() == "VDD" else [port]
     body = [".subckt power_control_probed " + " ".join(new_ports)]
-    for line in lines[start + 1:end]:
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        group = group_of(words[0], POWER_GROUPS, 2)
-        if group is None:
-            if any(word.upper() == "VDD" for word in words):
-                raise BreakdownError(f"power_control: {words[0]} on VDD belongs to no group")
-            body.append(line)
-            continue
-        body.append(" ".join(swap(words, "VDD", f"VDD_{group[0].upper()}")))
+    body += regrouped(lines[start + 1:end], "power_control", "VDD", POWER_GROUPS)
     body.append(".ends power_control_probed")
     return body, supplies
 
