@@ -84,7 +84,7 @@ build/sequencer/sequencer.spice: rtl/sequencer.sv rtl/synth.tcl tools/verilog_to
 offcurrent:
 	mkdir -p build/offcurrent
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/offcurrent/
-	cd build/offcurrent && ngspice -b ../../benches/offcurrent.sp > offcurrent.log 2>&1
+	cd build/offcurrent && ngspice -b ../benches/offcurrent.sp > offcurrent.log 2>&1
 	grep '^|' build/offcurrent/offcurrent.log
 
 # ------------------------------------------------------------------------------
@@ -107,6 +107,24 @@ plots: netlists
 power-breakdown: netlists
 	-signoff sim $(CONFIG) power --corner typ -j 1 --out build/signoff/pwr_power
 	$(PYTHON) tools/power_breakdown.py --run build/signoff/pwr_power/spec/power/typ --out build/pwr
+
+# ------------------------------------------------------------------------------
+# Operating-point guesses of the benches, outside CI
+# ------------------------------------------------------------------------------
+
+# Rerun after a change of any netlist. A stale guess only costs time, since
+# ngspice ignores a nodeset on a node that is gone and falls back to gmin stepping.
+.PHONY: nodesets
+nodesets: netlists
+	signoff sim $(CONFIG) checkerboard --corner typ -j 1 --out build/signoff/nodeset_awake
+	signoff sim $(CONFIG) wake --corner typ -j 1 --out build/signoff/nodeset_asleep
+	signoff sim $(CONFIG) leakage --corner fast -j 1 --out build/signoff/nodeset_leakage
+	$(PYTHON) tools/make_nodeset.py --run build/signoff/nodeset_awake/spec/checkerboard/typ \
+	  --work build/nodeset/awake --out benches/nodeset/awake.inc
+	$(PYTHON) tools/make_nodeset.py --run build/signoff/nodeset_asleep/spec/wake/typ \
+	  --work build/nodeset/asleep --out benches/nodeset/asleep.inc
+	$(PYTHON) tools/make_nodeset.py --run $$(ls -d build/signoff/nodeset_leakage/spec/leakage/fast*) \
+	  --work build/nodeset/leakage --out benches/nodeset/leakage.inc
 
 # ------------------------------------------------------------------------------
 # CPU minutes of the last sign-off runs
@@ -137,7 +155,7 @@ layout-rules: build/layout/sram_array.gds
 cell-leakage: $(LEAF_SPICE)
 	mkdir -p build/cell_leakage
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/cell_leakage/
-	cd build/cell_leakage && ngspice -b ../../benches/cell_leakage.sp > cell_leakage.log 2>&1
+	cd build/cell_leakage && ngspice -b ../benches/cell_leakage.sp > cell_leakage.log 2>&1
 	grep '^|' build/cell_leakage/cell_leakage.log
 
 # ------------------------------------------------------------------------------

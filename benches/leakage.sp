@@ -7,6 +7,9 @@
 .include ../spice/sram16x16.sp
 .include stimulus/leakage.inc
 
+* operating point guesses, so that Newton converges without gmin stepping
+.include nodeset/leakage.inc
+
 vdrv vdrv 0 {vdd}
 
 * clock, 100 MHz, to the first macro only

@@ -4,3 +4,6 @@
 * point, with the cells set by .ic and RST_N low, so the .tran takes no uic.
 * A ramp from 0 V stopped trapezoidal integration on node vdd.
 vvdda vdda_src 0 {vdda}
+
+* operating point guesses, so that Newton converges without gmin stepping
+.include nodeset/awake.inc

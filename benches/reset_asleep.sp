@@ -8,6 +8,9 @@
 vvdda vdda_src 0 {vdda}
 .include stimulus/reset_asleep.inc
 
+* operating point guesses, so that Newton converges without gmin stepping
+.include nodeset/asleep.inc
+
 * starts from the operating point of the sleep state, so no uic
 .save v(clk) v(pd) v(rst_n) v(ready) v(xdut.sleep) v(xdut.clamp) v(xdut.vddp)
 .tran 0.1n {tstop} 0 0.5n

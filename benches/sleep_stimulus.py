@@ -114,17 +114,20 @@ def bench_wake():
 
 
 def bench_retention():
+    """Rows 0 and 1 hold inverse words, so their reads take every column both
+    ways, and row 5 holds all ones. Every storage node is then compared."""
     words = sleep_words()
-    sequence = Sequence(4 + ROWS + 1)
+    sequence = Sequence(8)
     asleep(sequence, 2)
     for k in range(2, 4):
         sequence.access(k, 0, False)
-    for row in range(ROWS):
-        sequence.read(4 + row, row, words[row])
+    for k, row in enumerate((0, 1, 5), start=4):
+        sequence.read(k, row, words[row])
     restore = [f"* array supply lowered while asleep, restored from {edge(0):g} ns to {edge(0) + 5:g} ns",
                f"vvdda vdda_src 0 pwl(0 {{vdda_retain}} {edge(0):g}n {{vdda_retain}} {edge(0) + 5:g}n {{vdda}})"]
-    return [*sequence.sources(), *restore, *sleep_ic(), *cell_ic(words, "vdda_retain"), *sequence.checks(),
-            f".param tstop={edge(4 + ROWS):g}n"]
+    return [*sequence.sources(), *restore, *sleep_ic(), *cell_ic(words, "vdda_retain"),
+            *sequence.checks("read_errors"), *storage_checks(words, edge(7), "cell_errors"),
+            ".meas tran errors param='read_errors + cell_errors'", f".param tstop={edge(7) + 1:g}n"]
 
 
 def bench_wake_reset():

@@ -8,6 +8,9 @@
 vvdda vdda_src 0 {vdda}
 .include stimulus/wake.inc
 
+* operating point guesses, so that Newton converges without gmin stepping
+.include nodeset/asleep.inc
+
 * starts from the operating point of the sleep state, so no uic
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 .save v(clk) v(pd) v(ready) v(xdut.vddp)

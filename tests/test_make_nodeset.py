@@ -1,0 +1,79 @@
+# ==============================================================================
+# test_make_nodeset.py  Tests of the operating-point guesses
+# ==============================================================================
+
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "tools"))
+
+from make_nodeset import NodesetError, nodeset_lines, op_deck  # noqa: E402
+
+
+def point(**nodes):
+    return {f"v({name})": np.array([value]) for name, value in nodes.items()}
+
+
+def test_shares_of_the_supply():
+    voltages = point(vdd_src=1.2, **{"xdut.vddp": 0.6, "xdut.wl3": 0.0, "xdut.sae": 1.2})
+    lines = nodeset_lines(voltages)
+    assert ".nodeset v(xdut.vddp)={vdd*0.5000}" in lines
+    assert ".nodeset v(xdut.wl3)=0" in lines
+    assert ".nodeset v(xdut.sae)={vdd*1.0000}" in lines
+
+
+def test_other_supply_gives_other_share():
+    lines = nodeset_lines(point(vdd_src=1.08, **{"xdut.vddp": 0.54}))
+    assert ".nodeset v(xdut.vddp)={vdd*0.5000}" in lines
+    lines = nodeset_lines(point(vdd_src=1.32, **{"xdut.vddp": 0.33}))
+    assert ".nodeset v(xdut.vddp)={vdd*0.2500}" in lines
+
+
+def test_storage_and_internal_nodes_left_out():
+    voltages = point(vdd_src=1.2, **{"xdut.xarray.xc3_4_q": 1.2, "xdut.xarray.xc3_4_qb": 0.0,
+                                     "n.xdut.xm1.nsg13_lv_nmos#si": 0.1, "xdut.bl4": 1.2})
+    voltages["i(vvdd)"] = np.array([-1e-3])
+    names = [line.split()[1] for line in nodeset_lines(voltages)]
+    assert names == ["v(vdd_src)={vdd*1.0000}", "v(xdut.bl4)={vdd*1.0000}"]
+
+
+def test_missing_supply_fails():
+    with pytest.raises(NodesetError, match="vdd_src"):
+        nodeset_lines(point(**{"xdut.vddp": 1.2}))
+
+
+def test_dead_supply_fails():
+    with pytest.raises(NodesetError):
+        nodeset_lines(point(vdd_src=0.0, **{"xdut.vddp": 1.2}))
+
+
+def test_missing_run_folder_fails(tmp_path):
+    with pytest.raises(NodesetError, match="missing"):
+        op_deck(str(tmp_path / "spec" / "access" / "typ"), str(tmp_path / "work"))
+
+
+def test_deck_loses_transient_and_old_guesses(tmp_path):
+    run = tmp_path / "run" / "spec" / "access" / "typ"
+    run.mkdir(parents=True)
+    (tmp_path / "run" / "spice").mkdir()
+    (tmp_path / "run" / "spice" / ".spiceinit").write_text("set num_threads=1\n")
+    (run / "cells.spice").write_text("* cells\n")
+    (run / "run.sp").write_text("* deck\nv1 a 0 1\n.nodeset v(a)=0.5\n.save v(a)\n"
+                                ".meas tran x find v(a) at=1n\n.tran 0.1n 1n\n.end\n")
+    path = op_deck(str(run), str(tmp_path / "work"))
+    deck = open(path).read().splitlines()
+    assert deck == ["* deck", "v1 a 0 1", ".op", ".end"]
+
+
+def test_garbled_deck_fails(tmp_path):
+    run = tmp_path / "run" / "spec" / "access" / "typ"
+    run.mkdir(parents=True)
+    (tmp_path / "run" / "spice").mkdir()
+    (tmp_path / "run" / "spice" / ".spiceinit").write_text("")
+    (run / "cells.spice").write_text("")
+    (run / "run.sp").write_text("* deck cut short\nv1 a 0 1\n")
+    with pytest.raises(NodesetError, match="no .end"):
+        op_deck(str(run), str(tmp_path / "work"))
