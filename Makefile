@@ -119,12 +119,15 @@ nodesets: netlists
 	signoff sim $(CONFIG) checkerboard --corner typ -j 1 --out build/signoff/nodeset_awake
 	signoff sim $(CONFIG) wake --corner typ -j 1 --out build/signoff/nodeset_asleep
 	signoff sim $(CONFIG) leakage --corner fast -j 1 --out build/signoff/nodeset_leakage
+	signoff sim $(CONFIG) split --corner typ --samples 0 -j 1 --out build/signoff/nodeset_split
 	$(PYTHON) tools/make_nodeset.py --run build/signoff/nodeset_awake/spec/checkerboard/typ \
 	  --work build/nodeset/awake --out benches/nodeset/awake.inc
 	$(PYTHON) tools/make_nodeset.py --run build/signoff/nodeset_asleep/spec/wake/typ \
 	  --work build/nodeset/asleep --out benches/nodeset/asleep.inc
 	$(PYTHON) tools/make_nodeset.py --run $$(ls -d build/signoff/nodeset_leakage/spec/leakage/fast*) \
 	  --work build/nodeset/leakage --out benches/nodeset/leakage.inc
+	$(PYTHON) tools/make_nodeset.py --run build/signoff/nodeset_split/spec/split/typ \
+	  --work build/nodeset/split --out benches/nodeset/split.inc --supply vdd_source
 
 # ------------------------------------------------------------------------------
 # CPU minutes of the last sign-off runs

@@ -195,6 +195,9 @@ xc_precol pre_n 0 cparasitic c=25f
 .ic v(xcell14_3.q)=0 v(xcell14_3.qb)={vdda}
 .ic v(xcell15_3.q)={vdda} v(xcell15_3.qb)=0
 
+* operating point guesses, so that Newton converges without gmin stepping
+.include nodeset/split.inc
+
 * A shunt of 1e12 ohm on every node lets the operating point of every
 * mismatch sample converge (sf sample 28 failed without it). It draws about
 * 1 pA a node, nothing against the microamperes of a read.

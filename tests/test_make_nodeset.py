@@ -10,7 +10,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "tools"))
 
-from make_nodeset import NodesetError, nodeset_lines, op_deck  # noqa: E402
+from make_nodeset import NodesetError, initial_nodes, nodeset_lines, op_deck  # noqa: E402
 
 
 def point(**nodes):
@@ -32,12 +32,26 @@ def test_other_supply_gives_other_share():
     assert ".nodeset v(xdut.vddp)={vdd*0.2500}" in lines
 
 
-def test_storage_and_internal_nodes_left_out():
+def test_initial_and_internal_nodes_left_out():
     voltages = point(vdd_src=1.2, **{"xdut.xarray.xc3_4_q": 1.2, "xdut.xarray.xc3_4_qb": 0.0,
                                      "n.xdut.xm1.nsg13_lv_nmos#si": 0.1, "xdut.bl4": 1.2})
     voltages["i(vvdd)"] = np.array([-1e-3])
-    names = [line.split()[1] for line in nodeset_lines(voltages)]
+    skipped = {"xdut.xarray.xc3_4_q", "xdut.xarray.xc3_4_qb"}
+    names = [line.split()[1] for line in nodeset_lines(voltages, skipped=skipped)]
     assert names == ["v(vdd_src)={vdd*1.0000}", "v(xdut.bl4)={vdd*1.0000}"]
+
+
+def test_supply_node_by_name():
+    lines = nodeset_lines(point(vdd_source=1.2, vddp=0.6), supply_node="vdd_source")
+    assert ".nodeset v(vddp)={vdd*0.5000}" in lines
+    with pytest.raises(NodesetError, match="vdd_src"):
+        nodeset_lines(point(vdd_source=1.2, vddp=0.6))
+
+
+def test_initial_nodes_from_ic_lines():
+    lines = [".ic v(xdut.xarray.xc0_0_q)={vdda*1} V(Xdut.xarray.xc0_0_qb)={vdda*0}",
+             ".include nodeset/awake.inc", "vic a 0 1", ".ic v(xcell1_3.q)=0"]
+    assert initial_nodes(lines) == {"xdut.xarray.xc0_0_q", "xdut.xarray.xc0_0_qb", "xcell1_3.q"}
 
 
 def test_missing_supply_fails():
@@ -63,9 +77,23 @@ def test_deck_loses_transient_and_old_guesses(tmp_path):
     (run / "cells.spice").write_text("* cells\n")
     (run / "run.sp").write_text("* deck\nv1 a 0 1\n.nodeset v(a)=0.5\n.save v(a)\n"
                                 ".meas tran x find v(a) at=1n\n.tran 0.1n 1n\n.end\n")
-    path = op_deck(str(run), str(tmp_path / "work"))
+    path, skipped = op_deck(str(run), str(tmp_path / "work"))
     deck = open(path).read().splitlines()
     assert deck == ["* deck", "v1 a 0 1", ".op", ".end"]
+    assert skipped == set()
+
+
+def test_control_block_dropped(tmp_path):
+    run = tmp_path / "run" / "spec" / "split" / "typ"
+    run.mkdir(parents=True)
+    (tmp_path / "run" / "spice").mkdir()
+    (tmp_path / "run" / "spice" / ".spiceinit").write_text("")
+    (run / "cells.spice").write_text("")
+    (run / "run.sp").write_text("* slice\nv1 a 0 1\n.ic v(b)=0\n.control\ntran 10p 3n\nrusage\n.endc\n"
+                                "r1 a b 1k\n.end\n")
+    path, skipped = op_deck(str(run), str(tmp_path / "work"))
+    assert open(path).read().splitlines() == ["* slice", "v1 a 0 1", ".ic v(b)=0", "r1 a b 1k", ".op", ".end"]
+    assert skipped == {"b"}
 
 
 def test_garbled_deck_fails(tmp_path):

@@ -15,8 +15,6 @@ import sys
 
 from power_breakdown import BreakdownError, joined_lines, read_raw
 
-# set by .ic in every bench, so they are left to the bench
-STORAGE_NODE = re.compile(r"\.xc\d+_\d+_qb?$")
 SUPPLY_NODE = "vdd_src"
 # below this share of the supply a node is written as 0
 FLOOR = 1e-4
@@ -26,8 +24,18 @@ class NodesetError(Exception):
     pass
 
 
+def initial_nodes(lines):
+    """Nodes that the deck sets by .ic, which are left to it."""
+    nodes = set()
+    for line in lines:
+        if line.strip().lower().startswith(".ic"):
+            nodes.update(name.lower() for name in re.findall(r"v\(([^)]+)\)", line, re.I))
+    return nodes
+
+
 def op_deck(run_dir, out_dir):
-    """Copy of run.sp with the transient, its measures and its saves replaced by .op."""
+    """Copy of run.sp with the transient, its measures and its saves replaced by
+    .op, and the nodes that it sets by .ic."""
     run_sp = os.path.join(run_dir, "run.sp")
     cells = os.path.join(run_dir, "cells.spice")
     spiceinit = os.path.join(run_dir, "..", "..", "..", "spice", ".spiceinit")
@@ -42,7 +50,16 @@ def op_deck(run_dir, out_dir):
         lines = joined_lines(handle.read())
     # the deck's own guesses are left out, so that a stale file cannot steer the result
     dropped = (".tran", ".meas", ".save", ".nodeset", ".include nodeset")
-    deck = [line for line in lines if not line.strip().lower().startswith(dropped)]
+    deck, in_control = [], False
+    for line in lines:
+        word = line.strip().lower()
+        # a mismatch run carries its analysis in a control block
+        if word.startswith(".control"):
+            in_control = True
+        elif not in_control and not word.startswith(dropped):
+            deck.append(line)
+        elif word.startswith(".endc"):
+            in_control = False
     ends = [index for index, line in enumerate(deck) if line.strip().lower() == ".end"]
     if not ends:
         raise NodesetError(f"{run_sp}: no .end")
@@ -50,7 +67,7 @@ def op_deck(run_dir, out_dir):
     path = os.path.join(out_dir, "op.sp")
     with open(path, "w") as handle:
         handle.write("\n".join(deck) + "\n")
-    return path
+    return path, initial_nodes(lines)
 
 
 def solve(out_dir):
@@ -66,19 +83,19 @@ def solve(out_dir):
         raise NodesetError(str(error))
 
 
-def nodeset_lines(voltages):
+def nodeset_lines(voltages, supply_node=SUPPLY_NODE, skipped=()):
     """One .nodeset line per circuit node, as a share of the bench supply."""
-    supply = voltages.get(f"v({SUPPLY_NODE})")
+    supply = voltages.get(f"v({supply_node})")
     if supply is None:
-        raise NodesetError(f"no node {SUPPLY_NODE} in the operating point")
+        raise NodesetError(f"no node {supply_node} in the operating point")
     supply = float(supply[0])
     if supply <= 0:
-        raise NodesetError(f"{SUPPLY_NODE} at {supply} V")
+        raise NodesetError(f"{supply_node} at {supply} V")
     lines = []
     for name, values in voltages.items():
         match = re.fullmatch(r"v\((.+)\)", name)
         # device-internal nodes carry a '#' and cannot be named in a deck
-        if not match or "#" in name or STORAGE_NODE.search(match.group(1)):
+        if not match or "#" in name or match.group(1) in skipped:
             continue
         share = float(values[0]) / supply
         value = "0" if abs(share) < FLOOR else f"{{vdd*{share:.4f}}}"
@@ -93,10 +110,11 @@ def main():
     parser.add_argument("--run", required=True, help="signoff run folder of one bench and corner")
     parser.add_argument("--work", required=True, help="folder for the operating-point deck")
     parser.add_argument("--out", required=True, help="include file to write")
+    parser.add_argument("--supply", default=SUPPLY_NODE, help="node that carries the bench supply")
     options = parser.parse_args()
     try:
-        op_deck(options.run, options.work)
-        lines = nodeset_lines(solve(options.work))
+        _, skipped = op_deck(options.run, options.work)
+        lines = nodeset_lines(solve(options.work), options.supply, skipped)
     except NodesetError as error:
         sys.exit(f"make_nodeset: {error}")
     bench = os.path.normpath(options.run).split(os.sep)[-2:]
