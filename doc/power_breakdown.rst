@@ -411,10 +411,10 @@ The CI run of commit a9d1d80 counted one sense error at slow with the sizes of
 attempt 5, a latch that had not reached half of VDDP 300 ps after SAE (failure
 note on the sense amplifier shrink). The sense amplifier, output latch and
 control_logic were taken back to the sizes of attempt 0, so the design stands
-at 305.7 uW (run pwr_power). A shrink that keeps the foot and the SAE driver
-at their old sizes would keep the latch's speed, but attempt 2, which did
-that, reached only 251.8 uW even with both top-level levers, on the copy of
-the deck. The data registers as latches also change the write path. The latch
-opens as CLK falls in a write, and in back-to-back writes, which the power
-bench does not run, its new data reaches the write driver while the word line
-of the write before is falling. No run has checked that case.
+at 305.7 uW (run pwr_power). Attempt 2, whose foot stayed at 1.2 um, reached
+only 251.8 uW even with both top-level levers (attempt 4 of the table), on
+the copy of the deck. The data registers as latches also change the write
+path. The latch opens as CLK falls in a write, so in back-to-back writes,
+which the power bench does not run, new data may reach the write driver
+before the word line of the write before has fallen. No run has checked that
+case.
