@@ -129,7 +129,11 @@ with KLU every stepping method and the transient fallback failed. At ss and
 -40 C the off currents fall to the order of 1e-19 A, so the nodes of the
 collapsed periphery and the inner nodes of kit gates whose series devices are
 all off have almost no conductance, and the matrix is singular in double
-precision (ngspice named inner nodes of the sequencer's gates).
+precision (ngspice named inner nodes of the sequencer's gates). The
+operating-point guesses that the sleep benches now include (simulation time,
+section 4) do not change this. With them dynamic and true gmin stepping,
+source stepping and the transient fallback all failed again, in 432.6 CPU s
+(run s10_cross_wake_sscold).
 
 The run was repeated on a copy of the run.sp of cross_wake_sscold_klu with
 ``.option rshunt=1e12`` added after the deck's own option line, by ``ngspice

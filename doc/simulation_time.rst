@@ -14,16 +14,17 @@ the time (section 3). The benches use the settings below.
 =================== ================= ==================== ====================
 Bench               Start             Integration          Largest step
 =================== ================= ==================== ====================
-checkerboard        awake OP          trap, reltol 5e-4    0.5 ns
-checkerboard_inv.   awake OP          trap, reltol 5e-4    0.5 ns
-access              awake OP          trap, reltol 5e-4    0.5 ns
-power               awake OP          trap, reltol 5e-4    0.5 ns
-split               OP                gear, reltol 1e-4    100 ps
-wake, pd_entry      sleep OP          gear, reltol 3e-4    0.5 ns
-retention           sleep OP          gear, reltol 3e-4    0.5 ns
-wake_reset          sleep OP          gear, reltol 3e-4    0.5 ns
-reset_asleep        sleep OP          gear, reltol 3e-4    0.5 ns
-leakage             sleep OP          gear, reltol 1e-4    0.5 ns
+checkerboard        awake OP, guesses trap, reltol 5e-4    0.5 ns
+checkerboard_inv.   awake OP, guesses trap, reltol 5e-4    0.5 ns
+access              awake OP, guesses trap, reltol 5e-4    0.5 ns
+power               awake OP, guesses trap, reltol 5e-4    0.5 ns
+split               OP, guesses       gear, reltol 1e-4    100 ps
+pd_entry            .ic, uic          gear, reltol 3e-4    0.5 ns
+wake                sleep OP, guesses gear, reltol 3e-4    0.5 ns
+retention           sleep OP, guesses gear, reltol 3e-4    0.5 ns
+wake_reset          sleep OP, guesses gear, reltol 3e-4    0.5 ns
+reset_asleep        sleep OP, guesses gear, reltol 3e-4    0.5 ns
+leakage             sleep OP, guesses gear, reltol 1e-4    0.5 ns
 snm, write_margin   own               gear, reltol 1e-4    own
 =================== ================= ==================== ====================
 
@@ -56,6 +57,8 @@ retention      225 ns   205 ns   VDDA restored from 5 to 10 ns, wake request aft
                                  edge 1, all 16 rows read as before
 wake_reset     255 ns   96 ns    Rows 5 and 6 read, then all 256 storage nodes
                                  compared, in place of reading all 16 rows
+retention      205 ns   76 ns    Rows 0, 1 and 5 read, then all 256 storage nodes
+                                 compared, in place of reading all 16 rows
 ============== ======== ======== =================================================
 
 The wake_reset figure is now the sum of the read errors and the storage node
@@ -63,6 +66,14 @@ errors. Row 5 must keep the all-ones word that the refused writes tried to
 clear, and row 6 must hold the accepted word, and both are read through the
 periphery after the wake. The other 14 rows are compared at their storage
 nodes, which checks every cell directly.
+
+The retention figure is built the same way. Rows 0 and 1 hold inverse words,
+so their two reads take every column through a 0 and a 1 after the wake, and
+row 5 holds all ones. Every cell is then compared at its storage node, which
+is where a cell that lost its data at 0.8 V shows. At fast the shorter run
+took 219.3 CPU s with no wrong bit (run s10_ret_fast), where the full
+sequence took 773.5 s in the CI run of commit a9d1d80, on a more loaded
+machine.
 
 3 Comparisons on the extracted array
 ====================================
@@ -118,8 +129,39 @@ on the pessimistic side of the 250 uW limit.
 The checkerboard at trap 1e-3 counted the same wrong bits as gear at 1e-4,
 but its inverse pass at fs stopped on node vdd (failure note on looser
 trapezoidal settings), so both passes run at trap 5e-4, which costs about
-25 % more (section 4). The folder of the run at trtol 20 was removed, so that row names no
-run.
+25 % more (runs cpu_cb_*_t5 and cpu_cbi_*_t5, 580 to 678 s a pass at the
+five corners, with 10 to 13 runs loading the machine). The folder of the run
+at trtol 20 was removed, so that row names no run.
+
+Looser control of the step was tried again once the benches started from
+their guesses, first on hand copies of the checkerboard deck at typ cut to
+45 ns (build/cpu/s10), and then on whole runs. Every setting that took fewer
+time points stopped on node vdd somewhere.
+
+========================== =========================================== ====================
+Settings, trap 5e-4, KLU   Result                                      Run
+========================== =========================================== ====================
+as used                    552 time points, 2415 iterations, 75.0 s    build/cpu/s10 (h0)
+trtol 10                   484 time points, 2201 iterations, 63.8 s    build/cpu/s10 (k1)
+vntol 1e-5, abstol 1e-11   552 time points, 2361 iterations, 63.5 s    build/cpu/s10 (k3)
+reltol 1e-3                418 time points, 1932 iterations, 54.7 s    build/cpu/s10 (j)
+10 pF from vdd to ground   552 time points, 2415 iterations, 73.9 s    build/cpu/s10 (h)
+chgtol 1e-13               274 time points, 1628 iterations, 48.3 s    build/cpu/s10 (k2)
+chgtol 1e-12               stopped at 15.6 ns on vdd                   build/cpu/s10 (k4)
+largest step 2 ns          stopped at 15.0 ns on vdd                   build/cpu/s10 (b)
+chgtol 1e-13, access slow  stopped at 66.7 ns on vdd                   s10_acc_slow_c13
+same with itl4 40          stopped at 66.7 ns on vdd                   s10_acc_slow_c13i
+same with 10 or 100 pF     stopped at 71.1 and 31.1 ns on vdd          build/cpu/s10acc
+from vdd to ground
+chgtol 1e-13, inverse fs   stopped at 20.8 ns on vdd                   s10_cbi_fs_c13
+same with itl4 40          stopped at 20.8 ns on vdd                   s10_cbi_fs_c13i
+========================== =========================================== ====================
+
+The stops fall at the same time with ten times the Newton iteration limit,
+so the step is cut by the truncation error, not by Newton. A capacitor at
+vdd does not change the count of time points and does not remove the stops.
+The capacitors in these copies were plain ngspice elements for the trial and
+are in no bench.
 
 The split deck's largest step was the 10 ps output step, because ngspice caps
 the step at the output step when no maximum is given. At 100 ps and with KLU
@@ -135,72 +177,52 @@ at the header turn-on of reset_asleep at 18.2 ns, as it did without damping.
 An attempt to change the method between a stop and a resume of one .tran
 left the method unchanged, and the .meas lines ran at the stop and failed.
 
-4 Expected CPU of the whole CI
-==============================
+4 Operating-point guesses
+=========================
 
-The table below is this measurement, not a CI run. Each row is the number of
-runs in a whole ``signoff run`` of both configurations times the CPU seconds
-of one run, taken from the runs named. Where several corners were run, the
-largest run is used.
+Every bench that starts from its operating point includes a file of
+``.nodeset`` lines from benches/nodeset, one line per circuit node, written by
+tools/make_nodeset.py (``make nodesets``). The tool takes the signoff run
+folder of one bench, solves that deck's operating point with its own .ic
+lines, and writes each node as a share of the bench supply, so that one file
+serves every corner. Nodes that the deck sets by .ic are left to it. The
+awake benches share awake.inc (checkerboard at typ), the four sleep benches
+share asleep.inc (wake at typ), and the leakage and split benches have files
+of their own.
 
-======================= ==== ============ ========= ==============================
-Bench                   Runs s a run      CPU min   From
-======================= ==== ============ ========= ==============================
-checkerboard            5    664          55.3      cpu_cb_*_t5 (slow)
-checkerboard_inverse    5    678          56.5      cpu_cbi_*_t5 (sf)
-access                  5    241          20.1      cpu_acc_*_t5 (fs)
-power                   1    397          6.6       cpu_pow_typ_t5b
-split                   150  8.3          20.6      cpu_split_sf_new
-snm                     150  0.3          0.8       CI run of b129cec
-write_margin            150  1.2          3.1       CI run of b129cec
-wake                    5    139          11.6      cpu_wake_slow_k
-pd_entry                5    187          15.6      cpu_pde_fast_new
-retention               5    544          45.3      cpu_ret_typ_new
-wake_reset              1    234          3.9       cpu_wr_typ_new
-reset_asleep            1    155          2.6       cpu_ra_typ_k
-leakage                 1    221          3.7       cpu_lk_fast_k
-sram_array.toml         3    41           2.0       build/signoff/sram_array
-Total                                     247.8
-======================= ==== ============ ========= ==============================
+Without the guesses the macro's operating point took dynamic gmin stepping,
+about 490 Newton iterations at about 160 ms each against 27 ms for an
+iteration of the transient, or 80 CPU s of every awake run. With them Newton
+converges in four iterations and about 2 s (hand copies of the checkerboard
+deck at typ, 0.5 ns long, in build/cpu/s10). Each pair below ran on the same
+netlist on an otherwise idle machine.
 
-The expected total is 247.8 CPU minutes against the budget of 160, so the
-budget is missed by about 88 minutes. The longest run is an inverse pass at
-sf at 11.3 minutes, within the 20-minute limit, and the retention run at
-typ now finishes in 9.1 minutes. Against the CI run of commit b129cec
-(section 6) the saving is about 60 minutes, although the extracted array made
-each run dearer. The gear, reltol 5e-4 checkerboard pass from the old
-power-up took 1030 s at typ on the extracted array (run cpu_cb_typ_g5), where
-the CI run took about 800 s on the schematic.
+============ ========= ===================================== ======== ======== ==================================
+Bench        Corner    Figures, without and with the guesses Without  With     Runs
+                                                             (CPU s)  (CPU s)
+============ ========= ===================================== ======== ======== ==================================
+access       slow      2.06238 ns and 3.37046 % in both      232.8    176.4    s10_acc_slow_ref, s10_acc_slow_ns
+wake         typ       31.0066 ns in both, 5.35744 and       161.4    143.8    nodeset_asleep, s10_wake_typ_ns
+                       5.35742 mV
+leakage      fast 85   425.812 nA in both, clock 1.09024     247.8    190.5    nodeset_leakage, s10_leak_ns
+                       and 1.09023 nA
+retention    fast      0 errors in both                      219.3    197.7    s10_ret_fast, s10_ret_fast_ns
+split        slow      10 samples, 190.101 to 227.442 mV     7.2 to   4.8 to   rev_split_slow, s10_split_slow_ns
+                       and 190.102 to 227.442 mV, no sense   11.2     5.9
+                       error in both                         a sample a sample
+============ ========= ===================================== ======== ======== ==================================
 
-The two checkerboard passes and retention take 157 minutes, nearly the whole
-budget. Most of their time is in the PSP models: at typ a trapezoidal
-iteration costs about 24 ms, of which the matrix load takes about 90 %, and
-ngspice needs about five iterations a time point. The two levers that are
-left both need a decision on the benches. Node vdd sees the whole macro's
-supply current behind the bench's 0.5 ohm source with no capacitance of the
-bench, and every stop of trapezoidal integration in this work fell on it.
-If trapezoidal integration at reltol 1e-3 ran through that node at every
-corner, the checkerboard passes would save about 20 %, and the sleep benches
-might leave gear altogether. Running both passes in one deck a corner would save five
-operating points, about 6 minutes.
+The split pair is not on one machine load, since rev_split_slow ran while
+other work loaded the machine. The pd_entry bench keeps its uic start. Started
+from the awake operating point with the guesses instead, it took 218.8 CPU s
+at fast against 217.4 s (runs s10_pde_fast_ns and s10_pde_fast_ref), with no
+wrong bit in either.
 
-The runs were made on a machine with a load of 10 to 13 on 8 cores, and the
-same inverse pass at fs took 580 s and 602 s in two runs, so each figure is
-good to about 5 %. The write_margin and snm rows are from the CI run, and the
-sram_array.toml row is from the three runs in build/signoff/sram_array,
-made by others on the same machine.
-
-All ten checkerboard passes at trap 5e-4 ran with no wrong bit, in 580 to
-678 s, and the access bench ran at every corner in 186 to 241 s, so none of
-these settings has yet stopped at any corner.
-
-=================== ======= ======= ======= ======= =======
-Run (CPU s)         typ     slow    fast    sf      fs
-=================== ======= ======= ======= ======= =======
-checkerboard        640     664     655     621     663
-checkerboard_inv.   634     632     639     678     580
-access              186     194     224     215     241
-=================== ======= ======= ======= ======= =======
+A stale file only costs time. ngspice ignores a nodeset on a node that is
+gone, with a warning, and a poor guess falls back to gmin stepping. Where a
+deck sets no .ic on a bistable node, the guess picks the state that the node
+had in the run that the file came from. The files must be rewritten with
+``make nodesets`` after a change of any netlist.
 
 5 Sleep bench settings on the schematic array
 =============================================
