@@ -90,51 +90,54 @@ sequencer and header sizing notes.
 
 Every figure below comes from a transient of the macro with the array
 extracted from its layout (capacitance only) and the periphery schematic, in
-the CI run of commit a9d1d80 on 2026-12-24 (``.ci/run`` on a clean clone with
+the CI run of commit 0e98bab on 2026-12-24 (``.ci/run`` on a clean clone with
 an empty HOME). No figure comes from the model. Rows with samples give the
-worst of 30 mismatch samples. That run carried a smaller sense amplifier, output latch and control drivers, which gave one sense error at slow (sample 9 of 150) and were taken back afterwards (failure note on the sense amplifier shrink). The committed design has not been through a whole CI run since. Its power, 306 uW, is signoff sim run pwr_power, and ten split samples at slow gave no sense error (run rev_split_slow).
+worst of 30 mismatch samples.
 
 The rows of the specification are listed below.
 
 ========================================== ============ ====== ====== ====== ====== ======
 Row                                        Limit        typ    slow   fast   sf     fs
 ========================================== ============ ====== ====== ====== ====== ======
-Checkerboard over its inverse, wrong bits  0            0      0      0      0      0
-Read access, extracted array (ns)          at most 4    1.31   2.14   0.86   1.63   1.71
-Bitline split at SAE (mV)                  at least 100 285    226    327    206    293
-Sense amplifier errors                     0            0      1      0      0      0
-Wake-up to first correct data (ns)         at most 40   31.0   31.8   30.6   31.4   31.4
-Power-down leakage, 85 C (nA)              at most 384                425
+Checkerboard and its inverse, wrong bits   0            0      0      0      0      0
+Read access, extracted array (ns)          at most 4    1.27   2.06   0.84   1.59   1.67
+Bitline split at SAE (mV)                  at least 100 227    178    265    170    231
+Sense amplifier errors                     0            0      0      0      0      0
+Read SNM at 1.08 V (mV)                    at least 100 165    177    156    208    117
+Wake-up to first correct data (ns)         at most 40   31.0   31.8   30.6   31.3   31.4
+Power-down leakage, 85 C (nA)              at most 384                426
 Power at 100 MHz (uW)                      at most 250  306
 Retention at 0.8 V, wrong bits (stretch)   0            0      0      0      0      0
 ========================================== ============ ====== ====== ====== ====== ======
 
-The read SNM row is judged on the bitcell schematic, which this run did not
-change, and its figures are those of the CI run of commit b129cec: 165, 177,
-156, 208 and 117 mV. The leakage of 425 nA splits into 283 nA of array
-(VDDA), 22 nA through the header and 121 nA of sequencer, clock gate and
-header driver on VDD. In that run the power bench read 267 uW, 2.32 pJ a read and 2.94 pJ a write
-from VDD, with all 16 Q bits toggling on every read. The split fell from the
-earlier 325 to 490 mV once the slice took the extracted bitline loads, of
-which 8.1 fF lie between the two lines of a column.
+The split and sense rows come from the split bench, one column slice with the
+replica column and the timing control, loaded by the capacitance that the
+extraction gives for the other columns. The read SNM row is judged on the
+bitcell schematic. The leakage of 426 nA splits into 283 nA of array (VDDA),
+22 nA through the header and 121 nA of sequencer, clock gate and header
+driver on VDD. The power bench reads 2.89 pJ a read, 3.15 pJ a write and
+0.39 pJ an idle cycle from VDD, and 0.06 pJ a write from VDDA, with all 16 Q
+bits toggling on every read. The leakage and power rows stay missed after four
+recorded attempts each, which the pending list gives with their best figures.
+The power attempts are described in the power breakdown note, sections 4 and
+6.
 
-The project's own rows, one or more for each review finding, are listed below
-as the CI run of commit b129cec gave them on the schematic array. The run of
-commit a9d1d80 met every one of them, with a VDDP drop of 3.07 to 4.08 %.
+The project's own rows, one or more for each review finding, are listed
+below from the same run.
 
 ========================================== ============ ====== ====== ====== ====== ======
 Row                                        Limit        typ    slow   fast   sf     fs
 ========================================== ============ ====== ====== ====== ====== ======
 Inverse over the checkerboard, wrong bits  0            0      0      0      0      0
 Bitline droop before the word line (mV)    at most 50   0      0      0      0      0
-VDDP drop in the restore after a write (%) at most 5    4.06   3.62   4.58   3.54   3.98
+VDDP drop in the restore after a write (%) at most 5    3.80   3.37   4.33   3.31   3.76
 Q bits moved by a write of the inverse     0            0      0      0      0      0
 Failed writes under mismatch               0            0      0      0      0      0
-Written node at word-line fall (% VDDA)    at least 90  98.1   98.2   98.0   98.4   98.0
+Written node at word-line fall (% VDDA)    at least 90  98.1   98.2   98.0   98.3   98.0
 VDDP at the wake request (mV)              at most 100  5.4    22.9   10.5   32.0   5.8
 Wake by RST_N, wrong bits                  0            0
 Entry and wake, storage nodes changed      0            0      0      0      0      0
-Sleep current, CLK running less low (nA)   at most 5                  1.10
+Sleep current, CLK running less low (nA)   at most 5                  1.09
 RST_N asleep with PD high, to SLEEP (ns)   at most 50   9.95
 ========================================== ============ ====== ====== ====== ====== ======
 
@@ -194,7 +197,8 @@ pd_entry        Last write and a write on edge n, entry, wake, 256 storage nodes
 leakage         Sleep current with CLK running and with CLK held low
 power           Alternating writes and reads at 100 MHz, every D bit and every Q bit
                 changing each time, cycle energies from VDD and VDDA
-retention       As wake, with VDDA lowered while asleep, all 16 rows read
+retention       As wake, with VDDA lowered while asleep, rows 0, 1 and 5 read and
+                all 256 storage nodes compared
 array_swing     Extracted array alone, word line 3 and RWL raised, the smallest main
                 bitline swing when RBL falls through 0.55 of VDD
 =============== ====================================================================

@@ -27,7 +27,8 @@ R3    Clock running in power-down clocked the   serious  Static clock gate on VD
       leakage limit.
 R4    RST_N while asleep raised READY and       serious  RST_N sets the state after edge m, released  wake_reset_errors: wake by RST_N released
       dropped CLAMP at once, so an access could          through two flip-flops.                      1 ns before an edge with CE and WE high,
-      start on an unrestored rail.                                                                    all 16 rows read.
+      start on an unrestored rail.                                                                    rows 5 and 6 read, all 256 storage nodes
+                                                                                                      compared.
 R5    Wake runs started from a powered rail,    serious  Sleep benches start from an operating point  wake_vddp: VDDP at the wake request below
       so the ramp and the restore from 0 V               with PD high and the state set by .ic.       100 mV. The sign-off notes an operating point
       were never simulated.                                                                           that needed the transient fallback.
@@ -47,8 +48,8 @@ R10   Header drop at slow against its           moderate Off-current measured fi
       leakage line.                                      between the two, MIM decap on VDDP.          while the bitlines are restored after a
                                                                                                       write, every corner) and header_na in the
                                                                                                       leakage bench.
-R11   Access and power budgets close only       moderate Budgets rebuilt at 2.3 ns and 211 uW.        read_access_schematic at every corner and
-      against the limits.                                                                             power at typical.
+R11   Access and power budgets close only       moderate Budgets rebuilt at 2.3 ns and 211 uW.        read_access on the extracted array at every
+      against the limits.                                                                             corner and power at typical.
 ===== ========================================= ======== ============================================ =============================================
 
 2 Findings of the second review
@@ -94,8 +95,9 @@ R15   The leakage budget did not close.         serious  Three-bit sequencer wit
                                                          flip-flops, 80 um by 0.5 um header,          list); leakage prints array, header,
                                                          periphery n-wells on VDD.                    always-on and the bitline levels asleep;
                                                                                                       kit cell table (make cell-leakage).
-R16   CI time could not meet its budget.        serious  Awake benches from power-up, checkerboard    CPU table of the CI run printed by .ci/run
-                                                         in two passes, settings per bench.           and kept in the simulation time note.
+R16   CI time could not meet its budget.        serious  Benches from their operating point with      CPU table of the CI run printed by .ci/run
+                                                         guessed nodes, checkerboard in two passes,   and kept in the simulation time note (190.3
+                                                         settings per bench.                          against 160, still open).
 R17   A wake by RST_N expected the first edge   moderate The case expects the first edge refused and  wake_reset_errors; vddp_at_clamp_pct
       after release to be accepted.                      later edges accepted.                        printed after a one-period RST_N pulse.
 R18   The power levers could not reach the      moderate Data registers clocked only in writes,       power (still missed, on the pending list).

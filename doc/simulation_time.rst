@@ -53,11 +53,11 @@ power          215 ns   195 ns   Same
 pd_entry       146 ns   106 ns   Writes on edges 1 and 2, asleep for three periods
                                  instead of four, nodes compared two edges after
                                  m+1 instead of four
-retention      225 ns   205 ns   VDDA restored from 5 to 10 ns, wake request after
-                                 edge 1, all 16 rows read as before
+retention      225 ns   76 ns    VDDA restored from 5 to 10 ns, wake request after
+                                 edge 1, rows 0, 1 and 5 read, then all 256
+                                 storage nodes compared, in place of reading all
+                                 16 rows
 wake_reset     255 ns   96 ns    Rows 5 and 6 read, then all 256 storage nodes
-                                 compared, in place of reading all 16 rows
-retention      205 ns   76 ns    Rows 0, 1 and 5 read, then all 256 storage nodes
                                  compared, in place of reading all 16 rows
 ============== ======== ======== =================================================
 
@@ -263,31 +263,58 @@ about 460 nA, moves by 1.6 to 2.2 nA against a limit of 5 nA. The retention
 pair straddles a change of the sense amplifier, so it compares the count of
 wrong bits only.
 
-6 CPU time of the CI run of commit b129cec
+6 CPU time of the CI run of commit 0e98bab
 ==========================================
 
-The table below is the CPU time of every ngspice run of the CI run of commit
-b129cec (``.ci/run`` on a clean clone with an empty HOME, 2,637 s of wall time
-on 8 cores, SIGNOFF OPEN), summed from the 'Total elapsed time' of each
-run.log by tools/cpu_table.py, with the schematic array and the settings of
-that commit. The retention run at typ stopped at the bench's 30-minute limit
-and is counted at 30 minutes.
+The table below is the CPU time of every ngspice run in the CI run of commit
+0e98bab (``.ci/run`` on a clean clone with an empty HOME, 1,538 s of wall
+time on 8 cores with no other work on the machine, SIGNOFF OPEN for
+sram16x16 and SIGNOFF PASS for sram_array), as tools/cpu_table.py printed it
+at the end of that run. Each figure is the sum of the 'Total elapsed time'
+of the runs' logs. The array is extracted in every macro bench. The two
+columns on the right are the CI runs of commits a9d1d80 (extracted array,
+with other work loading the machine) and b129cec (schematic array, retention
+at typ stopped at its 30-minute limit and counted at 30).
 
-======================= ==== ========== ==========
-Bench                   Runs CPU min    Longest
-======================= ==== ========== ==========
-checkerboard            5    64.6       13.4
-checkerboard_inverse    5    65.2       13.6
-access                  5    18.6       4.0
-power                   1    7.4        7.4
-split                   150  24.3       0.7
-snm                     150  0.8        0.0
-write_margin            150  3.1        0.0
-wake                    5    14.3       3.7
-pd_entry                5    21.1       4.6
-retention               5    69.8       30.0
-wake_reset              1    11.0       11.0
-reset_asleep            1    2.8        2.8
-leakage                 1    6.6        6.6
-Total                        309.5
-======================= ==== ========== ==========
+======================== ==== ======== ======== =========== ===========
+Bench                    Runs CPU min  Longest  a9d1d80     b129cec
+                                                (CPU min)   (CPU min)
+======================== ==== ======== ======== =========== ===========
+checkerboard             5    49.1     10.4     72.6        64.6
+checkerboard_inverse     5    47.6     10.0     67.3        65.2
+access                   5    13.3     2.8      24.6        18.6
+power                    1    5.5      5.5      9.2         7.4
+split                    150  15.9     0.2      28.4        24.3
+snm                      150  1.0      0.0      1.2         0.8
+write_margin             150  3.8      0.0      5.3         3.1
+wake                     5    10.2     2.2      16.5        14.3
+pd_entry                 5    17.7     3.7      21.8        21.1
+retention                5    15.2     3.2      61.1        69.8
+wake_reset               1    3.5      3.5      4.9         11.0
+reset_asleep             1    2.2      2.2      2.4         2.8
+leakage                  1    2.9      2.9      5.3         6.6
+fault bitcell_pull_down  150  1.0      0.0      1.2
+array_swing (sram_array) 3    1.5      0.5
+Total                         190.3    10.4     321.9       309.5
+======================== ==== ======== ======== =========== ===========
+
+The total is 190.3 CPU minutes against the budget of 160, and the longest
+run, a checkerboard pass at 10.4 minutes, is within the limit of 20. The
+a9d1d80 column lacks the sram_array runs, because that CI run stopped after
+the failing macro configuration. On the standard machine with 2 cores the
+run would take about 95 minutes, inside CI's 120.
+
+The two checkerboard passes take 96.7 minutes, half of the total, against 70
+in the plan. Each pass writes and reads all 16 rows, 33 clock periods of
+10 ns, and every time point evaluates 3,957 PSP devices, of which 1,728 are
+the extracted array and 800 are the 25 kit flip-flops. A transient iteration
+costs about 27 ms at typ, and the passes need about 4.4 iterations for each
+of about 12 time points a nanosecond (section 3). Of the settings that would
+take fewer time points, every one tried stopped on node vdd (section 3), and
+the operating point, the one part that could go, went with the guesses of
+section 4. What remains is the count of devices, which only a change of the
+design would lower, so the budget stays missed after three attempts: the
+settings and the start from the operating point (section 3, 321.9 minutes in
+a loaded CI run), the looser step control (section 3, every trial stopped),
+and the guesses with the shorter retention sequence (sections 2 and 4, this
+run).

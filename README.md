@@ -22,21 +22,22 @@ sram16x16 is a single-port synchronous SRAM hard macro of 16 words by 16 bits fo
 
 ## 2 Results
 
-Every figure below is from transistor-level transients in the CI run of commit a9d1d80 on 2026-12-24 (`.ci/run` on a clean clone, `signoff run` on both configurations). The array is the extracted layout in every macro bench, and the periphery is schematic. No figure comes from the model. Rows with samples give the worst of 30 mismatch samples. That run carried a smaller sense amplifier, output latch and control drivers, which gave one sense error at slow (sample 9 of 150) and were taken back afterwards (failure note on the sense amplifier shrink). The committed design has not been through a whole CI run since. Its power, 306 uW, is signoff sim run pwr_power, and ten split samples at slow gave no sense error (run rev_split_slow).
+Every figure below is from transistor-level transients in the CI run of commit 0e98bab on 2026-12-24 (`.ci/run` on a clean clone with an empty HOME, `signoff run` on both configurations, SIGNOFF OPEN for sram16x16 and SIGNOFF PASS for sram_array). The array is the extracted layout in every macro bench, and the periphery is schematic. No figure comes from the model. Rows with samples give the worst of 30 mismatch samples.
 
 | Row | Limit | typ | slow | fast | sf | fs | Status |
 |---|---|---|---|---|---|---|---|
-| Checkerboard over its inverse, wrong bits | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| Read access CLK to Q, extracted array (ns) | at most 4 | 1.31 | 2.14 | 0.86 | 1.63 | 1.71 | met |
-| Bitline split at SAE (mV) | at least 100 | 285 | 226 | 327 | 206 | 293 | met |
-| Sense errors | 0 | 0 | 1 | 0 | 0 | 0 | missed at slow, cells taken back, not rerun in CI |
-| Wake-up to first correct data (ns) | at most 40 | 31.0 | 31.8 | 30.6 | 31.4 | 31.4 | met |
-| Power-down leakage, fast, 85 C (nA) | at most 384 | | | 425 | | | missed after four attempts, pending |
+| Checkerboard and its inverse, wrong bits | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| Read access CLK to Q, extracted array (ns) | at most 4 | 1.27 | 2.06 | 0.84 | 1.59 | 1.67 | met |
+| Bitline split at SAE (mV) | at least 100 | 227 | 178 | 265 | 170 | 231 | met |
+| Sense errors | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| Read SNM at 1.08 V, bitcell schematic (mV) | at least 100 | 165 | 177 | 156 | 208 | 117 | met |
+| Wake-up to first correct data (ns) | at most 40 | 31.0 | 31.8 | 30.6 | 31.3 | 31.4 | met |
+| Power-down leakage, fast, 1.32 V, 85 C (nA) | at most 384 | | | 426 | | | missed after four attempts, pending |
 | Power at 100 MHz, every Q and D toggling (uW) | at most 250 | 306 | | | | | missed after four attempts, pending |
 | Model access error (%) | at most 10 | | | | | | not built, pending |
-| Retention at 0.8 V, wrong bits (stretch) | 0 | 0 | 0 | 0 | 0 | 0 | stretch |
+| Retention at 0.8 V, wrong bits (stretch) | 0 | 0 | 0 | 0 | 0 | 0 | stretch, met |
 
-The read SNM row and the project's own rows are given by corner in the datasheet. The drawn array passes the kit's DRC and LVS and its bitline swing row in signoff/sram_array.toml (doc/array_layout.rst). The CPU time of the run, by bench, is in doc/simulation_time.rst.
+The project's own rows are given by corner in the datasheet. The drawn array passes the kit's DRC and LVS and its bitline swing row in signoff/sram_array.toml, 137, 129 and 141 mV at typ, slow and fast (doc/array_layout.rst). The run took 190.3 CPU minutes of ngspice against a budget of 160, which stays on the pending list, and its table by bench is in doc/simulation_time.rst.
 
 ## 3 Use
 
