@@ -84,7 +84,7 @@ build/sequencer/sequencer.spice: rtl/sequencer.sv rtl/synth.tcl tools/verilog_to
 offcurrent:
 	mkdir -p build/offcurrent
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/offcurrent/
-	cd build/offcurrent && ngspice -b ../benches/offcurrent.sp > offcurrent.log 2>&1
+	cd build/offcurrent && ngspice -b ../../benches/offcurrent.sp > offcurrent.log 2>&1
 	grep '^|' build/offcurrent/offcurrent.log
 
 # ------------------------------------------------------------------------------
@@ -158,7 +158,7 @@ layout-rules: build/layout/sram_array.gds
 cell-leakage: $(LEAF_SPICE)
 	mkdir -p build/cell_leakage
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/cell_leakage/
-	cd build/cell_leakage && ngspice -b ../benches/cell_leakage.sp > cell_leakage.log 2>&1
+	cd build/cell_leakage && ngspice -b ../../benches/cell_leakage.sp > cell_leakage.log 2>&1
 	grep '^|' build/cell_leakage/cell_leakage.log
 
 # ------------------------------------------------------------------------------
