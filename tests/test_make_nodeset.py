@@ -17,6 +17,17 @@ def point(**nodes):
     return {f"v({name})": np.array([value]) for name, value in nodes.items()}
 
 
+def run_folder(tmp_path, bench, deck):
+    """A signoff run folder holding DECK as its run.sp."""
+    run = tmp_path / "run" / "spec" / bench / "typ"
+    run.mkdir(parents=True)
+    (tmp_path / "run" / "spice").mkdir()
+    (tmp_path / "run" / "spice" / ".spiceinit").write_text("set num_threads=1\n")
+    (run / "cells.spice").write_text("* cells\n")
+    (run / "run.sp").write_text(deck)
+    return str(run)
+
+
 def test_shares_of_the_supply():
     voltages = point(vdd_src=1.2, **{"xdut.vddp": 0.6, "xdut.wl3": 0.0, "xdut.sae": 1.2})
     lines = nodeset_lines(voltages)
@@ -70,38 +81,23 @@ def test_missing_run_folder_fails(tmp_path):
 
 
 def test_deck_loses_transient_and_old_guesses(tmp_path):
-    run = tmp_path / "run" / "spec" / "access" / "typ"
-    run.mkdir(parents=True)
-    (tmp_path / "run" / "spice").mkdir()
-    (tmp_path / "run" / "spice" / ".spiceinit").write_text("set num_threads=1\n")
-    (run / "cells.spice").write_text("* cells\n")
-    (run / "run.sp").write_text("* deck\nv1 a 0 1\n.nodeset v(a)=0.5\n.save v(a)\n"
-                                ".meas tran x find v(a) at=1n\n.tran 0.1n 1n\n.end\n")
-    path, skipped = op_deck(str(run), str(tmp_path / "work"))
+    run = run_folder(tmp_path, "access", "* deck\nv1 a 0 1\n.nodeset v(a)=0.5\n.save v(a)\n"
+                     ".meas tran x find v(a) at=1n\n.tran 0.1n 1n\n.end\n")
+    path, skipped = op_deck(run, str(tmp_path / "work"))
     deck = open(path).read().splitlines()
     assert deck == ["* deck", "v1 a 0 1", ".op", ".end"]
     assert skipped == set()
 
 
 def test_control_block_dropped(tmp_path):
-    run = tmp_path / "run" / "spec" / "split" / "typ"
-    run.mkdir(parents=True)
-    (tmp_path / "run" / "spice").mkdir()
-    (tmp_path / "run" / "spice" / ".spiceinit").write_text("")
-    (run / "cells.spice").write_text("")
-    (run / "run.sp").write_text("* slice\nv1 a 0 1\n.ic v(b)=0\n.control\ntran 10p 3n\nrusage\n.endc\n"
-                                "r1 a b 1k\n.end\n")
-    path, skipped = op_deck(str(run), str(tmp_path / "work"))
+    run = run_folder(tmp_path, "split", "* slice\nv1 a 0 1\n.ic v(b)=0\n.control\ntran 10p 3n\nrusage\n.endc\n"
+                     "r1 a b 1k\n.end\n")
+    path, skipped = op_deck(run, str(tmp_path / "work"))
     assert open(path).read().splitlines() == ["* slice", "v1 a 0 1", ".ic v(b)=0", "r1 a b 1k", ".op", ".end"]
     assert skipped == {"b"}
 
 
 def test_garbled_deck_fails(tmp_path):
-    run = tmp_path / "run" / "spec" / "access" / "typ"
-    run.mkdir(parents=True)
-    (tmp_path / "run" / "spice").mkdir()
-    (tmp_path / "run" / "spice" / ".spiceinit").write_text("")
-    (run / "cells.spice").write_text("")
-    (run / "run.sp").write_text("* deck cut short\nv1 a 0 1\n")
+    run = run_folder(tmp_path, "access", "* deck cut short\nv1 a 0 1\n")
     with pytest.raises(NodesetError, match="no .end"):
-        op_deck(str(run), str(tmp_path / "work"))
+        op_deck(run, str(tmp_path / "work"))

@@ -13,7 +13,7 @@ import shutil
 import subprocess
 import sys
 
-from power_breakdown import BreakdownError, joined_lines, read_raw
+from power_breakdown import BreakdownError, insert_before_end, joined_lines, read_raw, run_inputs
 
 SUPPLY_NODE = "vdd_src"
 # below this share of the supply a node is written as 0
@@ -36,14 +36,10 @@ def initial_nodes(lines):
 def op_deck(run_dir, out_dir):
     """Copy of run.sp with the transient, its measures and its saves replaced by
     .op, and the nodes that it sets by .ic."""
-    run_sp = os.path.join(run_dir, "run.sp")
-    cells = os.path.join(run_dir, "cells.spice")
-    spiceinit = os.path.join(run_dir, "..", "..", "..", "spice", ".spiceinit")
-    for path in (run_sp, cells, spiceinit):
-        if not os.path.isfile(path):
-            raise NodesetError(f"{path}: missing, run the bench through signoff sim first")
-    os.makedirs(out_dir, exist_ok=True)
-    shutil.copy(spiceinit, os.path.join(out_dir, ".spiceinit"))
+    try:
+        run_sp, cells = run_inputs(run_dir, out_dir, "run the bench through signoff sim first")
+    except BreakdownError as error:
+        raise NodesetError(str(error))
     shutil.copy(cells, os.path.join(out_dir, "cells.spice"))
 
     with open(run_sp) as handle:
@@ -60,10 +56,10 @@ def op_deck(run_dir, out_dir):
             deck.append(line)
         elif word.startswith(".endc"):
             in_control = False
-    ends = [index for index, line in enumerate(deck) if line.strip().lower() == ".end"]
-    if not ends:
-        raise NodesetError(f"{run_sp}: no .end")
-    deck.insert(ends[-1], ".op")
+    try:
+        insert_before_end(deck, ".op", run_sp)
+    except BreakdownError as error:
+        raise NodesetError(str(error))
     path = os.path.join(out_dir, "op.sp")
     with open(path, "w") as handle:
         handle.write("\n".join(deck) + "\n")
