@@ -97,6 +97,12 @@ def held_low(until):
     return lines + sums("q_high_asleep", names)
 
 
+def read_and_cell_checks(sequence, words, at):
+    """The sequence's reads and every storage node at AT, summed into errors."""
+    return [*sequence.checks("read_errors"), *storage_checks(words, at, "cell_errors"),
+            ".meas tran errors param='read_errors + cell_errors'"]
+
+
 def sleep_words():
     words = [checkerboard(row) for row in range(ROWS)]
     words[5] = 0xFFFF
@@ -126,8 +132,7 @@ def bench_retention():
     restore = [f"* array supply lowered while asleep, restored from {edge(0):g} ns to {edge(0) + 5:g} ns",
                f"vvdda vdda_src 0 pwl(0 {{vdda_retain}} {edge(0):g}n {{vdda_retain}} {edge(0) + 5:g}n {{vdda}})"]
     return [*sequence.sources(), *restore, *sleep_ic(), *cell_ic(words, "vdda_retain"),
-            *sequence.checks("read_errors"), *storage_checks(words, edge(7), "cell_errors"),
-            ".meas tran errors param='read_errors + cell_errors'", f".param tstop={edge(7) + 1:g}n"]
+            *read_and_cell_checks(sequence, words, edge(7)), f".param tstop={edge(7) + 1:g}n"]
 
 
 def bench_wake_reset():
@@ -152,10 +157,8 @@ def bench_wake_reset():
     expected[6] = 0x1234
     sequence.read(7, 5, expected[5])
     sequence.read(8, 6, expected[6])
-    return [*sequence.sources(), *sleep_ic(), *cell_ic(words), *sequence.checks("read_errors"),
-            *storage_checks(expected, edge(9), "cell_errors"),
-            ".meas tran errors param='read_errors + cell_errors'", *rail_figures(),
-            f".param tstop={edge(9) + 1:g}n"]
+    return [*sequence.sources(), *sleep_ic(), *cell_ic(words), *read_and_cell_checks(sequence, expected, edge(9)),
+            *rail_figures(), f".param tstop={edge(9) + 1:g}n"]
 
 
 def bench_reset_asleep():
