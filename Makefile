@@ -64,7 +64,7 @@ spice/array_slice.sp: spice/make_array.py
 # Bench stimulus, typed out by its script
 # ------------------------------------------------------------------------------
 
-$(STIMULUS) &: benches/make_stimulus.py benches/sleep_stimulus.py
+$(STIMULUS) &: benches/make_stimulus.py benches/stimulus_base.py benches/awake_stimulus.py benches/sleep_stimulus.py
 	$(PYTHON) benches/make_stimulus.py
 
 # ------------------------------------------------------------------------------

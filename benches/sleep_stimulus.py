@@ -4,7 +4,7 @@
 # ==============================================================================
 """Power-down benches, typed out by make_stimulus.py. The output is generated; edit this script."""
 
-from make_stimulus import (ROWS, BITS, EDGE_NS, Sequence, edge, checkerboard, cell_ic, largest, sums,
+from stimulus_base import (ROWS, BITS, EDGE_NS, Sequence, edge, checkerboard, cell_ic, largest, sums,
                            storage_checks)
 
 

@@ -9,7 +9,8 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
-import make_stimulus as stimulus  # noqa: E402
+import stimulus_base as stimulus  # noqa: E402
+import awake_stimulus  # noqa: E402
 import sleep_stimulus  # noqa: E402
 
 
