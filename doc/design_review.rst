@@ -25,10 +25,11 @@ R2    A write of the inverse of the current Q   moderate Output latch takes the 
 R3    Clock running in power-down clocked the   serious  Static clock gate on VDD, the periphery      leakage_clock: sleep current with CLK
       always-on flip-flops, 30 to 40 times the           clock buffer on VDDP.                        running less with CLK low, below 5 nA.
       leakage limit.
-R4    RST_N while asleep raised READY and       serious  RST_N sets the state after edge m, released  wake_reset_errors: wake by RST_N released
-      dropped CLAMP at once, so an access could          through two flip-flops.                      1 ns before an edge with CE and WE high,
-      start on an unrestored rail.                                                                    rows 5 and 6 read, all 256 storage nodes
-                                                                                                      compared.
+R4    RST_N while asleep raised READY and       serious  RST_N sets the state after edge m and is     wake_reset_errors: wake by RST_N released
+      dropped CLAMP at once, so an access could          released synchronously by the system, so     1 ns before an edge with CE and WE high,
+      start on an unrestored rail.                       the first edge after the release acts as     rows 5 and 6 read, all 256 storage nodes
+                                                         edge m+1 and no release flip-flops are       compared; logic_reset: READY low through
+                                                         needed. RST_N stays low for one period.      the first edge after the release.
 R5    Wake runs started from a powered rail,    serious  Sleep benches start from an operating point  wake_vddp: VDDP at the wake request below
       so the ramp and the restore from 0 V               with PD high and the state set by .ic.       100 mV. The sign-off notes an operating point
       were never simulated.                                                                           that needed the transient fallback.
@@ -38,10 +39,10 @@ R6    A write on the edge where READY falls     moderate READY changes only afte
 R7    Q clamp fought a powered driver, and      moderate Q clamp follows SLEEP, output latches reset  wakeup: an all-ones word read after the wake,
       random latches after a wake timed the              while CLAMP is high, Q low after wake-up.    timed on its last bit; q_high_asleep printed.
       wake early.
-R8    CI time of the planned benches exceeded   serious  Budget rebuilt, faults aim at short rows,    Typical checkerboard timed first and every
-      the limit.                                         Q loaded by an inverter, sleep benches       corner recorded in the datasheet (51 to 57
-                                                         start settled.                               CPU minutes a corner, 4,842 s for the whole
-                                                                                                      CI run). Over the plan's budget, still open.
+R8    CI time of the planned benches exceeded   serious  Budget held in CPU minutes, faults aim at    CPU table of each CI run, printed by .ci/run
+      the limit.                                         short rows, Q loaded by an inverter, sleep   and kept in the simulation time note, with
+                                                         benches start settled, checkerboard in two   the total against 200 CPU minutes and the
+                                                         passes.                                      longest run against 20.
 R9    Split at sf, -40 C lost 35 to 45 mV to    serious  Replica h and detector set at sf for a       bitline_split and sense_errors, 30 samples at
       replica mismatch, below 100 mV.                    large nominal split.                         every corner, with the current ratio printed.
 R10   Header drop at slow against its           moderate Off-current measured first, header sized     vddp_drop in the access bench (lowest VDDP
@@ -102,4 +103,42 @@ R17   A wake by RST_N expected the first edge   moderate The case expects the fi
       after release to be accepted.                      later edges accepted.                        printed after a one-period RST_N pulse.
 R18   The power levers could not reach the      moderate Data registers clocked only in writes,       power (still missed, on the pending list).
       goal.                                              sense nodes isolated during writes.
+===== ========================================= ======== ============================================ =============================================
+
+4 Findings on the model, the sequencer views and the pin timing
+================================================================
+
+The model, the sequencer's logic bench, reset test and flow, and the timing
+at the pins were reviewed before they were built, against the project as it
+stood with the array drawn and signed off. The findings below carry the run or
+row that covers each.
+
+===== ========================================= ======== ============================================ =============================================
+Id    Failing case                              Severity Fix                                          Test or run
+===== ========================================= ======== ============================================ =============================================
+R19   The model bench with a whole-macro        serious  The model's transistor run is one read of    CPU table of the CI run against 200 CPU
+      access run at five corners, its planted            row 15 after the opposite word, three        minutes in all and 20 for the longest run
+      fault at five corners, the logic runs              periods long, and the model's planted fault  (simulation time note).
+      and the flow would take CI past 120                is caught by a row at typical only.
+      minutes on 2 cores.
+R20   Block runs that leave out a neighbour     serious  Every block run keeps its real neighbours    model_error at every corner; the model bench
+      make the model fast: C_rbl without the             as loads, C_rbl and C_bl come from charge    prints each parameter beside the access.
+      detector and control wiring, t_sae into            runs of the extracted array with the timing
+      3 fF instead of the 16 columns.                    control and column periphery attached.
+R21   PD and RST_N reach only the sequencer,    serious  PD and RST_N timing searched through the     Pin timing note; flow slack at slow and fast
+      whose clock comes through the clock gate           power control, the flow's clock carries the  with hold checked; logic bench case with PD
+      about 0.15 ns late, so a hold window               clock gate delay as latency and the          rising just outside the hold window after
+      taken from the input path is wrong and PD          smallest input delays equal the hold and     edge m+1.
+      rising right after edge m+1 could give             removal times.
+      SLEEP with CLAMP released.
+R22   The stock flow buffers every port and     serious  The flow takes the project's synthesised     flow: uncovered_cells, the routed netlist's
+      runs its own synthesis, so the routed              netlist and buffers no port.                 cells that no transistor bench simulates,
+      sequencer holds cells that the leakage                                                          limit 0; reset test on the routed netlist.
+      bench never saw.
+R23   A model that makes every PD change inside moderate Awake, setup and hold violations make the    logic bench directed cases; reset test.
+      the flip-flops' window X fails its own             taken value X; asleep, a PD fall inside the
+      edge table asleep, and an X on RST_N               clock gate's window wakes on that edge or
+      vanishes in the else branch of the reset.          the next, both accepted; RST_N at X or
+                                                         inside recovery and removal makes the state
+                                                         X.
 ===== ========================================= ======== ============================================ =============================================
