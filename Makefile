@@ -170,3 +170,17 @@ layout-png: build/layout/sram_array.gds
 	$(PYTHON_EXE) tools/layout_png.py $< --cell sram_array --out doc/array_layout.png --width 640 --height 640
 	$(PYTHON_EXE) tools/layout_png.py $< --cell sram_array --out doc/bitcell_layout.png --width 700 --height 600 \
 	  --window 0.9 -0.5 7.2 6.9
+
+# ------------------------------------------------------------------------------
+# Sequencer flow
+# ------------------------------------------------------------------------------
+
+# The stock OpenROAD flow on the synthesised sequencer, about a minute. Its
+# bench (flow/run_flow.sh) and the reset test read what it leaves in build/flow.
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
+
+build/flow/flow.done: build/sequencer/sequencer.spice flow/config.mk flow/constraint.sdc flow/no_tree.tcl \
+                      flow/pin_timing.tcl flow/run_flow.sh
+	bash flow/run_flow.sh build
+	touch $@
