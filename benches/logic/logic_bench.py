@@ -48,7 +48,11 @@ def main(argv=None):
                    [ROOT / "benches" / "logic" / "logic_tb.sv", ROOT / "model" / "sram16x16.sv", view],
                    include_dirs=[model],
                    plusargs=[f"+stimulus={folder / 'stimulus.txt'}", f"+trace={trace}"])
-            failures = Scoreboard(events, windows).run(*parse_trace(trace.read_text()))
+            scoreboard = Scoreboard(events, windows)
+            failures = scoreboard.run(*parse_trace(trace.read_text()))
+            counts = scoreboard.counts
+            print(f"# {name}: {counts['accepted']} accesses taken, {counts['refused']} refused, "
+                  f"{counts['sleeps']} entries into sleep, {counts['resets']} resets")
             print(f"# {name}: {len(failures)} failed checks")
             for time, kind, text in failures[:SHOWN]:
                 print(f"#   {time / 1000:.3f} ns {kind}: {text}")

@@ -5,6 +5,7 @@
 
 import hashlib
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -56,9 +57,22 @@ def run_folder(name):
 # Icarus
 # ------------------------------------------------------------------------------
 
+def check_icarus():
+    """Icarus 13 or later is needed for the model's real-valued ports, and an
+    older one may come first on the path."""
+    try:
+        result = subprocess.run(["iverilog", "-V"], capture_output=True, text=True)
+    except OSError as error:
+        raise LogicError(f"iverilog cannot be run: {error.strerror}")
+    match = re.search(r"Icarus Verilog version (\d+)\.", result.stdout)
+    if not match or int(match.group(1)) < 13:
+        raise LogicError(f"Icarus Verilog 13 or later is needed, found: {result.stdout.splitlines()[:1]}")
+
+
 def icarus(folder, name, sources, defines=(), include_dirs=(), plusargs=()):
     """Compiles the sources with the kit cell models and runs them; returns
     the simulation's output. Any error of either step raises."""
+    check_icarus()
     kit = kit_verilog.write_copy(folder / "kit_verilog")
     image = folder / f"{name}.vvp"
     compile_command = ["iverilog", "-g2012", "-o", str(image)]

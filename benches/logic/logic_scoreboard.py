@@ -100,6 +100,7 @@ class Scoreboard:
         self.resets = [t for t, v in zip(*self.changes["R"]) if v == 0]
         self.releases = [t for t, v in zip(*self.changes["R"]) if v == 1 and t > 0]
         self.failures = []
+        self.counts = {"accepted": 0, "refused": 0, "sleeps": 0, "resets": len(self.resets)}
 
     def value(self, signal, time):
         times, values = self.changes[signal]
@@ -176,6 +177,8 @@ class Scoreboard:
             return {WAKE}, q
         self.check_windows(rise, asleep=ASLEEP in states)
 
+        if self.value("E", rise) == 1:
+            self.counts["accepted" if ready == 1 else "refused"] += 1
         if self.value("E", rise) == 1 and ready == 1:
             row = self.value("A", rise)
             if self.value("W", rise) == 1:
@@ -190,6 +193,8 @@ class Scoreboard:
             following.add(NEXT[(state, pd)])
             if state == ASLEEP and in_gate:
                 following.add(ASLEEP)
+        if states == {WAKE} and following == {ASLEEP}:
+            self.counts["sleeps"] += 1
         return following, q
 
     # --------------------------------------------------------------------------
