@@ -1,7 +1,7 @@
 * reset_asleep  RST_N pulsed while asleep with PD high, macro returns to sleep
 
 * Integration settings of this bench, checked against gear at reltol 1e-4
-.option method=gear reltol=3e-4 klu
+.option method=gear reltol=5e-4 klu
 
 .include ../spice/sram16x16.sp
 .include bench_io.inc

@@ -23,7 +23,7 @@ pd_entry            .ic, uic          gear, reltol 3e-4    0.5 ns
 wake                sleep OP, guesses gear, reltol 3e-4    0.5 ns
 retention           sleep OP, guesses gear, reltol 3e-4    0.5 ns
 wake_reset          sleep OP, guesses gear, reltol 3e-4    0.5 ns
-reset_asleep        sleep OP, guesses gear, reltol 3e-4    0.5 ns
+reset_asleep        sleep OP, guesses gear, reltol 5e-4    0.5 ns
 leakage             sleep OP, guesses gear, reltol 1e-4    0.5 ns
 snm, write_margin   own               gear, reltol 1e-4    own
 =================== ================= ==================== ====================
@@ -263,7 +263,52 @@ about 460 nA, moves by 1.6 to 2.2 nA against a limit of 5 nA. The retention
 pair straddles a change of the sense amplifier, so it compares the count of
 wrong bits only.
 
-6 CPU time of the CI run of commit 0e98bab
+6 Sleep bench settings on the extracted array
+=============================================
+
+The sleep benches were compared again on the extracted array, with KLU and
+the guesses of section 4, at gear with reltol 5e-4 against gear at 1e-4 and
+at the 3e-4 that they use. Each pair ran through a copy of the configuration
+in build/cpu_lead, whose decks differ from the benches only in their
+``.option`` line, on a machine shared with three to five other ngspice runs.
+
+============= ====== ========= ===================================== ====== ====================
+Bench         Corner Settings  Figures                               CPU s  Run
+============= ====== ========= ===================================== ====== ====================
+wake          slow   gear 1e-4 31.7592 ns, VDDP 22.8824 mV at request 194.6  lead_wake_g1
+wake          slow   gear 3e-4 31.7732 ns (+0.04 %), 22.8824 mV       138.9  lead_wake_g3
+wake          slow   gear 5e-4 31.7800 ns (+0.07 %), 22.8820 mV       128.7  lead_wake_g5
+pd_entry      fast   gear 1e-4 0 wrong bits                           301.8  lead_pde_g1
+pd_entry      fast   gear 5e-4 0 wrong bits                           178.6  lead_pde_g5
+retention     fast   gear 5e-4 0 wrong bits                           148.0  lead_ret_g5
+reset_asleep  typ    gear 1e-4 9.94188 ns                             180.9  lead_ra_g1
+reset_asleep  typ    gear 5e-4 9.95233 ns (+0.11 %)                   106.8  lead_ra_g5
+wake_reset    typ    gear 5e-4 stopped at 36.8 ns on node vdd                lead_wr_g5
+============= ====== ========= ===================================== ====== ====================
+
+At the worst corner every figure stayed within 0.11 % of gear at 1e-4, on
+the pessimistic side. The benches were then run at gear 5e-4 at their other
+corners (runs lead_g5_BENCH_CORNER), and three of them stopped with
+'timestep too small' on node vdd as the header turned on.
+
+============= ======================================================== ===========================
+Bench         Gear 5e-4 at the other corners                           Result
+============= ======================================================== ===========================
+wake          0 wrong bits at fast and fs, stopped at 37.9 ns at typ   kept at gear 3e-4
+              and 35.8 ns at sf
+pd_entry      0 wrong bits at typ, sf and fs, stopped at 36.4 ns at    kept at gear 3e-4
+              slow
+retention     0 wrong bits at slow and sf, stopped at 27.9 ns at typ   kept at gear 3e-4
+reset_asleep  runs at typ only                                         gear 5e-4
+============= ======================================================== ===========================
+
+Only reset_asleep, which runs at the typical corner alone, moved to gear
+5e-4. The stops are the same failure as the trapezoidal rule at the header
+turn-on (failure note on the trapezoidal rule at the header turn-on), now at
+a looser gear setting, and are recorded in the failure note on looser gear
+settings in the sleep benches.
+
+7 CPU time of the CI run of commit 0e98bab
 ==========================================
 
 The table below is the CPU time of every ngspice run in the CI run of commit
