@@ -184,3 +184,29 @@ build/flow/flow.done: build/sequencer/sequencer.spice flow/config.mk flow/constr
                       flow/pin_timing.tcl flow/run_flow.sh
 	bash flow/run_flow.sh build
 	touch $@
+
+# ------------------------------------------------------------------------------
+# Model parameters and the guesses of its block runs, outside CI
+# ------------------------------------------------------------------------------
+
+# Each corner's parameters come from the model bench's own block runs. The
+# bench fails until a committed file exists, so the copy is taken from its run
+# folder whatever its verdict, and the copy step fails if no file was written.
+MODEL_CORNERS := typ slow fast sf fs
+
+.PHONY: model-params model-nodesets
+model-params: netlists
+	mkdir -p model/params
+	@for corner in $(MODEL_CORNERS); do \
+	  signoff sim $(CONFIG) model --corner $$corner -j 1 --out build/signoff/mdl_$$corner; \
+	  cp build/signoff/mdl_$$corner/spec/model/$$corner/params.svh model/params/$$corner.svh || exit 1; \
+	done
+
+# Rerun after a change of any netlist. A guess on a node that is gone costs one
+# extra parse of the deck.
+model-nodesets: netlists
+	-signoff sim $(CONFIG) model --corner typ -j 1 --out build/signoff/mdl_guesses
+	cd build/signoff/mdl_guesses/spec/model/typ && SIGNOFF_DIR=$$PWD SIGNOFF_CORNER=typ SIGNOFF_VDD=1.2 \
+	  SIGNOFF_HEADER=$$PWD/header.spice SIGNOFF_NETLIST=$$PWD/cells.spice \
+	  SPICE_USERINIT_DIR=$(CURDIR)/build/signoff/mdl_guesses/spice \
+	  $(PYTHON) $(CURDIR)/benches/model/model_bench.py --write-guesses
