@@ -202,3 +202,26 @@ def test_kit_copy_drops_each_ifnone_with_its_path():
     assert "posedge A" not in stripped and "(A => X)" in stripped
     with pytest.raises(ValueError):
         kit_verilog.strip_ifnone("ifnone\n")
+
+
+# ------------------------------------------------------------------------------
+# Plot of the corners
+# ------------------------------------------------------------------------------
+
+def model_run(folder, corner, model, transistor):
+    log = folder / "spec" / "model" / corner / "command.log"
+    log.parent.mkdir(parents=True)
+    log.write_text(f"SIGNOFF_CORNER = {corner}\nmodel_access_ns = {model}\ntransistor_access_ns = {transistor}\n"
+                   f"access_error_pct = {abs(model - transistor) / transistor * 100:.3f}\n")
+
+
+def test_plot_table_takes_each_corner_from_its_run(tmp_path):
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+    import model_plot
+    model_run(tmp_path / "mdl_typ", "typ", 1.20, 1.30)
+    model_run(tmp_path / "mdl_slow", "slow", 2.10, 2.00)
+    table = model_plot.corner_figures([tmp_path / "mdl_typ", tmp_path / "mdl_slow"], ["typ", "slow"])
+    assert table["typ"]["model_access_ns"] == 1.20 and table["typ"]["run"] == "mdl_typ"
+    assert table["slow"]["transistor_access_ns"] == 2.00 and table["slow"]["run"] == "mdl_slow"
+    with pytest.raises(measure.MeasureError):
+        model_plot.corner_figures([tmp_path / "mdl_typ"], ["typ", "fast"])

@@ -294,7 +294,7 @@ def run_replica(run):
              "xdetect rbl_detect clk_d 0 done vddp 0 replica_detect",
              "xload done_n done vddp 0 sg13g2_inv_1",
              ".control",
-             f"dc vrbl {0.3 * vpre:.4f} {vpre:.4f} 0.01",
+             f"dc vrbl {0.3 * vpre:.4f} {vpre + 0.02:.4f} 0.01",
              "wrdata replica_current.txt i(vrbl)",
              f"dc vrbl_detect 0 {vpre:.4f} 0.002",
              "wrdata detector.txt v(done)",
