@@ -138,7 +138,9 @@ class Deck:
         own = GUESSES / f"{self.name}.inc"
         if self.run.write_guesses and self.own_guesses:
             write_guesses(self, own, fixed)
-        if own.is_file():
+        if own.is_file() and not self.run.write_guesses:
+            # the deck's own guesses hold only its nodes, so no second parse is needed
+            self.nodesets = {}
             self.guesses(own, [])
         self.nodesets = {node: value for node, value in self.nodesets.items() if node.lower() not in fixed}
         self.seconds = 0.0
@@ -275,7 +277,7 @@ def run_front(run):
              ".meas tran t_rwl_90 when v(xdut.rwl)='0.9*vdd' td=4n rise=1",
              ".meas tran t_wl_rwl trig v(xdut.wl15) val='vdd/2' td=4n rise=1 targ v(xdut.rwl) val='vdd/2' td=4n rise=1",
              ".save v(clk) v(xdut.wl15) v(xdut.rwl)",
-             ".tran 0.1n 7.5n 0 0.1n")
+             ".tran 0.1n 7n 0 0.1n")
     values = deck.simulate(["t_wl", "t_rwl_10", "t_rwl_90", "t_wl_rwl"])
     return {"T_WL_NS": values["t_wl"] * 1e9,
             "T_RWL_NS": (values["t_rwl_90"] - values["t_rwl_10"]) / 0.8 * 1e9}, {"wl15_to_rwl_ps": values["t_wl_rwl"] * 1e12}
@@ -294,7 +296,7 @@ def run_replica(run):
              "xdetect rbl_detect clk_d 0 done vddp 0 replica_detect",
              "xload done_n done vddp 0 sg13g2_inv_1",
              ".control",
-             f"dc vrbl {0.3 * vpre:.4f} {vpre + 0.02:.4f} 0.01",
+             f"dc vrbl {0.3 * vpre:.4f} {vpre + 0.02:.4f} 0.02",
              "wrdata replica_current.txt i(vrbl)",
              f"dc vrbl_detect 0 {vpre:.4f} 0.002",
              "wrdata detector.txt v(done)",
@@ -426,7 +428,7 @@ def run_sense(run, params):
                  f".meas tran t_q{column} trig v(sae) val='vdd/2' rise=1 targ v(q{column}) val='vdd/2' cross=1")
         names.append(f"t_q{column}")
     deck.add(".save v(rbl) v(sae) " + " ".join(f"v(q{c})" for c in range(COLUMNS)),
-             f".tran 0.1n {start + fall + 2.5e-9:.4g} 0 0.05n")
+             f".tran 0.1n {start + fall + 1.5e-9:.4g} 0 0.05n")
     values = deck.simulate(names)
     t_sae = values["t_sae"] * 1e9
     splits = [currents[c] * (t_rbl + t_sae) / params["C_BL_FF"] for c in (0, 8)]
@@ -453,7 +455,7 @@ def run_header(run):
     deck.add(".ic v(xdut.vddp)=0 " + " ".join(f"v(xdut.{name})=0" for name in bitline_names()),
              ".meas tran t_vddp trig v(sleep) val='vdd/2' fall=1 targ v(xdut.vddp) val='0.95*vdd' rise=1",
              ".save v(sleep) v(xdut.vddp)",
-             ".tran 0.1n 20n 0 0.2n")
+             ".tran 0.1n 12n 0 0.2n")
     values = deck.simulate(["t_vddp"])
     return {"T_VDDP_NS": values["t_vddp"] * 1e9}
 

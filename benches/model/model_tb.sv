@@ -76,11 +76,11 @@ module model_tb;
     cycle(1'b1, 1'b0, 4'd15, 16'd0);
     @(posedge clk);
     edge_ns = $realtime;
-    #1 ce = 1'b0;
     if (q !== ~WORD) begin
       $display("model_tb: row 0 read %h, %h expected", q, ~WORD);
       failures++;
     end
+    #1 ce = 1'b0;
     #8;
     if (q !== WORD) begin
       $display("model_tb: row 15 read %h, %h expected", q, WORD);
