@@ -199,7 +199,7 @@ model-params: netlists
 	mkdir -p model/params
 	@for corner in $(MODEL_CORNERS); do \
 	  signoff sim $(CONFIG) model --corner $$corner -j 1 --out build/signoff/mdl_$$corner; \
-	  cp build/signoff/mdl_$$corner/spec/model/$$corner/params.svh model/params/$$corner.svh || exit 1; \
+	  cp build/signoff/mdl_$$corner/spec/model/$$corner/$$corner.svh model/params/ || exit 1; \
 	done
 
 # Rerun after a change of any netlist. A guess on a node that is gone costs one
