@@ -210,3 +210,16 @@ model-nodesets: netlists
 	  SIGNOFF_HEADER=$$PWD/header.spice SIGNOFF_NETLIST=$$PWD/cells.spice \
 	  SPICE_USERINIT_DIR=$(CURDIR)/build/signoff/mdl_guesses/spice \
 	  $(PYTHON) $(CURDIR)/benches/model/model_bench.py --write-guesses
+
+# ------------------------------------------------------------------------------
+# Timing at the pins, outside CI
+# ------------------------------------------------------------------------------
+
+# Three command benches of their own configuration at slow and fast, then the
+# model's and the flow's figures, worst over both corners.
+PIN_TIMING := benches/pin_timing/pin_timing.toml
+
+.PHONY: pin-timing
+pin-timing: netlists
+	signoff sim $(PIN_TIMING) pin_power pin_inputs pin_phases --corner slow,fast -j 2 --out build/signoff/pin_timing
+	$(PYTHON) benches/pin_timing/pin_timing.py --collect build/signoff/pin_timing --table build/pin_timing_table.rst
