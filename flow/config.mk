@@ -8,7 +8,7 @@ export PLATFORM            = ihp-sg13g2
 
 export SYNTH_NETLIST_FILES = $(PROJECT_ROOT)/build/sequencer/sequencer.v
 export SDC_FILE            = $(PROJECT_ROOT)/flow/constraint.sdc
-export PIN_TIMING         ?= $(PROJECT_ROOT)/flow/pin_timing.tcl
+export PIN_TIMING          = $(PROJECT_ROOT)/flow/pin_timing.tcl
 
 # The placer's threads spin on a block of nine cells: one thread is five times
 # faster in wall time and thirty times in CPU time.

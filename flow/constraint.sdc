@@ -46,6 +46,11 @@ set_input_delay -max 3            {*}$pin_edge [get_ports {pd rst_n}]
 set_input_delay -min $pd_hold     {*}$pin_edge [get_ports pd]
 set_input_delay -min $rst_removal {*}$pin_edge [get_ports rst_n]
 
+# The READY latch's removal is not checked. Its D is grant, which the same
+# RST_N holds at 0, so the latch gives 0 whether the release comes before or
+# after it closes. Recovery and the flip-flops' removal stay checked.
+set_false_path -hold -from [get_ports rst_n] -to [get_pins ready_latch/RESET_B]
+
 # ------------------------------------------------------------------------------
 # Output loads in pF
 # ------------------------------------------------------------------------------

@@ -46,7 +46,7 @@ for corner in slow fast; do
     fast) liberty=$kit_lib/sg13g2_stdcell_fast_1p32V_m40C.lib ;;
   esac
   STA_CORNER=$corner STA_RESULTS=$results STA_LIBERTY=$liberty STA_SDC=$root/flow/constraint.sdc \
-    PIN_TIMING=${PIN_TIMING:-$root/flow/pin_timing.tcl} \
+    PIN_TIMING=$root/flow/pin_timing.tcl \
     sta -no_init -no_splash -exit "$root/flow/sta.tcl" > "$out/sta_$corner.log" 2>&1 \
     || { tail -20 "$out/sta_$corner.log"; echo "run_flow: timing at $corner failed" >&2; exit 1; }
 done

@@ -7,7 +7,6 @@ netlist, check both against the reference and print the failed checks."""
 
 import argparse
 import sys
-from pathlib import Path
 
 from logic_common import ROOT, LogicError, check_views, icarus, run_folder
 from logic_scoreboard import Scoreboard, TraceError, parse_trace
@@ -20,11 +19,8 @@ SHOWN = 10
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--include", default=str(ROOT / "model"),
-                        help="folder of the model's pin_timing.svh and params/")
-    args = parser.parse_args(argv)
-    model = Path(args.include).resolve()
+    argparse.ArgumentParser(description=__doc__.splitlines()[0]).parse_args(argv)
+    model = ROOT / "model"
     folder = run_folder("logic")
 
     total = 0
