@@ -23,7 +23,7 @@ STIMULUS    := $(wildcard benches/stimulus/*.inc)
 
 all: checkerboard
 
-netlists: $(LEAF_SPICE) spice/sram_array.sp spice/array_slice.sp build/layout/sram_array.gds build/sequencer/sequencer.spice $(STIMULUS)
+netlists: $(LEAF_SPICE) spice/sram_array.sp spice/array_slice.sp build/layout/sram_array.gds build/sequencer/sequencer.spice build/flow/flow.done $(STIMULUS)
 
 checkerboard: netlists
 	signoff sim $(CONFIG) checkerboard --corner typ
