@@ -284,27 +284,32 @@ def run_front(run):
 
 
 def run_replica(run):
-    """DC sweeps: the replica cells of the extracted array with RWL up, and
-    the replica detector alone."""
+    """DC sweeps: the replica detector alone, then the replica cells of the
+    extracted array with RWL up, each in a deck of its own so that the
+    detector's fine sweep does not solve the array at every point."""
     vpre = run.vdd
-    deck = Deck(run, "replica", "Replica current and detector trip")
-    deck.add("vvdda vdda 0 {vdda}", "vvddp vddp 0 {vdd}", "vrwl rwl 0 {vdd}", "vbitline bitline 0 {vdd}",
-             "vrbl rbl 0 {vdd}")
-    deck.add(*array(["bitline"] * 2 * COLUMNS, ["0"] * ROWS))
-    deck.add(*[line.replace(".ic ", ".nodeset ", 1) for line in stored_words("xarray.")])
-    deck.add("vclk_d clk_d 0 {vdd}", "vrbl_detect rbl_detect 0 {vdd}",
-             "xdetect rbl_detect clk_d 0 done vddp 0 replica_detect",
+    deck = Deck(run, "detector", "Replica detector trip")
+    deck.add("vvddp vddp 0 {vdd}", "vclk_d clk_d 0 {vdd}", "vrbl rbl 0 {vdd}",
+             "xdetect rbl clk_d 0 done vddp 0 replica_detect",
              "xload done_n done vddp 0 sg13g2_inv_1",
              ".control",
-             f"dc vrbl {0.3 * vpre:.4f} {vpre + 0.02:.4f} 0.02",
-             "wrdata replica_current.txt i(vrbl)",
-             f"dc vrbl_detect 0 {vpre:.4f} 0.002",
+             f"dc vrbl 0 {vpre:.4f} 0.002",
              "wrdata detector.txt v(done)",
              ".endc")
     deck.simulate()
-    voltage, current = measure.read_columns(run.folder / "replica_current.txt", 1)
     sweep, done = measure.read_columns(run.folder / "detector.txt", 1)
     v_trip = measure.crossing(sweep, done, vpre / 2.0)
+
+    deck = Deck(run, "replica", "Replica cell current")
+    deck.add("vvdda vdda 0 {vdda}", "vrwl rwl 0 {vdd}", "vbitline bitline 0 {vdd}", "vrbl rbl 0 {vdd}")
+    deck.add(*array(["bitline"] * 2 * COLUMNS, ["0"] * ROWS))
+    deck.add(*[line.replace(".ic ", ".nodeset ", 1) for line in stored_words("xarray.")])
+    deck.add(".control",
+             f"dc vrbl {0.3 * vpre:.4f} {vpre + 0.02:.4f} 0.02",
+             "wrdata replica_current.txt i(vrbl)",
+             ".endc")
+    deck.simulate()
+    voltage, current = measure.read_columns(run.folder / "replica_current.txt", 1)
     i_rep = measure.effective_current(voltage, current, v_trip, vpre)
     return {"V_PRE_V": vpre, "V_TRIP_V": v_trip, "I_REP_UA": i_rep * 1e6}
 
