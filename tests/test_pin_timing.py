@@ -274,3 +274,11 @@ def test_collect_duty_phases(tmp_path):
         pt.collect(pt.read_results([str(tmp_path)]))
     values, _ = pt.collect(pt.read_results([str(tmp_path)]), duty_phases=True)
     assert values["CLK_HIGH_MIN_NS"] == values["CLK_LOW_MIN_NS"] == pytest.approx(4.0)
+
+
+@pytest.mark.parametrize("slow_value, fast_value", [(0.5, 0.2), (0.2, 0.5)])
+def test_figure_table_worst_of_searches(slow_value, fast_value):
+    results = {"slow": {"a": dict(figure="pd_hold", value=slow_value), "b": dict(figure="pd_hold", value=0.1)},
+               "fast": {"a": dict(figure="pd_hold", value=fast_value), "b": dict(figure="pd_hold", value=0.3)}}
+    row = [line.split() for line in pt.figure_table(results).splitlines() if line.startswith("PD hold")][0]
+    assert row[-2:] == [f"{slow_value:.3f}", f"{max(fast_value, 0.3):.3f}"]

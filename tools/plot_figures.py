@@ -2,11 +2,12 @@
 # ==============================================================================
 # plot_figures.py  Datasheet plots from sign-off run folders
 # ==============================================================================
-"""Draws the read butterfly and the replica-timed read of the datasheet.
+"""Draws the plots of the datasheet.
 
 The butterfly comes from the files that benches/snm.sp writes in its run
-folder. The read is the split bench's run deck, run again with the waveforms
-written out.
+folder. The read and the wake-up are the run decks of the split and wake
+benches, run again with the waveforms written out. The bar charts take the
+figures of the runs named in their tables below.
 """
 
 import argparse
@@ -22,6 +23,30 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 SIGNALS = ["v(rwl)", "v(rbl)", "v(sae)", "v(bl0)", "v(blb0)", "v(wl3)"]
+WAKE_SIGNALS = ["v(clk)", "v(pd)", "v(xdut.sleep)", "v(xdut.clamp)", "v(ready)", "v(xdut.vddp)", "v(xdut.bl0)",
+                "v(q0)"]
+
+# ------------------------------------------------------------------------------
+# Measured figures of the bar charts
+# ------------------------------------------------------------------------------
+
+# Read access on the extracted array, CI run of commit 0e98bab (access bench)
+ACCESS_RUN = "CI run of commit 0e98bab, access bench, extracted array"
+ACCESS_NS = {"typ": 1.27, "slow": 2.06, "fast": 0.84, "sf": 1.59, "fs": 1.67}
+ACCESS_LIMIT_NS = 4.0
+
+# Sleep current at fast, 1.32 V, 85 C, leakage bench (run arr_leak and the CI
+# run of commit 0e98bab), and the kit cells of the always-on side from the
+# kit cell leakage table (schematic, run pdn_leak_ref)
+LEAKAGE_RUN = "leakage bench, fast 1.32 V 85 C, run arr_leak (extracted array)"
+LEAKAGE_NA = {"Array (VDDA)": 282.8, "Header (VDD to VDDP)": 21.9, "Always-on (VDD)": 121.1}
+LEAKAGE_LIMIT_NA = 384.0
+ALWAYS_ON_RUN = "kit cells in their sleep state, cell leakage table, fast 1.32 V 85 C"
+ALWAYS_ON_NA = {"SLEEP flip-flop": 26.2, "CLAMP and grant flip-flops": 41.4, "READY latch": 17.4,
+                "Inverter, four NOR": 17.2, "Clock gate": 9.5, "Header driver": 2.4}
+
+# Cycle energy by block at typ, power breakdown of the power bench
+POWER_RUN = "power breakdown of run pwr_power, typ, extracted array"
 
 
 def read_columns(path):
@@ -75,14 +100,141 @@ def read_waves(folder, out):
     figure.savefig(out, dpi=100)
 
 
+def wake_waves(folder, out):
+    """The wake bench's run deck again, with the sequence of a wake-up written out."""
+    deck = (Path(folder) / "run.sp").read_text()
+    saves = ".save " + " ".join(WAKE_SIGNALS)
+    write = "wrdata waves.txt " + " ".join(WAKE_SIGNALS)
+    deck, count = re.subn(r"(?m)^(tran .*)$", r"\1\n" + write, deck, count=1)
+    if not count:
+        raise SystemExit(f"plot_figures: no tran line in {folder}/run.sp")
+    deck, count = re.subn(r"(?m)^\.control", saves + "\n.control", deck, count=1)
+    if not count:
+        raise SystemExit(f"plot_figures: no control section in {folder}/run.sp")
+    (Path(folder) / "plot.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "plot.sp"], cwd=folder, capture_output=True, text=True)
+    if result.returncode:
+        raise SystemExit(f"plot_figures: ngspice failed in {folder}")
+    columns = read_columns(Path(folder) / "waves.txt")
+    if len(columns) != 2 * len(WAKE_SIGNALS):
+        raise SystemExit(f"plot_figures: {folder}/waves.txt has {len(columns)} columns")
+    time = [t * 1e9 for t in columns[0]]
+    figure, panels = plt.subplots(3, 1, figsize=(6.5, 5.5), sharex=True)
+    groups = ((0, ["v(clk)", "v(pd)", "v(ready)"]), (1, ["v(xdut.sleep)", "v(xdut.clamp)"]),
+              (2, ["v(xdut.vddp)", "v(xdut.bl0)", "v(q0)"]))
+    for panel, names in groups:
+        for name in names:
+            index = WAKE_SIGNALS.index(name)
+            label = name[2:-1].replace("xdut.", "").upper()
+            panels[panel].plot(time, columns[2 * index + 1], label=label, linewidth=0.9)
+        panels[panel].set_ylabel("V")
+        panels[panel].legend(fontsize=7, loc="upper right", ncol=3)
+    panels[2].set_xlabel("time (ns)")
+    panels[0].set_title(f"Wake-up from a settled sleep, run {Path(folder).parts[-4]}, schematic periphery,"
+                        " extracted array", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+
+
+def bar_chart(values, title, unit, out, limit=None, width=6.0):
+    names = list(values)
+    figure, axes = plt.subplots(figsize=(width, 0.45 * len(names) + 1.3))
+    axes.barh(names, [values[name] for name in names], color="#4a7ab0")
+    for index, name in enumerate(names):
+        axes.text(values[name], index, f" {values[name]:g}", va="center", fontsize=7)
+    if limit is not None:
+        axes.axvline(limit, color="#b04a4a", linestyle="--", linewidth=1)
+        axes.text(limit, len(names) - 0.5, f" limit {limit:g}", color="#b04a4a", fontsize=7)
+    axes.invert_yaxis()
+    axes.set_xlabel(unit)
+    axes.set_title(title, fontsize=8)
+    axes.tick_params(labelsize=7)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+
+
+def access_corners(out):
+    names = list(ACCESS_NS)
+    figure, axes = plt.subplots(figsize=(5, 3))
+    axes.bar(names, [ACCESS_NS[name] for name in names], color="#4a7ab0")
+    for index, name in enumerate(names):
+        axes.text(index, ACCESS_NS[name], f"{ACCESS_NS[name]:.2f}", ha="center", va="bottom", fontsize=7)
+    axes.axhline(ACCESS_LIMIT_NS, color="#b04a4a", linestyle="--", linewidth=1)
+    axes.text(len(names) - 0.5, ACCESS_LIMIT_NS, "limit 4 ns", color="#b04a4a", fontsize=7, ha="right", va="bottom")
+    axes.set_ylim(0, ACCESS_LIMIT_NS * 1.15)
+    axes.set_ylabel("CLK to Q (ns)")
+    axes.set_xlabel("corner")
+    axes.set_title(f"Read access, {ACCESS_RUN}", fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+
+
+def leakage_split(out):
+    figure, panels = plt.subplots(2, 1, figsize=(6.5, 4.6))
+    for axes, values, title, limit in ((panels[0], LEAKAGE_NA, LEAKAGE_RUN, LEAKAGE_LIMIT_NA),
+                                       (panels[1], ALWAYS_ON_NA, ALWAYS_ON_RUN, None)):
+        names = list(values)
+        axes.barh(names, [values[name] for name in names], color="#4a7ab0")
+        for index, name in enumerate(names):
+            axes.text(values[name], index, f" {values[name]:g}", va="center", fontsize=7)
+        axes.invert_yaxis()
+        axes.set_xlabel("nA")
+        axes.set_title(title, fontsize=7)
+        axes.tick_params(labelsize=7)
+    total = sum(LEAKAGE_NA.values())
+    panels[0].set_title(f"{LEAKAGE_RUN}, {total:.1f} nA in all against {LEAKAGE_LIMIT_NA:g} nA", fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+
+
+def power_split(path, out):
+    """Read, write and idle energy by block from a power_breakdown.json."""
+    import json
+    content = json.loads(Path(path).read_text())
+    try:
+        blocks = [dict(name=label, **energy) for _, label, energy in content["blocks"]]
+    except (KeyError, TypeError, ValueError):
+        raise SystemExit(f"plot_figures: no block table in {path}") from None
+    names = [block["name"] for block in blocks]
+    figure, axes = plt.subplots(figsize=(6.5, 0.3 * len(names) + 1.5))
+    height = 0.27
+    for offset, (kind, colour) in enumerate((("read", "#4a7ab0"), ("write", "#b07a4a"), ("idle", "#7ab04a"))):
+        axes.barh([index + (offset - 1) * height for index in range(len(names))],
+                  [block[kind] for block in blocks], height=height, label=kind, color=colour)
+    axes.set_yticks(range(len(names)))
+    axes.set_yticklabels(names, fontsize=7)
+    axes.invert_yaxis()
+    axes.set_xlabel("energy a cycle (pJ)")
+    axes.legend(fontsize=7)
+    total = {kind: sum(block[kind] for block in blocks) for kind in ("read", "write", "idle")}
+    axes.set_title(f"{POWER_RUN}: read {total['read']:.2f}, write {total['write']:.2f}, idle {total['idle']:.2f} pJ",
+                   fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--snm", required=True, help="run folder of one snm sample")
-    parser.add_argument("--split", required=True, help="run folder of one split run")
+    parser.add_argument("--snm", help="run folder of one snm sample")
+    parser.add_argument("--split", help="run folder of one split run")
+    parser.add_argument("--wake", help="run folder of one wake run")
+    parser.add_argument("--power", help="power_breakdown.json of a breakdown run")
+    parser.add_argument("--bars", action="store_true", help="access and leakage charts from the figures above")
     parser.add_argument("--out", default="doc")
     options = parser.parse_args()
-    butterfly(options.snm, os.path.join(options.out, "butterfly.png"))
-    read_waves(options.split, os.path.join(options.out, "read.png"))
+    if not any((options.snm, options.split, options.wake, options.power, options.bars)):
+        parser.error("nothing to plot")
+    if options.snm:
+        butterfly(options.snm, os.path.join(options.out, "butterfly.png"))
+    if options.split:
+        read_waves(options.split, os.path.join(options.out, "read.png"))
+    if options.wake:
+        wake_waves(options.wake, os.path.join(options.out, "wake.png"))
+    if options.power:
+        power_split(options.power, os.path.join(options.out, "power_split.png"))
+    if options.bars:
+        access_corners(os.path.join(options.out, "access_corners.png"))
+        leakage_split(os.path.join(options.out, "leakage_split.png"))
 
 
 if __name__ == "__main__":

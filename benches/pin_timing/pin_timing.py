@@ -849,12 +849,13 @@ def phase_deck(header, netlist, high, low, waves_name):
             value = (word >> bit) & 1
             lines.append(f".ic v(xdut.xarray.xc{row}_{bit}_q)={{vdda*{value}}} "
                          f"v(xdut.xarray.xc{row}_{bit}_qb)={{vdda*{1 - value}}}")
-    for row in range(16):
-        for bit in range(16):
-            lines.append(f".meas tran cell_{row}_{bit} find v(xdut.xarray.xc{row}_{bit}_q) at={tstop - 0.1:.4f}n")
     saves = " ".join(f"v(q{bit})" for bit in range(16))
+    cells = [f"v(xdut.xarray.xc{row}_{bit}_q)" for row in range(16) for bit in range(16)]
+    lines += [f".save v(clk) {saves}"]
+    lines += [f".save {' '.join(cells[index:index + 16])}" for index in range(0, len(cells), 16)]
+    # Measured in the control section: a .meas line in a batch deck with a
+    # control section makes ngspice run the transient a second time.
     lines += [
-        f".save v(clk) {saves} v(xdut.sae) v(xdut.pre_n) v(xdut.bl0) v(xdut.blb0)",
         f".tran 0.1n {tstop:.4f}n 0 0.5n",
         ".control",
         "set wr_singlescale",
@@ -862,9 +863,10 @@ def phase_deck(header, netlist, high, low, waves_name):
         "option numdgt=7",
         "run",
         f"wrdata {waves_name} v(clk) {saves}",
-        ".endc",
-        ".end",
     ]
+    lines += [f"meas tran cell_{row}_{bit} find v(xdut.xarray.xc{row}_{bit}_q) at={tstop - 0.1:.4f}n"
+              for row in range(16) for bit in range(16)]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -1050,7 +1052,7 @@ COMMENTS = {
 }
 
 
-def search_table(results, folders):
+def search_table(results):
     """Every search at slow and fast with its passing trial, as reStructuredText rows."""
     names = sorted({name for corner in results.values() for name, entry in corner.items() if "value" in entry})
     rows = [("Search", "Figure", "slow (ns)", "fast (ns)", "Passing trial, slow / fast")]
@@ -1063,6 +1065,40 @@ def search_table(results, folders):
             runs.append("" if entry is None else str(entry.get("run", "")))
         cells.append(" / ".join(runs))
         rows.append(tuple(cells))
+    return rst_table(rows)
+
+
+FIGURE_NAMES = (
+    ("input_setup", "A, CE, WE setup"),
+    ("input_hold", "A, CE, WE hold"),
+    ("data_setup", "D setup"),
+    ("data_hold", "D hold"),
+    ("pd_setup", "PD setup, awake"),
+    ("pd_hold", "PD hold, awake"),
+    ("rst_recovery", "RST_N recovery"),
+    ("rst_removal", "RST_N removal"),
+    ("rst_pulse", "RST_N low pulse, circuit"),
+    ("gate_window", "PD fall asleep, gate window"),
+    ("clk_high", "CLK high phase, shortest"),
+    ("clk_low", "CLK low phase, shortest"),
+    ("clock_to_q", "CLK to Q, nominal phases"),
+    ("clock_latency", "CLK to GCLK, clock gate"),
+)
+
+
+def figure_table(results):
+    """Each figure of the datasheet at slow and fast, worst over its searches."""
+    rows = [("Figure", "slow (ns)", "fast (ns)")]
+    for figure, label in FIGURE_NAMES:
+        cells = [label]
+        for corner in ("slow", "fast"):
+            found = [entry["value"] for entry in results[corner].values() if entry.get("figure") == figure]
+            cells.append(f"{max(found):.3f}" if found else "not run")
+        rows.append(tuple(cells))
+    return rst_table(rows)
+
+
+def rst_table(rows):
     widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
     rule = " ".join("=" * width for width in widths)
     lines = [rule, " ".join(cell.ljust(width) for cell, width in zip(rows[0], widths)).rstrip(), rule]
@@ -1124,7 +1160,7 @@ def main(argv=None):
                 print(f"{name.lower()} = {value:.3f}")
             if args.table:
                 with open(args.table, "w") as handle:
-                    handle.write(search_table(results, args.collect) + "\n")
+                    handle.write(figure_table(results) + "\n\n" + search_table(results) + "\n")
             return 0
         if not args.part:
             parser.error("give --part or --collect")
