@@ -130,6 +130,15 @@ def test_sense_fit_refuses_swapped_runs():
         measure.fit_sense(1.2, 0.60, 0.35, 0.24, 0.30)
 
 
+def test_sense_fit_flat_or_saturated_gives_no_slope():
+    # both splits at or beyond the precharge level, or the same time within 1 %
+    assert measure.fit_sense(1.2, 0.76, 0.4824, 1.77, 0.4837) == pytest.approx((0.4837, 0.0))
+    assert measure.fit_sense(1.2, 0.30, 0.4830, 0.70, 0.4837) == pytest.approx((0.4837, 0.0))
+    # one split saturated: the fit runs to the precharge level
+    t_q0, tau = measure.fit_sense(1.2, 0.60, 0.45, 1.50, 0.40)
+    assert tau == pytest.approx(0.05 / math.log(2.0)) and t_q0 == pytest.approx(0.40)
+
+
 def parameters(scale=1.0):
     return {name: (index + 1) * 0.1 * scale for index, (name, _) in enumerate(measure.PARAMETERS)}
 

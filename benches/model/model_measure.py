@@ -137,12 +137,19 @@ def worst(values, largest=True):
 
 
 def fit_sense(v_pre, split_small, t_small, split_large, t_large):
-    """t_q0 and tau_sa of t_q = t_q0 + tau_sa ln(v_pre / split) through two runs."""
+    """t_q0 and tau_sa of t_q = t_q0 + tau_sa ln(v_pre / split) through two runs.
+    A split is taken at most at v_pre. Where the two runs resolve within 1 % of
+    each other with the smaller split not the slower, the sense time no longer
+    depends on the split and tau_sa is 0, with t_q0 the slower of the two; a
+    larger reversal means swapped or broken runs."""
     if not 0.0 < split_small < split_large:
         raise MeasureError("the two splits must be positive and distinct, smaller first")
-    tau = (t_small - t_large) / math.log(split_large / split_small)
-    if tau <= 0.0:
+    if t_small < t_large - 0.01 * t_large:
         raise MeasureError(f"SAE to Q is not longer at the smaller split ({t_small} against {t_large} ns)")
+    split_small, split_large = min(split_small, v_pre), min(split_large, v_pre)
+    if split_small == split_large or t_small <= t_large:
+        return max(t_small, t_large), 0.0
+    tau = (t_small - t_large) / math.log(split_large / split_small)
     return t_large - tau * math.log(v_pre / split_large), tau
 
 
