@@ -64,6 +64,10 @@ module sram16x16 #(
 
   localparam bit  READ_SENSED = V_SPLIT_V >= SENSE_OFFSET_V;
 
+  // A read is resolved at the end of the hold window, so Q cannot change
+  // before it even where the access is shorter.
+  localparam real Q_DELAY_NS = T_ACC_NS > HOLD_NS ? T_ACC_NS - HOLD_NS : 0.0;
+
   // ---------------------------------------------------------------------------
   // Header ramp
   // ---------------------------------------------------------------------------
@@ -324,7 +328,7 @@ module sram16x16 #(
         end
         if (!READ_SENSED || !periphery_ok) read_word = 16'bx;
         if (ce_taken !== 1'b1 || we_taken !== 1'b0) read_word = merge(read_word, q_latch);
-        q_latch <= #(T_ACC_NS - HOLD_NS) read_word;
+        q_latch <= #(Q_DELAY_NS) read_word;
       end
     end
   end
