@@ -163,8 +163,11 @@ def test_stale_share_is_the_largest_difference():
     committed = dict(fresh)
     committed["T_SAE_NS"] = fresh["T_SAE_NS"] * 1.2
     committed["C_BL_FF"] = fresh["C_BL_FF"] * 0.95
-    assert measure.stale_pct(fresh, committed) == pytest.approx(20.0)
+    assert measure.stale_pct(fresh, committed) == pytest.approx(20.0 / 1.2)
+    assert measure.stale_pct(committed, fresh) == pytest.approx(20.0 / 1.2)
     assert measure.stale_pct(fresh, fresh) == 0.0
+    zero = dict(fresh, TAU_SA_NS=0.0)
+    assert measure.stale_pct(zero, fresh) == pytest.approx(100.0)
 
 
 # ------------------------------------------------------------------------------

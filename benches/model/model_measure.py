@@ -178,10 +178,10 @@ def read_params(path):
 
 
 def stale_pct(fresh, committed):
-    """Largest difference between two parameter sets, as a share of the fresh value."""
+    """Largest difference between two parameter sets, as a share of the larger
+    magnitude of the two, so that a parameter at zero in one of them counts."""
     differences = []
     for name, _ in PARAMETERS:
-        if fresh[name] == 0.0:
-            raise MeasureError(f"{name} is zero")
-        differences.append(abs(committed[name] - fresh[name]) / abs(fresh[name]) * 100.0)
+        scale = max(abs(fresh[name]), abs(committed[name]))
+        differences.append(0.0 if scale == 0.0 else abs(committed[name] - fresh[name]) / scale * 100.0)
     return max(differences)
