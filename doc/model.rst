@@ -290,6 +290,16 @@ replica tripped 42 ps after RWL at 50 %, against 59 ps in the model, and
 trip to SAE took 158 ps against 137 ps in the sense run, so the two errors
 partly cancel. The main bitline had moved 27 mV at the trip in that read.
 
+Three limits of the unknown-value rules were found with the logic bench and
+are not covered by any of its cases. With the synthesised sequencer in place
+of the RTL, the state forced to X by a bad RST_N is released back to the kit
+cell models' own state after 1 ps. The sequencer's clock is delayed by the PD
+hold time and RST_N is not, so a release between the RST_N removal time and
+the PD hold time after an edge lets the sequencer step on that edge. A read
+result due after CLAMP has risen, for RST_N falling within the access time,
+is dropped, since the output latches are held in reset, but no bench case
+asserts RST_N inside a read.
+
 9 Planted fault
 ===============
 

@@ -328,7 +328,7 @@ module sram16x16 #(
         end
         if (!READ_SENSED || !periphery_ok) read_word = 16'bx;
         if (ce_taken !== 1'b1 || we_taken !== 1'b0) read_word = merge(read_word, q_latch);
-        q_latch <= #(Q_DELAY_NS) read_word;
+        deliver(read_word);
       end
     end
   end
@@ -344,6 +344,18 @@ module sram16x16 #(
   // ---------------------------------------------------------------------------
   // Q
   // ---------------------------------------------------------------------------
+
+  // A read result reaches the latch only if CLAMP has not risen meanwhile,
+  // since the latch is held in reset while CLAMP is high.
+  task automatic deliver(input logic [15:0] word);
+    fork
+      begin
+        #(Q_DELAY_NS);
+        if (clamp === 1'b0) q_latch = word;
+        else if (clamp !== 1'b1) q_latch = merge(word, 16'b0);
+      end
+    join_none
+  endtask
 
   // The output latches are reset while CLAMP is high, and Q stays low after
   // the wake-up until the first read.
