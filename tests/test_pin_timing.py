@@ -282,3 +282,8 @@ def test_figure_table_worst_of_searches(slow_value, fast_value):
                "fast": {"a": dict(figure="pd_hold", value=fast_value), "b": dict(figure="pd_hold", value=0.3)}}
     row = [line.split() for line in pt.figure_table(results).splitlines() if line.startswith("PD hold")][0]
     assert row[-2:] == [f"{slow_value:.3f}", f"{max(fast_value, 0.3):.3f}"]
+
+
+def test_bisection_open_end():
+    found = search(pt.Bisection("clk_high", 5.0, 0.2, 6, open_end=True), lambda width: True)
+    assert found.unbounded and found.passing == pytest.approx(0.2) and found.step == 2

@@ -162,9 +162,11 @@ class Bisection:
     given ends the search with an error, so an undecided bracket never passes.
     """
 
-    def __init__(self, name, pass_end, fail_end, count):
+    def __init__(self, name, pass_end, fail_end, count, open_end=False):
         if pass_end == fail_end:
             raise PinTimingError(f"{name}: empty bracket")
+        self.open_end = open_end
+        self.unbounded = False
         self.name = name
         self.passing = pass_end
         self.failing = fail_end
@@ -174,7 +176,7 @@ class Bisection:
         self.last_fail = None
 
     def done(self):
-        return self.step >= self.count + 2
+        return self.unbounded or self.step >= self.count + 2
 
     def point(self):
         if self.step == 0:
@@ -188,7 +190,10 @@ class Bisection:
         if self.step == 0 and not passed:
             raise PinTimingError(f"{self.name}: fails at the passing end {point:+.3f} ns ({detail})")
         if self.step == 1 and passed:
-            raise PinTimingError(f"{self.name}: passes at the failing end {point:+.3f} ns")
+            if not self.open_end:
+                raise PinTimingError(f"{self.name}: passes at the failing end {point:+.3f} ns")
+            # the circuit still works at the shortest trial, which bounds the figure
+            self.unbounded = True
         if passed:
             self.passing = point
             self.last_pass = detail
@@ -768,6 +773,8 @@ PHASE_CYCLES = (
     (False, 0, WORD),
 )
 PHASE_FIRST_ACCESS = 15.0
+# shortest phase tried, about one edge of the bench's clock buffer at each end
+SHORTEST_PHASE_NS = 0.2
 PHASE_OPTIONS = ".option method=trap reltol=5e-4 klu"
 
 
@@ -928,7 +935,7 @@ def run_phases(simulator, count, log, wanted=lambda name: True, save=lambda resu
     for phase in ("high", "low"):
         if not wanted(f"clk_{phase}"):
             continue
-        bisection = Bisection(f"clk_{phase}", PERIOD / 2, 0.3, count)
+        bisection = Bisection(f"clk_{phase}", PERIOD / 2, SHORTEST_PHASE_NS, count, open_end=True)
         while not bisection.done():
             width = bisection.point()
             high, low = (width, PERIOD / 2) if phase == "high" else (PERIOD / 2, width)
@@ -945,8 +952,11 @@ def run_phases(simulator, count, log, wanted=lambda name: True, save=lambda resu
         detail = bisection.last_pass
         results[f"clk_{phase}"] = dict(figure=f"clk_{phase}", value=detail["offset"], run=detail["run"],
                                        pass_offset=bisection.passing, fail_offset=bisection.failing,
-                                       fail_reason=(bisection.last_fail or {}).get("reason"))
+                                       fail_reason=(bisection.last_fail or {}).get("reason"),
+                                       no_failure=bisection.unbounded)
         log(f"clk_{phase}_min_ns = {detail['offset']:.4f}")
+        if bisection.unbounded:
+            log(f"clk_{phase}_no_failure = 1")
         save(results)
     return results
 
