@@ -31,22 +31,23 @@ WAKE_SIGNALS = ["v(clk)", "v(pd)", "v(xdut.sleep)", "v(xdut.clamp)", "v(ready)",
 # ------------------------------------------------------------------------------
 
 # Read access on the extracted array, CI run of commit 0e98bab (access bench)
-ACCESS_RUN = "CI run of commit 0e98bab, access bench, extracted array"
+ACCESS_RUN = "CI run of commit 0e98bab, access bench, extracted array, schematic periphery"
 ACCESS_NS = {"typ": 1.27, "slow": 2.06, "fast": 0.84, "sf": 1.59, "fs": 1.67}
 ACCESS_LIMIT_NS = 4.0
 
 # Sleep current at fast, 1.32 V, 85 C, leakage bench (run arr_leak and the CI
 # run of commit 0e98bab), and the kit cells of the always-on side from the
 # kit cell leakage table (schematic, run pdn_leak_ref)
-LEAKAGE_RUN = "leakage bench, fast 1.32 V 85 C, run arr_leak (extracted array)"
+LEAKAGE_RUN = "Leakage bench, fast 1.32 V 85 C, run arr_leak, extracted array"
 LEAKAGE_NA = {"Array (VDDA)": 282.8, "Header (VDD to VDDP)": 21.9, "Always-on (VDD)": 121.1}
 LEAKAGE_LIMIT_NA = 384.0
-ALWAYS_ON_RUN = "kit cells in their sleep state, cell leakage table, fast 1.32 V 85 C"
+ALWAYS_ON_RUN = "Always-on kit cells in their sleep state, cell leakage table (schematic), fast 1.32 V 85 C"
 ALWAYS_ON_NA = {"SLEEP flip-flop": 26.2, "CLAMP and grant flip-flops": 41.4, "READY latch": 17.4,
                 "Inverter, four NOR": 17.2, "Clock gate": 9.5, "Header driver": 2.4}
 
 # Cycle energy by block at typ, power breakdown of the power bench
-POWER_RUN = "power breakdown of run pwr_power, typ, extracted array"
+POWER_RUN = "Power breakdown of run pt_pwr_power (build/pt_pwr), typ, extracted array"
+SMALL_PJ = 0.005
 
 
 def read_columns(path):
@@ -102,21 +103,20 @@ def read_waves(folder, out):
 
 def wake_waves(folder, out):
     """The wake bench's run deck again, with the sequence of a wake-up written out."""
-    deck = (Path(folder) / "run.sp").read_text()
-    saves = ".save " + " ".join(WAKE_SIGNALS)
-    write = "wrdata waves.txt " + " ".join(WAKE_SIGNALS)
-    deck, count = re.subn(r"(?m)^(tran .*)$", r"\1\n" + write, deck, count=1)
-    if not count:
-        raise SystemExit(f"plot_figures: no tran line in {folder}/run.sp")
-    deck, count = re.subn(r"(?m)^\.control", saves + "\n.control", deck, count=1)
-    if not count:
-        raise SystemExit(f"plot_figures: no control section in {folder}/run.sp")
-    (Path(folder) / "plot.sp").write_text(deck)
+    lines = (Path(folder) / "run.sp").read_text().splitlines()
+    if not any(line.lower().startswith(".tran") for line in lines) or lines[-1].lower() != ".end":
+        raise SystemExit(f"plot_figures: {folder}/run.sp has no .tran line or no .end at its end")
+    # The measurements are left out, since a batch deck with .meas lines and a
+    # control section runs its transient twice.
+    lines = [line for line in lines[:-1] if not line.lower().startswith(".meas")]
+    lines += [".save " + " ".join(WAKE_SIGNALS), ".control", "set wr_singlescale", "run",
+              "wrdata waves.txt " + " ".join(WAKE_SIGNALS), ".endc", ".end"]
+    (Path(folder) / "plot.sp").write_text("\n".join(lines) + "\n")
     result = subprocess.run(["ngspice", "-b", "plot.sp"], cwd=folder, capture_output=True, text=True)
     if result.returncode:
         raise SystemExit(f"plot_figures: ngspice failed in {folder}")
     columns = read_columns(Path(folder) / "waves.txt")
-    if len(columns) != 2 * len(WAKE_SIGNALS):
+    if len(columns) != 1 + len(WAKE_SIGNALS):
         raise SystemExit(f"plot_figures: {folder}/waves.txt has {len(columns)} columns")
     time = [t * 1e9 for t in columns[0]]
     figure, panels = plt.subplots(3, 1, figsize=(6.5, 5.5), sharex=True)
@@ -126,12 +126,12 @@ def wake_waves(folder, out):
         for name in names:
             index = WAKE_SIGNALS.index(name)
             label = name[2:-1].replace("xdut.", "").upper()
-            panels[panel].plot(time, columns[2 * index + 1], label=label, linewidth=0.9)
+            panels[panel].plot(time, columns[index + 1], label=label, linewidth=0.9)
         panels[panel].set_ylabel("V")
         panels[panel].legend(fontsize=7, loc="upper right", ncol=3)
     panels[2].set_xlabel("time (ns)")
-    panels[0].set_title(f"Wake-up from a settled sleep, run {Path(folder).parts[-4]}, schematic periphery,"
-                        " extracted array", fontsize=8)
+    panels[0].set_title(f"Wake-up from a settled sleep at {Path(folder).name}, run {Path(folder).parts[-4]},"
+                        " schematic periphery, extracted array", fontsize=8)
     figure.tight_layout()
     figure.savefig(out, dpi=90)
 
@@ -195,6 +195,8 @@ def power_split(path, out):
         blocks = [dict(name=label, **energy) for _, label, energy in content["blocks"]]
     except (KeyError, TypeError, ValueError):
         raise SystemExit(f"plot_figures: no block table in {path}") from None
+    total = {kind: sum(block[kind] for block in blocks) for kind in ("read", "write", "idle")}
+    blocks = [block for block in blocks if max(abs(block[kind]) for kind in total) >= SMALL_PJ]
     names = [block["name"] for block in blocks]
     figure, axes = plt.subplots(figsize=(6.5, 0.3 * len(names) + 1.5))
     height = 0.27
@@ -206,9 +208,8 @@ def power_split(path, out):
     axes.invert_yaxis()
     axes.set_xlabel("energy a cycle (pJ)")
     axes.legend(fontsize=7)
-    total = {kind: sum(block[kind] for block in blocks) for kind in ("read", "write", "idle")}
-    axes.set_title(f"{POWER_RUN}: read {total['read']:.2f}, write {total['write']:.2f}, idle {total['idle']:.2f} pJ",
-                   fontsize=7)
+    axes.set_title(f"{POWER_RUN}\nread {total['read']:.2f}, write {total['write']:.2f}, idle {total['idle']:.2f} pJ"
+                   f" a cycle, blocks below {SMALL_PJ * 1000:g} fJ left out", fontsize=7)
     figure.tight_layout()
     figure.savefig(out, dpi=90)
 
