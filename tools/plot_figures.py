@@ -101,8 +101,14 @@ def read_waves(folder, out):
     figure.savefig(out, dpi=100)
 
 
-def wake_waves(folder, out):
+def wake_waves(folder, out, simulate=True):
     """The wake bench's run deck again, with the sequence of a wake-up written out."""
+    if simulate:
+        run_wake(folder)
+    draw_wake(folder, out)
+
+
+def run_wake(folder):
     lines = (Path(folder) / "run.sp").read_text().splitlines()
     if not any(line.lower().startswith(".tran") for line in lines) or lines[-1].lower() != ".end":
         raise SystemExit(f"plot_figures: {folder}/run.sp has no .tran line or no .end at its end")
@@ -115,13 +121,16 @@ def wake_waves(folder, out):
     result = subprocess.run(["ngspice", "-b", "plot.sp"], cwd=folder, capture_output=True, text=True)
     if result.returncode:
         raise SystemExit(f"plot_figures: ngspice failed in {folder}")
+
+
+def draw_wake(folder, out):
     columns = read_columns(Path(folder) / "waves.txt")
     if len(columns) != 1 + len(WAKE_SIGNALS):
         raise SystemExit(f"plot_figures: {folder}/waves.txt has {len(columns)} columns")
     time = [t * 1e9 for t in columns[0]]
-    figure, panels = plt.subplots(3, 1, figsize=(6.5, 5.5), sharex=True)
-    groups = ((0, ["v(clk)", "v(pd)", "v(ready)"]), (1, ["v(xdut.sleep)", "v(xdut.clamp)"]),
-              (2, ["v(xdut.vddp)", "v(xdut.bl0)", "v(q0)"]))
+    figure, panels = plt.subplots(4, 1, figsize=(6.5, 6.0), sharex=True)
+    groups = ((0, ["v(clk)"]), (1, ["v(pd)", "v(ready)"]), (2, ["v(xdut.sleep)", "v(xdut.clamp)"]),
+              (3, ["v(xdut.vddp)", "v(xdut.bl0)", "v(q0)"]))
     for panel, names in groups:
         for name in names:
             index = WAKE_SIGNALS.index(name)
@@ -129,7 +138,7 @@ def wake_waves(folder, out):
             panels[panel].plot(time, columns[index + 1], label=label, linewidth=0.9)
         panels[panel].set_ylabel("V")
         panels[panel].legend(fontsize=7, loc="upper right", ncol=3)
-    panels[2].set_xlabel("time (ns)")
+    panels[3].set_xlabel("time (ns)")
     panels[0].set_title(f"Wake-up from a settled sleep at {Path(folder).name}, run {Path(folder).parts[-4]},"
                         " schematic periphery, extracted array", fontsize=8)
     figure.tight_layout()
@@ -219,6 +228,7 @@ def main():
     parser.add_argument("--snm", help="run folder of one snm sample")
     parser.add_argument("--split", help="run folder of one split run")
     parser.add_argument("--wake", help="run folder of one wake run")
+    parser.add_argument("--reuse-waves", action="store_true", help="draw the wake-up from its last waves.txt")
     parser.add_argument("--power", help="power_breakdown.json of a breakdown run")
     parser.add_argument("--bars", action="store_true", help="access and leakage charts from the figures above")
     parser.add_argument("--out", default="doc")
@@ -230,7 +240,7 @@ def main():
     if options.split:
         read_waves(options.split, os.path.join(options.out, "read.png"))
     if options.wake:
-        wake_waves(options.wake, os.path.join(options.out, "wake.png"))
+        wake_waves(options.wake, os.path.join(options.out, "wake.png"), not options.reuse_waves)
     if options.power:
         power_split(options.power, os.path.join(options.out, "power_split.png"))
     if options.bars:
