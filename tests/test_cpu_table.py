@@ -77,3 +77,26 @@ def test_fault_log_of_signoff_is_no_run(tmp_path):
     result = run_tool(tmp_path)
     assert result.returncode == 0, result.stderr
     assert row(result.stdout, "spec/split")[2] == "1"
+
+
+def test_command_bench_folder_sums_its_ngspice_logs(tmp_path):
+    folder = tmp_path / "sram16x16" / "spec" / "model" / "typ"
+    folder.mkdir(parents=True)
+    (folder / "front.log").write_text("Circuit: * front\nTotal elapsed time (seconds) = 90\n")
+    (folder / "macro.log").write_text("Circuit: * macro\nTotal elapsed time (seconds) = 30\n")
+    (folder / "model.log").write_text("VCD info: dumpfile\n")
+    (folder / "command.log").write_text("model_access_ns = 1.26\n")
+    write_run(tmp_path, "sram16x16", "access", "typ", [60.0])
+    result = run_tool(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert row(result.stdout, "spec/model") == ["sram16x16", "spec/model", "1", "2.0", "2.0"]
+    assert "cpu_total_min = 3.0 " in result.stdout
+
+
+def test_ngspice_log_of_a_command_without_time_fails(tmp_path):
+    folder = tmp_path / "sram16x16" / "spec" / "model" / "typ"
+    folder.mkdir(parents=True)
+    (folder / "detector.log").write_text("Circuit: * detector\nNo. of Data Rows : 601\n")
+    result = run_tool(tmp_path)
+    assert result.returncode != 0
+    assert "no 'Total elapsed time'" in result.stderr

@@ -2,9 +2,11 @@
 # ==============================================================================
 # cpu_table.py  CPU minutes of every ngspice run, by bench
 # ==============================================================================
-"""Sums the time that ngspice prints at the end of each run.log below a
+"""Sums the time that ngspice prints at the end of each of its logs below a
 sign-off folder (Total elapsed time, which includes reading the models), and
-prints one row per bench and configuration."""
+prints one row per bench and configuration. A run is one run folder, whose
+time is that of every ngspice log in it: run.log of a deck, or the logs of
+a command bench's own decks."""
 
 import argparse
 import re
@@ -13,6 +15,7 @@ from collections import defaultdict
 from pathlib import Path
 
 ELAPSED = re.compile(r"^Total elapsed time \(seconds\) = ([0-9.eE+-]+)\s*$", re.M)
+CIRCUIT = re.compile(r"^Circuit: ", re.M)
 
 
 def run_seconds(log):
@@ -31,22 +34,29 @@ def bench_of(log, top):
     return parts[0], "/".join(parts[1:-2])
 
 
+def is_ngspice_log(log):
+    return log.name == "run.log" or CIRCUIT.search(log.read_text(errors="replace")) is not None
+
+
 def table(top):
-    runs = defaultdict(list)
-    for log in sorted(top.rglob("run.log")):
+    folders = defaultdict(float)
+    for log in sorted(top.rglob("*.log")):
         # signoff's own log of a fault run is no ngspice run; those sit under spec/
-        if "spec" not in log.relative_to(top).parts[:-1]:
+        if "spec" not in log.relative_to(top).parts[:-1] or not is_ngspice_log(log):
             continue
-        runs[bench_of(log, top)].append(run_seconds(log))
-    if not runs:
+        folders[log.parent] += run_seconds(log)
+    if not folders:
         raise ValueError(f"{top}: no run.log found")
+    runs = defaultdict(list)
+    for folder, seconds in sorted(folders.items()):
+        runs[bench_of(folder / "run.log", top)].append(seconds)
     return runs
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", nargs="?", default="build/signoff")
-    parser.add_argument("--budget", type=float, default=160, help="CPU minutes for the whole run")
+    parser.add_argument("--budget", type=float, default=200, help="CPU minutes for the whole run")
     parser.add_argument("--longest", type=float, default=20, help="CPU minutes for one run")
     options = parser.parse_args()
     top = Path(options.folder)

@@ -295,6 +295,7 @@ def run_replica(run):
              ".control",
              f"dc vrbl 0 {vpre:.4f} 0.002",
              "wrdata detector.txt v(done)",
+             "rusage",
              ".endc")
     deck.simulate()
     sweep, done = measure.read_columns(run.folder / "detector.txt", 1)
@@ -307,6 +308,7 @@ def run_replica(run):
     deck.add(".control",
              f"dc vrbl {0.3 * vpre:.4f} {vpre + 0.02:.4f} 0.02",
              "wrdata replica_current.txt i(vrbl)",
+             "rusage",
              ".endc")
     deck.simulate()
     voltage, current = measure.read_columns(run.folder / "replica_current.txt", 1)
