@@ -287,3 +287,37 @@ def test_figure_table_worst_of_searches(slow_value, fast_value):
 def test_bisection_open_end():
     found = search(pt.Bisection("clk_high", 5.0, 0.2, 6, open_end=True), lambda width: True)
     assert found.unbounded and found.passing == pytest.approx(0.2) and found.step == 2
+
+
+def sequencer_waves(reset_at, width, clamp_delay):
+    """RST_N pulsed low from ACTIVE at reset_at; CLAMP rises clamp_delay after the fall, then the
+    sequencer wakes on the edge at 25 ns."""
+    time = np.arange(0.0, 35.0, 0.002)
+    clk = VDD * ((((time - 5.0) % 10.0) < 5.0) & (time >= 5.0))
+
+    def step(at, rising=True):
+        level = np.clip((time - at) / 0.05 + 0.5, 0, 1)
+        return VDD * (level if rising else 1 - level)
+
+    rst_n = VDD - step(reset_at) + step(reset_at + width)
+    clamp = step(reset_at + clamp_delay) - step(25.9)
+    grant = VDD - step(reset_at + 0.3) + step(25.5)
+    sleep = np.zeros_like(time)
+    ready = VDD - step(reset_at + 0.3)
+    return pt.Waves(time, {"clk": clk, "rst_n": rst_n, "sleep": sleep, "clamp": clamp,
+                           "xctl.xpower.xsequencer.grant": grant, "ready": ready})
+
+
+def test_pulse_judged_after_fall():
+    assert pt.judge_pulse(sequencer_waves(16.5, 0.3, 1.5), VDD, 16.5)[0]
+    assert pt.judge_pulse(sequencer_waves(16.5, 1.2, 1.5), VDD, 16.5)[0]
+
+
+def test_pulse_not_reset():
+    assert not pt.judge_pulse(sequencer_waves(16.5, 0.3, 3.0), VDD, 16.5)[0]
+
+
+def test_pulse_missing():
+    waves = sequencer_waves(16.5, 0.3, 1.5)
+    waves.columns["rst_n"] = np.full_like(waves.time, VDD)
+    assert not pt.judge_pulse(waves, VDD, 16.5)[0]

@@ -35,6 +35,7 @@ SETTLE_NS = 4.0
 SHORT_GCLK_NS = 2.5
 BRACKET = 0.8
 PULSE_EDGE_NS = 0.02
+PULSE_SETTLE_NS = 2.5
 SCAN_TRIALS = 8
 RUNT_SHARE = 0.3
 
@@ -468,11 +469,12 @@ def pulse_searches():
 
 def judge_pulse(waves, vdd, begin):
     """After the pulse the sequencer is in WAKE with READY low, and the next edges wake it normally."""
-    ends = [moment for moment, direction in crossings(waves.time, waves["rst_n"], vdd / 2, begin - 1, begin + 3)
-            if direction > 0]
-    if not ends:
-        return False, "RST_N never rose"
-    settled = ends[-1] + 0.8
+    moves = crossings(waves.time, waves["rst_n"], vdd / 2, begin - 1, begin + 3)
+    if [direction for _, direction in moves] != [-1, 1]:
+        return False, "RST_N did not make one low pulse"
+    # judged a fixed time after the fall, so that a short pulse is not given
+    # less time for CLAMP to settle than a long one
+    settled = moves[0][0] + PULSE_SETTLE_NS
     for bit, name in enumerate(STATE_BITS):
         if abs(level_at(waves, name, settled) - WAKE[bit] * vdd) > RAIL_SHARE * vdd:
             return False, f"{name} not reset after the pulse"
