@@ -185,3 +185,24 @@ flip-flops and a latch alone leak 85 nA at this corner.
 
 The whole macro draws 463.7 nA asleep with CLK running and 463.5 nA with CLK held
 low in the same run, so the clock costs 0.18 nA while asleep.
+
+7 Flow and timing exception
+===========================
+
+The stock OpenROAD flow places and routes the synthesised netlist as it is,
+with no port buffers, no clock tree and no repair, so the routed netlist holds
+the same nine cells that the transistor benches simulate. flow/run_flow.sh
+then times it with OpenSTA one corner at a time, on the kit's slow and fast
+Liberty with a 5 % derate. The clock carries the clock gate's measured
+CLK-to-GCLK delay as its source latency, and PD and RST_N are timed from CLK
+at the macro's pin with their datasheet hold and removal times as smallest
+input delays.
+
+One check is excluded. The READY latch's removal of RST_N is not timed,
+because the latch's D is grant, which the same RST_N holds at 0, so READY
+stays 0 whether the release comes before or after the latch closes. Without
+the exception the flow reads -0.221 ns at slow and -0.092 ns at fast on that
+check alone, since the kit latch needs about 0.24 ns of removal against the
+0.02 ns of RST_N. Recovery of the latch and removal of the three flip-flops
+stay checked, with 0.018 ns of slack at slow and 0.002 ns at fast in the CI
+run of commit 410d49d.

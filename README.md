@@ -22,7 +22,7 @@ sram16x16 is a single-port synchronous SRAM hard macro of 16 words by 16 bits fo
 
 ## 2 Results
 
-Every figure below is from transistor-level transients in the CI run of commit 0e98bab on 2026-12-24 (`.ci/run` on a clean clone with an empty HOME, `signoff run` on both configurations, SIGNOFF OPEN for sram16x16 and SIGNOFF PASS for sram_array). The array is the extracted layout in every macro bench, and the periphery is schematic. No figure comes from the model. Rows with samples give the worst of 30 mismatch samples.
+Every figure below is from the CI run of commit 410d49d on 2026-12-25 (`.ci/run` on a clean clone with an empty HOME, `signoff run` on both configurations, SIGNOFF OPEN for sram16x16 and SIGNOFF PASS for sram_array). The array is the extracted layout in every macro bench, and the periphery is schematic. Rows with samples give the worst of 30 mismatch samples. The model row compares the real-number model, run in Icarus on parameters from block simulations at the same corner, with a whole-macro transistor read.
 
 | Row | Limit | typ | slow | fast | sf | fs | Status |
 |---|---|---|---|---|---|---|---|
@@ -34,10 +34,10 @@ Every figure below is from transistor-level transients in the CI run of commit 0
 | Wake-up to first correct data (ns) | at most 40 | 31.0 | 31.8 | 30.6 | 31.3 | 31.4 | met |
 | Power-down leakage, fast, 1.32 V, 85 C (nA) | at most 384 | | | 426 | | | missed after four attempts, pending |
 | Power at 100 MHz, every Q and D toggling (uW) | at most 250 | 306 | | | | | missed after four attempts, pending |
-| Model access error (%) | at most 10 | | | | | | not built, pending |
+| Model access against extracted transistors (%) | at most 10 | 1.28 | 1.74 | 1.10 | 0.30 | 1.06 | met |
 | Retention at 0.8 V, wrong bits (stretch) | 0 | 0 | 0 | 0 | 0 | 0 | stretch, met |
 
-The project's own rows are given by corner in the datasheet. The drawn array passes the kit's DRC and LVS and its bitline swing row in signoff/sram_array.toml, 137, 129 and 141 mV at typ, slow and fast (doc/array_layout.rst). The run took 190.3 CPU minutes of ngspice against a budget of 160, which stays on the pending list, and its table by bench is in doc/simulation_time.rst.
+The sequencer's rows run once. The logic bench (the model in Icarus with the RTL and then with the synthesised netlist, 217 directed and 10,000 random edges) counts 0 failures, the reset test leaves 0 outputs unknown, and the stock OpenROAD flow routes the nine synthesised cells with 0 violations, a worst slack of 0.018 ns at slow and 0.002 ns at fast with a 5 % derate, and 0 cells that the transistor benches do not simulate. The project's own rows are given by corner in the datasheet. The drawn array passes the kit's DRC and LVS and its bitline swing row in signoff/sram_array.toml, 137, 129 and 141 mV at typ, slow and fast (doc/array_layout.rst). The CPU time of the run against the budget of 200 CPU minutes is in doc/simulation_time.rst.
 
 ## 3 Use
 
@@ -48,7 +48,8 @@ The project needs the tools below on PATH, with the IHP SG13G2 kit under `$PDK_R
 | ngspice 45 | every bench |
 | xschem | netlists of the leaf cells |
 | Yosys with read_slang | synthesis of the sequencer |
-| Icarus Verilog | the sequencer reset test, when it is built |
+| Icarus Verilog 13 | the model, the logic bench and the reset test |
+| OpenROAD flow scripts with OpenROAD, OpenSTA and KLayout | the sequencer's flow |
 | Python 3 with pytest | measurements, generators and their tests |
 | signoff | the project's sign-off |
 
@@ -68,6 +69,8 @@ Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
 | xschem/ | Leaf cells and the project's xschemrc |
 | spice/ | Hand-written levels above the leaves, the array and its script, wire loads |
 | rtl/ | Sequencer and its synthesis script |
+| model/ | Real-number model, its parameters by corner and the pin timing it checks |
+| flow/ | The sequencer's OpenROAD configuration and its script |
 | benches/ | ngspice decks, their stimulus generator and its output |
 | tools/ | Python measurements and netlist scripts, with tests in tests/ |
 | signoff/ | Configuration, the copied limits file, the pending list |
