@@ -321,3 +321,9 @@ def test_pulse_missing():
     waves = sequencer_waves(16.5, 0.3, 1.5)
     waves.columns["rst_n"] = np.full_like(waves.time, VDD)
     assert not pt.judge_pulse(waves, VDD, 16.5)[0]
+
+
+def test_round_up():
+    assert pt.round_up(0.1234) == pytest.approx(0.13)
+    assert pt.round_up(-0.0081) == 0.0 and str(pt.round_up(-0.0081)) == "0.0"
+    assert pt.round_up(-0.392) == pytest.approx(-0.39)

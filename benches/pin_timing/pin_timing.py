@@ -1007,7 +1007,8 @@ def read_results(folders):
 
 
 def round_up(value, step=0.01):
-    return float(np.ceil(value / step - 1e-9) * step)
+    # adding 0.0 turns a negative zero into zero
+    return float(np.ceil(value / step - 1e-9) * step) + 0.0
 
 
 DUTY_PHASE_NS = 4.0
