@@ -17,6 +17,30 @@ power-down a PMOS header removes the periphery rail VDDP while the array stays
 at full supply on VDDA, the word lines are clamped low and the bitlines float.
 A sequencer on the always-on supply VDD orders entry and wake-up.
 
+The blocks are arranged as shown below.
+
+::
+
+               A[3:0] CE WE D[15:0]         CLK  PD RST_N
+                    |                          |    |
+             input flip-flops (VDDP)       sequencer (VDD) ---> READY
+                    |                          | SLEEP  CLAMP
+      +-------------+-------------+            |        |
+      | row decoder | 16 x 16 array  | replica |   header -> VDDP
+      | NOR + WL    | 6T, VDDA       | column  |        |
+      | drivers,    +----------------+---------+   WL and Q clamps
+      | clamps      | precharge + EQ | replica |
+      |             | write drivers  | detect  |--> timing control
+      |             | sense amps     |         |    (PRE_N WLEN SAE WEN)
+      +-------------+-------+--------+---------+
+                            Q[15:0]
+
+The array with its replica and dummy columns is drawn by a script and
+extracted. The picture below is the drawn array (layout, not a simulation).
+
+.. image:: array_layout.png
+   :width: 60 %
+
 2 Ports
 =======
 
@@ -49,16 +73,39 @@ VSS       supply Ground
 Kit flip-flops on VDDP take A, CE, WE and D on the rising edge. The data
 flip-flops are clocked only in writes, through a kit clock gate that latches
 WE while CLK is low. The CE flip-flop takes CE and READY, so an access starts
-only on an edge at which READY is high. A delay matched to a flip-flop and a predecoder gives CLK_D,
-and the word line rises on CLK_D. PRE_N turns the precharge off at the edge,
-so the bitlines float until the word line rises. In a read the replica
-bitline falls through the detector's trip point, DONE ends the word line and
-fires SAE, and the output latches take the sense amplifiers only while SAE is
-high. In a write the word line stays up for the whole high phase, and each write
-driver pulls one bitline low and holds the other high, from single devices
-whose gates are decoded from WEN and D. The sense nodes are isolated from the
-bitlines while WEN is high. After CLK falls the word line falls first, then
-the write drivers release, then the precharge returns.
+only on an edge at which READY is high. A delay matched to a flip-flop and a
+predecoder gives CLK_D, and the word line rises on CLK_D. PRE_N turns the
+precharge off at the edge, so the bitlines float until the word line rises.
+In a read the replica bitline falls through the detector's trip point, DONE
+ends the word line and fires SAE, and the output latches take the sense
+amplifiers only while SAE is high. In a write the word line stays up for the
+whole high phase, and each write driver pulls one bitline low and holds the
+other high, from single devices whose gates are decoded from WEN and D. The
+sense nodes are isolated from the bitlines while WEN is high. After CLK falls
+the word line falls first, then the write drivers release, then the
+precharge returns.
+
+The diagram below shows a write followed by a read of the same row. The
+symbols are those of the timing table in section 3.3, where the D window
+(t_sd, t_hd) takes the place of t_s and t_h. Q changes only in a read, while
+SAE is high, and holds through writes and idle cycles.
+
+::
+
+                     |<--------------- t_cyc --------------->|
+                      ________________                        ________________
+   CLK       ________|                |______________________|                |____
+                     |<---- t_ch ---->|<------- t_cl ------->|
+                 t_s |<- t_h ->|                         t_s |<- t_h ->|
+   A, CE, WE ==X=====|=========X=======================X=====|=========X==========
+   and D         write row r, data D                       read row r
+                                                             |<-- t_acc -->|
+   Q         ================== previous word =============================X== row r
+
+In a read CE is high and WE low at the edge, and Q shows the word after the
+read access time t_acc. In a write CE and WE are high, and D is taken on the
+edge through the data clock gate, so its window lies later than that of A,
+CE and WE. Inputs may change anywhere outside their setup and hold window.
 
 3.2 Power-down and wake-up
 --------------------------
@@ -78,49 +125,149 @@ m+1    0    CLAMP falls, READY rises after the next falling edge
 m+2         First access accepted
 ====== ==== ===========================================================
 
+PD is sampled by the sequencer through its clock gate, so awake it has a
+setup and hold window of its own against CLK (section 3.3). Asleep, the clock
+gate opens again within the low phase that follows a PD fall. A PD fall
+within the gate window before a rising edge wakes the sequencer on that edge
+or on the next one, never with a short clock pulse, and a PD fall before that
+window wakes it on that edge. The first access is accepted on edge m+2, at
+most three clock periods after the wake request, and its read data follows
+one access time later.
+
 RST_N puts the sequencer in the state after edge m. It is asserted
 asynchronously and must be released synchronously to CLK by the system, at
-least one clock period after it fell, which covers the VDDP ramp. The first
-rising edge after the release acts as edge m+1 and is refused, and the next
-edge accepts an access. The sequencer, its clock gate and the header are described in the
+least one clock period after it fell, which covers the VDDP ramp, and outside
+the recovery and removal window of section 3.3. The first rising edge after
+the release acts as edge m+1 and is refused, and the next edge accepts an
+access. The sequencer, its clock gate and the header are described in the
 sequencer and header sizing notes.
+
+The plot below is one wake-up of the whole macro at the typical corner, from
+a settled sleep, with PD falling just after a rising edge and an all-ones
+word read from row 5 (wake bench run pt_wake_plot, extracted array,
+schematic periphery).
+
+.. image:: wake.png
+   :width: 80 %
+
+3.3 Timing at the pins
+----------------------
+
+The timing of the pins is given below at the slow corner (ss, 1.08 V, 85 C)
+and the fast corner (ff, 1.32 V, -40 C). Each figure comes from a search over
+the input edge on transistors, measured at the pins with the inputs driven
+through kit buffers. The searches, their pass criteria and their runs are
+described in the pin timing note, which names the run of every figure. The
+setup, hold, recovery, removal and pulse figures come from runs of the input
+path and of the power control on the schematic netlists with estimated wire
+loads. The CLK phases come from the whole macro with the extracted array.
+Each figure is the worst over its searches, rounded up to 10 ps. A negative
+setup time means that the input may change after the rising edge of CLK, and
+a negative hold time that it may change before it.
+
+==================== ============================================ ========= ========= =====================
+Symbol               Parameter                                    slow (ns) fast (ns) Note
+==================== ============================================ ========= ========= =====================
+t_cyc                CLK period                                   10        10        100 MHz
+t_ch                 CLK high phase, shortest                     0.60      0.35      whole macro
+t_cl                 CLK low phase, shortest                      2.51      1.10      whole macro
+t_s                  A, CE, WE setup before CLK rises             0.20      0.08
+t_h                  A, CE, WE hold after CLK rises               0.09      0.04
+t_sd                 D setup before CLK rises                     -0.39     -0.17     D clocked by DCLK
+t_hd                 D hold after CLK rises                       0.59      0.25      D clocked by DCLK
+t_acc                CLK to Q, read access                        2.06      0.84      CI run of 0e98bab
+t_spd                PD setup before CLK rises, awake             0.33      0.14
+t_hpd                PD hold after CLK rises, awake               0.14      0.06
+t_gw                 PD fall asleep, gate window                  0.41      0.18      that edge or the next
+t_rec                RST_N recovery, rise before CLK rises        0.05      0.01
+t_rem                RST_N removal, rise after CLK rises          0.00      0.01
+t_rst                RST_N low pulse                              10        10        one clock period
+t_rstc               RST_N low pulse that resets the sequencer    0.22      0.09      circuit alone
+t_gclk               CLK to the sequencer's clock GCLK            0.165     0.072     clock gate latency
+==================== ============================================ ========= ========= =====================
+
+Clock to Q is the read access time of section 4.1 at each corner. The
+shortest RST_N pulse that the system must give is one clock period, because
+a reset while asleep turns the header on and VDDP must be restored before the
+first edge after the release lets CLAMP fall. The circuit alone resets with
+the far shorter pulse t_rstc. The model of the macro and the flow of the
+sequencer take these figures from model/pin_timing.svh and
+flow/pin_timing.tcl, which ``make pin-timing`` writes from the same runs.
 
 4 Characteristics
 =================
 
-Every figure below comes from a transient of the macro with the array
-extracted from its layout (capacitance only) and the periphery schematic, in
-the CI run of commit 0e98bab on 2026-12-24 (``.ci/run`` on a clean clone with
-an empty HOME). No figure comes from the model. Rows with samples give the
-worst of 30 mismatch samples.
+4.1 Rows of the specification
+-----------------------------
 
-The rows of the specification are listed below.
+The rows of the specification are listed below with the CI run of commit
+0e98bab on 2026-12-24 (``.ci/run`` on a clean clone with an empty HOME,
+``signoff run`` on both configurations, run folder build/signoff/sram16x16).
+Each figure is a transistor-level transient. Where the source says extracted,
+the macro is simulated with the array extracted from its layout (capacitance
+only) and the periphery schematic with estimated wire loads. Rows with
+samples give the worst of 30 mismatch samples.
 
-========================================== ============ ====== ====== ====== ====== ======
-Row                                        Limit        typ    slow   fast   sf     fs
-========================================== ============ ====== ====== ====== ====== ======
-Checkerboard and its inverse, wrong bits   0            0      0      0      0      0
-Read access, extracted array (ns)          at most 4    1.27   2.06   0.84   1.59   1.67
-Bitline split at SAE (mV)                  at least 100 227    178    265    170    231
-Sense amplifier errors                     0            0      0      0      0      0
-Read SNM at 1.08 V (mV)                    at least 100 165    177    156    208    117
-Wake-up to first correct data (ns)         at most 40   31.0   31.8   30.6   31.3   31.4
-Power-down leakage, 85 C (nA)              at most 384                426
-Power at 100 MHz (uW)                      at most 250  306
-Retention at 0.8 V, wrong bits (stretch)   0            0      0      0      0      0
-========================================== ============ ====== ====== ====== ====== ======
+============================================== ============ =============== ====== ====== ====== ====== ====== ===============
+Row                                            Limit        Source          typ    slow   fast   sf     fs     Status
+============================================== ============ =============== ====== ====== ====== ====== ====== ===============
+Checkerboard and its inverse, wrong bits       0            extracted       0      0      0      0      0      met
+Read access, CLK to Q (ns)                     at most 4    extracted       1.27   2.06   0.84   1.59   1.67   met
+Bitline split at SAE (mV)                      at least 100 schematic slice 227    178    265    170    231    met
+Sense errors                                   0            schematic slice 0      0      0      0      0      met
+Read SNM at 1.08 V (mV)                        at least 100 schematic cell  165    177    156    208    117    met
+Wake-up to first correct data (ns)             at most 40   extracted       31.0   31.8   30.6   31.3   31.4   met
+Power-down leakage, 1.32 V, 85 C (nA)          at most 384  extracted                     426                  missed, pending
+Power at 100 MHz, every Q and D toggling (uW)  at most 250  extracted       306                                missed, pending
+Model access error (%)                         at most 10   model                                              see below
+Retention at 0.8 V, wrong bits (stretch)       0            extracted       0      0      0      0      0      stretch, met
+============================================== ============ =============== ====== ====== ====== ====== ====== ===============
+
+The checkerboard row holds both the typical-corner row and the every-corner
+row of the function. The model row was not built in the run of commit
+0e98bab. Its figures at each corner come from the model bench, the model
+against the whole macro on the extracted array, and they are entered here
+from the CI run that first carries the model bench.
+
+The rows of the sequencer's logic are listed below. They were not built in
+the run of commit 0e98bab either, and their figures are entered from the CI
+run that first carries them.
+
+=========================================== ============ =============================== ======================
+Row                                         Limit        Run                             Status
+=========================================== ============ =============================== ======================
+Logic bench, failed checks                  0            Icarus, model and sequencer     not built in 0e98bab
+Reset test, unknown outputs                 0            Icarus, RTL and netlists        not built in 0e98bab
+Flow violations                             0            stock OpenROAD flow             not built in 0e98bab
+Worst slack at slow, 5 % derate (ns)        at least 0   stock OpenROAD flow             not built in 0e98bab
+Worst slack at fast, 5 % derate (ns)        at least 0   stock OpenROAD flow             not built in 0e98bab
+=========================================== ============ =============================== ======================
 
 The split and sense rows come from the split bench, one column slice with the
 replica column and the timing control, loaded by the capacitance that the
 extraction gives for the other columns. The read SNM row is judged on the
-bitcell schematic. The leakage of 426 nA splits into 283 nA of array (VDDA),
-22 nA through the header and 121 nA of sequencer, clock gate and header
-driver on VDD. The power bench reads 2.89 pJ a read, 3.15 pJ a write and
-0.39 pJ an idle cycle from VDD, and 0.06 pJ a write from VDDA, with all 16 Q
-bits toggling on every read. The leakage and power rows stay missed after four
+bitcell schematic. The leakage and power rows stay missed after four
 recorded attempts each, which the pending list gives with their best figures.
 The power attempts are described in the power breakdown note, sections 4 and
 6.
+
+The read access of the same run is plotted below against the corner.
+
+.. image:: access_corners.png
+   :width: 60 %
+
+The replica-timed read and the read butterfly below are single runs of the
+split bench at sf and of the snm bench at fs, both schematic (``make plots``,
+runs plots_split and plots_snm).
+
+.. image:: read.png
+   :width: 70 %
+
+.. image:: butterfly.png
+   :width: 45 %
+
+4.2 Project rows
+----------------
 
 The project's own rows, one or more for each review finding, are listed
 below from the same run.
@@ -141,6 +288,52 @@ Sleep current, CLK running less low (nA)   at most 5                  1.09
 RST_N asleep with PD high, to SLEEP (ns)   at most 50   9.95
 ========================================== ============ ====== ====== ====== ====== ======
 
+4.3 Power
+---------
+
+The power bench reads 2.89 pJ a read, 3.15 pJ a write and 0.39 pJ an idle
+cycle from VDD, and 0.06 pJ a write from VDDA, with all 16 Q bits toggling on
+every read (CI run of commit 0e98bab, typical corner, extracted array). This
+is 306 uW for alternating reads and writes at 100 MHz.
+
+The energy of each block in a read, a write and an idle cycle is plotted
+below from a breakdown of the power bench's deck at the typical corner with a
+zero-volt probe in each block's supply branch (power breakdown note, run
+pt_pwr_power with the breakdown in build/pt_pwr, extracted array, schematic
+periphery, 305.6 uW). The column periphery and the timing control take
+2.28 of the 2.90 pJ of a read. In a write the data flip-flops (0.76 pJ) and
+the write drivers (0.65 pJ) take the largest shares. The idle floor of
+0.40 pJ is the clock buffer, the input flip-flops, the timing control's clock
+delay and the sequencer with its clock gate.
+
+.. image:: power_split.png
+   :width: 80 %
+
+4.4 Power-down leakage
+----------------------
+
+The leakage of 426 nA at fast, 1.32 V and 85 C splits as listed below
+(leakage bench, extracted array, run arr_leak, and the same figure in the CI
+run of commit 0e98bab). The array leaks about 1.1 nA a cell, and most of the
+always-on current is the three state flip-flops and the READY latch of the
+sequencer.
+
+======================================= ========== ==================================
+Part                                    Current    Source
+======================================= ========== ==================================
+Array and active replica cells (VDDA)   282.8 nA   leakage bench, VDDA current
+Header, VDD to the collapsed VDDP       21.9 nA    leakage bench, header channel
+Sequencer, clock gate, header driver    121.1 nA   leakage bench, VDD less the header
+Whole macro                             425.8 nA   limit 384 nA
+======================================= ========== ==================================
+
+The always-on side splits by kit cell as given in the sequencer note, section
+6 (kit cells in their sleep state, cell leakage table, schematic). The plot
+below shows both splits.
+
+.. image:: leakage_split.png
+   :width: 80 %
+
 5 Blocks
 ========
 
@@ -160,6 +353,8 @@ power_breakdown.rst      Cycle energy by block and the power attempts
 simulation_time.rst      Integration settings and CPU time of the benches
 crossings.rst            Shortest benches at the crossing conditions
 design_review.rst        Review findings and the rows that cover them
+pin_timing.rst           Setup, hold, recovery, removal and phase searches
+model.rst                Real-number model, its block runs and its rules
 failures/                One note for each design failure met, cause and fix
 ======================== ========================================================
 
@@ -232,5 +427,45 @@ at ff, 1.08 V, 85 C. The sleeping macro has no operating point at ss and
 The rows and parts still open are listed in signoff/pending, which CI prints.
 Power-down leakage and power at 100 MHz miss their limits after four recorded
 attempts each, with their best figures and the analysis on the pending list.
-The model of the macro, the sequencer's logic bench, reset test and flow, and
-the planted faults in the model and the logic are not built yet.
+In the run of commit 0e98bab the model of the macro, the sequencer's logic
+bench, reset test and flow, and the planted faults in the model and the logic
+were not built yet.
+
+10 Real-number model
+====================
+
+model/sram16x16.sv is a real-number SystemVerilog model of the macro for the
+processor's own simulations. It has the macro's ports, with VDD and VDDA as
+real inputs in volts, holds the 16 words as bits and instances the sequencer
+of rtl/sequencer.sv unchanged, so that the synthesised netlist can be
+compiled in its place. Its files are listed below.
+
+======================== ==========================================================
+File                     Content
+======================== ==========================================================
+model/sram16x16.sv       The model
+model/params/CORNER.svh  Parameters of the read path, the clock gate and the header
+                         ramp at typ, slow, fast, sf and fs, from block runs of the
+                         transistors at that corner (model bench)
+model/pin_timing.svh     The timing windows of section 3.3, worst over slow and fast
+======================== ==========================================================
+
+The corner is chosen at compile time, and the compile line and the
+hierarchical reference to the stored words are given in the model note,
+section 2. The model carries the read access as the sum of the word-line,
+replica, sense-enable and output terms, the header ramp of VDDP on a wake-up,
+the clock gate and the sequencer's edge table. Inputs that change inside their
+setup and hold window, a PD change inside its window, RST_N released inside
+recovery or removal or pulsed shorter than its minimum, a CLK phase shorter
+than its minimum, an access before VDDP is restored and a split below the
+sense offset all give unknown values, as listed in the model note, section 4.
+
+The model does not carry a separate access time for each bit or row, any
+scaling of its times with supply or temperature inside a corner, write timing
+beyond the edge and the hold window, power, leakage or mismatch. Its read
+access is compared with the whole macro on the extracted array at every
+corner by the model row of section 4.1, as plotted below (model bench, model
+against the extracted transistors).
+
+.. image:: model_access.png
+   :width: 60 %
