@@ -2,14 +2,7 @@
 # ==============================================================================
 # pin_timing.py  Setup, hold, recovery and pulse searches at the pins
 # ==============================================================================
-"""Search the timing windows of the macro pins on transistors.
-
-Run by signoff as a command bench of benches/pin_timing/pin_timing.toml, once a
-corner, with --part power, inputs or phases. Each search is a bisection over
-the input edge with a fixed count of steps, after both ends of its bracket
-have been checked. --collect reads the slow and fast results and writes
-model/pin_timing.svh and flow/pin_timing.tcl.
-"""
+"""Searches of the timing windows of the macro pins on transistors."""
 
 import argparse
 import json
