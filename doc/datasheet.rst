@@ -190,9 +190,17 @@ Clock to Q is the read access time of section 4.1 at each corner. The
 shortest RST_N pulse that the system must give is one clock period, because
 a reset while asleep turns the header on and VDDP must be restored before the
 first edge after the release lets CLAMP fall. The circuit alone resets with
-the far shorter pulse t_rstc. The model of the macro and the flow of the
-sequencer take these figures from model/pin_timing.svh and
-flow/pin_timing.tcl, which ``make pin-timing`` writes from the same runs.
+the far shorter pulse t_rstc.
+
+The table gives the measured worst at each corner. The limits that the
+system must meet add a guard band of 50 ps to every setup, hold, recovery,
+removal, gate window and shortest phase, for example a RST_N removal of
+0.05 ns at slow and a PD hold of 0.11 ns at fast. The model of the macro and
+the flow of the sequencer check these guarded limits, which ``make
+pin-timing`` writes into model/pin_timing.svh and flow/pin_timing.tcl from
+the same runs. Without the guard band the flow read -0.002 ns of removal
+slack at slow on a flip-flop of the sequencer, because the kit's Liberty asks
+a little more than the 0.00 ns measured on the transistors.
 
 4 Characteristics
 =================
