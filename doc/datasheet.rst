@@ -209,8 +209,10 @@ a little more than the 0.00 ns measured on the transistors.
 -----------------------------
 
 The rows of the specification are listed below with the CI run of commit
-0e98bab on 2026-12-24 (``.ci/run`` on a clean clone with an empty HOME,
+4e80800 on 2026-12-25 (``.ci/run`` on a clean clone with an empty HOME,
 ``signoff run`` on both configurations, run folder build/signoff/sram16x16).
+The transistor figures are equal to the digit to those of the CI runs of
+commits 0e98bab and 410d49d.
 Each figure is a transistor-level transient. Where the source says extracted,
 the macro is simulated with the array extracted from its layout (capacitance
 only) and the periphery schematic with estimated wire loads. Rows with
@@ -227,28 +229,26 @@ Read SNM at 1.08 V (mV)                        at least 100 schematic cell  165 
 Wake-up to first correct data (ns)             at most 40   extracted       31.0   31.8   30.6   31.3   31.4   met
 Power-down leakage, 1.32 V, 85 C (nA)          at most 384  extracted                     426                  missed, pending
 Power at 100 MHz, every Q and D toggling (uW)  at most 250  extracted       306                                missed, pending
-Model access error (%)                         at most 10   model                                              see below
+Model access error (%)                         at most 10   model, extracted 1.28   1.74   1.10   0.30   1.06   met
 Retention at 0.8 V, wrong bits (stretch)       0            extracted       0      0      0      0      0      stretch, met
 ============================================== ============ =============== ====== ====== ====== ====== ====== ===============
 
 The checkerboard row holds both the typical-corner row and the every-corner
-row of the function. The model row was not built in the run of commit
-0e98bab. Its figures at each corner come from the model bench, the model
-against the whole macro on the extracted array, and they are entered here
-from the CI run that first carries the model bench.
+row of the function. The model row compares the model's read access, from
+parameters of block runs at the same corner, with one read of row 15 on the
+whole macro with the extracted array (section 10).
 
-The rows of the sequencer's logic are listed below. They were not built in
-the run of commit 0e98bab either, and their figures are entered from the CI
-run that first carries them.
+The rows of the sequencer's logic are listed below, from the same run. Each
+runs once, since no process corner changes the logic.
 
 =========================================== ============ =============================== ======================
 Row                                         Limit        Run                             Status
 =========================================== ============ =============================== ======================
-Logic bench, failed checks                  0            Icarus, model and sequencer     not built in 0e98bab
-Reset test, unknown outputs                 0            Icarus, RTL and netlists        not built in 0e98bab
-Flow violations                             0            stock OpenROAD flow             not built in 0e98bab
-Worst slack at slow, 5 % derate (ns)        at least 0   stock OpenROAD flow             not built in 0e98bab
-Worst slack at fast, 5 % derate (ns)        at least 0   stock OpenROAD flow             not built in 0e98bab
+Logic bench, failed checks                  0            Icarus, model and sequencer     0, met
+Reset test, unknown outputs                 0            Icarus, RTL and netlists        0, met
+Flow violations                             0            stock OpenROAD flow             0, met
+Worst slack at slow, 5 % derate (ns)        at least 0   stock OpenROAD flow             0.048, met
+Worst slack at fast, 5 % derate (ns)        at least 0   stock OpenROAD flow             0.052, met
 =========================================== ============ =============================== ======================
 
 The split and sense rows come from the split bench, one column slice with the
@@ -435,9 +435,8 @@ at ff, 1.08 V, 85 C. The sleeping macro has no operating point at ss and
 The rows and parts still open are listed in signoff/pending, which CI prints.
 Power-down leakage and power at 100 MHz miss their limits after four recorded
 attempts each, with their best figures and the analysis on the pending list.
-In the run of commit 0e98bab the model of the macro, the sequencer's logic
-bench, reset test and flow, and the planted faults in the model and the logic
-were not built yet.
+The CPU time of CI is above its budget of 200 CPU minutes, which the
+pending list gives with the levers that were run.
 
 10 Real-number model
 ====================

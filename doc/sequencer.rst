@@ -204,5 +204,8 @@ stays 0 whether the release comes before or after the latch closes. Without
 the exception the flow reads -0.221 ns at slow and -0.092 ns at fast on that
 check alone, since the kit latch needs about 0.24 ns of removal against the
 0.02 ns of RST_N. Recovery of the latch and removal of the three flip-flops
-stay checked, with 0.018 ns of slack at slow and 0.002 ns at fast in the CI
-run of commit 410d49d.
+stay checked. With the datasheet's removal and hold, which carry a guard
+band of 50 ps over the transistor searches, the worst slack is 0.048 ns at
+slow and 0.052 ns at fast in the CI run of commit 4e80800. Without the guard
+band it was -0.002 ns at slow, on a flip-flop's removal against a measured
+RST_N removal of 0.00 ns (local run lead_flow).

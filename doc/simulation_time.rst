@@ -308,64 +308,63 @@ turn-on (failure note on the trapezoidal rule at the header turn-on), now at
 a looser gear setting, and are recorded in the failure note on looser gear
 settings in the sleep benches.
 
-7 CPU time of the CI run of commit 410d49d
+7 CPU time of the CI run of commit 4e80800
 ==========================================
 
 The table below is the CPU time of every ngspice run in the CI run of commit
-410d49d (``.ci/run`` on a clean clone with an empty HOME, 2,259 s of wall
-time on 8 cores, SIGNOFF OPEN for sram16x16 and SIGNOFF PASS for
-sram_array), as tools/cpu_table.py printed it at the end of that run. Two
-other ngspice runs and their scripts shared the machine for the whole run.
-Each figure is the sum of the 'Total elapsed time' of the ngspice logs of a
-run folder, so the model bench counts its block runs and its whole-macro
-read together. The logic bench, the reset test and the flow run no ngspice
-and are not in the table. The flow took about 65 s of wall time and 70 CPU
-s in its build step. The right-hand column is the CI run of commit 0e98bab,
-made with no other work on the machine and before the model, the sequencer
-views and the last two faults.
+4e80800 (``.ci/run`` on a clean clone with an empty HOME, 2,091 s of wall
+time on 8 cores with no other work on the machine, SIGNOFF OPEN for
+sram16x16 and SIGNOFF PASS for sram_array), as tools/cpu_table.py printed it
+at the end of that run. Each figure is the sum of the 'Total elapsed time' of
+the ngspice logs of a run folder, so the model bench counts its block runs
+and its whole-macro read together. The logic bench, the reset test and the
+flow run no ngspice and are not in the table; the flow took about 65 s of
+wall time and 70 CPU s in its build step. The middle column is the CI run of
+commit 410d49d, whose machine carried two other ngspice runs, and the right
+one the CI run of commit 0e98bab, before the model, the sequencer views and
+the last two faults.
 
-============================ ==== ======== ======== ===========
-Bench                        Runs CPU min  Longest  0e98bab
-                                                    (CPU min)
-============================ ==== ======== ======== ===========
-checkerboard                 5    65.3     14.0     49.1
-checkerboard_inverse         5    60.5     12.4     47.6
-access                       5    17.4     3.6      13.3
-power                        1    6.6      6.6      5.5
-split                        150  21.7     0.2      15.9
-snm                          150  1.2      0.0      1.0
-write_margin                 150  4.4      0.1      3.8
-wake                         5    14.3     3.2      10.2
-pd_entry                     5    22.2     4.8      17.7
-retention                    5    18.1     3.8      15.2
-wake_reset                   1    4.7      4.7      3.5
-reset_asleep                 1    2.0      2.0      2.2
-leakage                      1    3.8      3.8      2.9
-model                        5    15.1     3.1
-fault bitcell_pull_down      150  1.3      0.0      1.0
-fault sae_driver_length      1    2.5      2.5
-array_swing (sram_array)     3    1.8      0.6      1.5
-Total                             263.0    14.0     190.3
-============================ ==== ======== ======== ===========
+============================ ==== ======== ======== =========== ===========
+Bench                        Runs CPU min  Longest  410d49d     0e98bab
+                                                    (CPU min)   (CPU min)
+============================ ==== ======== ======== =========== ===========
+checkerboard                 5    53.2     11.2     65.3        49.1
+checkerboard_inverse         5    58.2     12.1     60.5        47.6
+access                       5    13.6     3.0      17.4        13.3
+power                        1    6.0      6.0      6.6         5.5
+split                        150  16.7     0.2      21.7        15.9
+snm                          150  1.1      0.0      1.2         1.0
+write_margin                 150  4.4      0.0      4.4         3.8
+wake                         5    12.7     2.8      14.3        10.2
+pd_entry                     5    20.3     4.4      22.2        17.7
+retention                    5    18.2     3.9      18.1        15.2
+wake_reset                   1    4.1      4.1      4.7         3.5
+reset_asleep                 1    2.0      2.0      2.0         2.2
+leakage                      1    3.4      3.4      3.8         2.9
+model                        5    13.6     2.9      15.1
+fault bitcell_pull_down      150  1.2      0.0      1.3         1.0
+fault sae_driver_length      1    2.9      2.9      2.5
+array_swing (sram_array)     3    1.9      0.7      1.8         1.5
+Total                             233.5    12.1     263.0       190.3
+============================ ==== ======== ======== =========== ===========
 
-The total is 263.0 CPU minutes against the budget of 200, and the longest run,
-a checkerboard pass at 14.0 minutes, is within the limit of 20. The benches
-that both runs share took 1.29 to 1.37 times as long in this run, whose
-machine carried other work (checkerboard 65.3 against 49.1). Scaled by the
-checkerboard's ratio, the whole run would take about 198 CPU minutes on an
-idle machine. That is an estimate from two runs on different loads, not a
-measurement, and it leaves no room against the 211.4 minutes that the same
-benches took on another machine, so the budget stays on the pending list.
+The total is 233.5 CPU minutes against the budget of 200, so the budget stays
+on the pending list. The longest run, a checkerboard pass at 12.1 minutes, is
+within the limit of 20. On the standard machine with 2 cores the run would
+take about 117 minutes of ngspice, at the edge of CI's 120. The benches that
+this run shares with the run of commit 0e98bab took 217.0 minutes against
+190.3, with the same figures to the digit, so about 14 % of the gap is the
+machine. The model adds 13.6 minutes at its five corners and its planted
+fault 2.9, against 12 and 3 in the plan, because its front run (clock to word
+line) holds the whole periphery.
 
-The model adds 15.1 minutes at its five corners and its planted fault 2.5,
-against 12 and 3 in the plan, because its front run (clock to word line)
-holds the whole periphery. The two checkerboard passes remain half of the
-total. Each time point evaluates 3,957 PSP devices, of which 1,728 are the
-extracted array, 800 the 25 kit flip-flops and 416 the output latches, at
-about 29 ms an iteration (run lead_cb_typ and its 45 ns hand copies in
-build/cpu_lead, 'Matrix load time' 70 s of 78 s). A pass takes about 95 time
-points a period, most of them in the nanosecond after each clock edge, where
-the flip-flops, the decoder, the word lines and the bitlines switch, and about
-two a nanosecond in the quiet phases at the largest step of 0.5 ns. A smaller
-count of devices in the passes, such as data registers of fewer devices
-(architecture, section 5.3), is the lever left.
+The two checkerboard passes remain half of the total. Each time point
+evaluates 3,957 PSP devices, of which 1,728 are the extracted array, 800 the
+25 kit flip-flops and 416 the output latches, at about 29 ms an iteration
+(run lead_cb_typ and its 45 ns hand copies in build/cpu_lead, 'Matrix load
+time' 70 s of 78 s). A pass takes about 95 time points a period, most of them
+in the nanosecond after each clock edge, where the flip-flops, the decoder,
+the word lines and the bitlines switch, and about two a nanosecond in the
+quiet phases at the largest step of 0.5 ns. A smaller count of devices in the
+passes, such as data registers of fewer devices (architecture, section 5.3),
+is the lever left.

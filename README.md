@@ -22,7 +22,7 @@ sram16x16 is a single-port synchronous SRAM hard macro of 16 words by 16 bits fo
 
 ## 2 Results
 
-Every figure below is from the CI run of commit 410d49d on 2026-12-25 (`.ci/run` on a clean clone with an empty HOME, `signoff run` on both configurations, SIGNOFF OPEN for sram16x16 and SIGNOFF PASS for sram_array). The array is the extracted layout in every macro bench, and the periphery is schematic. Rows with samples give the worst of 30 mismatch samples. The model row compares the real-number model, run in Icarus on parameters from block simulations at the same corner, with a whole-macro transistor read.
+Every figure below is from the CI run of commit 4e80800 on 2026-12-25 (`.ci/run` on a clean clone with an empty HOME, `signoff run` on both configurations, SIGNOFF OPEN for sram16x16 and SIGNOFF PASS for sram_array). The array is the extracted layout in every macro bench, and the periphery is schematic. Rows with samples give the worst of 30 mismatch samples. The model row compares the real-number model, run in Icarus on parameters from block simulations at the same corner, with a whole-macro transistor read.
 
 | Row | Limit | typ | slow | fast | sf | fs | Status |
 |---|---|---|---|---|---|---|---|
@@ -37,7 +37,7 @@ Every figure below is from the CI run of commit 410d49d on 2026-12-25 (`.ci/run`
 | Model access against extracted transistors (%) | at most 10 | 1.28 | 1.74 | 1.10 | 0.30 | 1.06 | met |
 | Retention at 0.8 V, wrong bits (stretch) | 0 | 0 | 0 | 0 | 0 | 0 | stretch, met |
 
-The sequencer's rows run once. The logic bench (the model in Icarus with the RTL and then with the synthesised netlist, 217 directed and 10,000 random edges) counts 0 failures, the reset test leaves 0 outputs unknown, and the stock OpenROAD flow routes the nine synthesised cells with 0 violations, a worst slack of 0.018 ns at slow and 0.002 ns at fast with a 5 % derate, and 0 cells that the transistor benches do not simulate. The project's own rows are given by corner in the datasheet. The drawn array passes the kit's DRC and LVS and its bitline swing row in signoff/sram_array.toml, 137, 129 and 141 mV at typ, slow and fast (doc/array_layout.rst). The CPU time of the run against the budget of 200 CPU minutes is in doc/simulation_time.rst.
+The sequencer's rows run once. The logic bench (the model in Icarus with the RTL and then with the synthesised netlist, 217 directed and 10,000 random edges) counts 0 failures, the reset test leaves 0 outputs unknown, and the stock OpenROAD flow routes the nine synthesised cells with 0 violations, a worst slack of 0.048 ns at slow and 0.052 ns at fast with a 5 % derate, and 0 cells that the transistor benches do not simulate. The project's own rows are given by corner in the datasheet. The drawn array passes the kit's DRC and LVS and its bitline swing row in signoff/sram_array.toml, 137, 129 and 141 mV at typ, slow and fast (doc/array_layout.rst). The run took 233.5 CPU minutes of ngspice against the budget of 200, which stays on the pending list, and its table by bench is in doc/simulation_time.rst.
 
 ## 3 Use
 
