@@ -17,37 +17,43 @@ The device sizes are listed below.
 Device     Type      W (um)  L (um)  Set by
 =========  ========  ======  ======  ==============================================
 Access     nmos      0.15    0.13    Minimum size, sets the read current
-Pull-down  nmos      0.40    0.13    Read SNM at fs, 1.86 times the access current
+Pull-down  nmos      0.35    0.13    Read SNM at fs against sleep leakage (section 3)
 Pull-up    pmos      0.15    0.50    Write margin at sf, 0.12 nA off at fast, 85 C
 =========  ========  ======  ======  ==============================================
 
 2 Figures
 =========
 
-The figures below were simulated on the schematic netlist. Mismatch runs use
-the kit's mismatch libraries with seeds 1 to N, one sample a run.
+The figures below were simulated on the schematic netlist with the 0.35 um
+pull-down, each in the signoff run named beside it. Mismatch runs use the kit's
+mismatch libraries with seeds 1 to 30, one sample a run, and the corners of the
+signoff configuration.
 
-===============================  =========================  =======  ===========================
-Figure                           Condition                  Samples  Value
-===============================  =========================  =======  ===========================
-Pull-down to access current      tt, 1.2 V, Vgs = Vds       1        153 uA to 82 uA, 1.86
-Pull-up to access current        sf, -40 C, 1.08 V          1        10.6 uA to 56.6 uA, 0.19
-Read SNM (benches/snm.sp)        typ, 1.20 V, 25 C          30       178 mV worst, 200 mV median
-Read SNM                         tt, 1.08 V, 25 C           30       165 mV worst, 187 mV median
-Read SNM                         sf, 1.08 V, -40 C          30       208 mV worst, 231 mV median
-Read SNM                         ss, 1.08 V, 85 C           30       177 mV worst, 200 mV median
-Read SNM                         fs, 1.08 V, 85 C           30       117 mV worst, 139 mV median
-Read SNM                         ff, 1.32 V, -40 C          30       179 mV worst, 201 mV median
-Write (benches/write_margin.sp)  sf, 1.08 V, -40 C          10       0 failures, flip 145 ps worst
-Sleep leakage per cell           ff, 1.32 V, 85 C           1        0.91 nA, 1.07 nA
-===============================  =========================  =======  ===========================
+=================================  ===================  =======  ===============================  ================
+Figure                             Corner               Samples  Value                            Run
+=================================  ===================  =======  ===============================  ================
+Read SNM (benches/snm.sp)          typ, 1.08 V          30       155.8 mV worst, 179.5 mV median  lk_snm_all
+Read SNM                           slow, 1.08 V         30       168.1 mV worst, 193.0 mV median  lk_snm_all
+Read SNM                           fast, 1.08 V         30       146.3 mV worst, 169.3 mV median  lk_snm_all
+Read SNM                           sf, 1.08 V           30       200.3 mV worst, 225.7 mV median  lk_snm_all
+Read SNM                           fs, 1.08 V           30       106.0 mV worst, 129.7 mV median  lk_snm_fs_pu50
+Write (benches/write_margin.sp)    every corner         30 each  0 failures, node 97.9 % worst     lk_wm
+Bitline split (benches/split.sp)   sf                   30       162.3 mV worst, 190.2 mV median  lk_split_sf
+Bitline split                      slow                 30       171.1 mV worst                   lk_split_slow
+=================================  ===================  =======  ===============================  ================
 
-The leakage is the mean VDDA current of one column of 16 cells with the word
-line low and both bitlines floating, taken after 150 us of transient from a
-written state. The lower value holds when every cell of the column stores the
-same value. The higher value holds when the column alternates, because the
-bitline then settles near VSS and every cell storing a 1 also leaks through
-its access device.
+The 0.40 um pull-down of the first cut gave 117 mV worst at fs with the same
+seeds, and 1.86 times the access current at tt, 1.2 V with Vgs = Vds. That
+current ratio was not measured again. The pull-up delivers 0.19 times the
+access current at sf, -40 C, 1.08 V (10.6 uA against 56.6 uA).
+
+A column of 16 cells with floating bitlines leaked 0.91 nA a cell when every
+cell stored the same value and 1.07 nA a cell when the column alternated, at
+ff, 1.32 V, 85 C with the 0.40 um pull-down (mean VDDA current after 150 us of
+transient from a written state). In the alternating column the bitline settles
+near VSS, so every cell storing a 1 also leaks through its access device. This
+column run was not repeated for 0.35 um. The macro figure is given in
+section 3.
 
 3 Trade-off
 ===========
@@ -69,6 +75,28 @@ Pull-down W (um)    Pull-up L (um)     Worst read SNM (mV)   Leakage (nA)
 A longer pull-up lowers the read SNM, because the node that holds the 1 sags
 further while the cell is read. No size meets both 100 mV of read SNM with
 margin and 0.9 nA a cell in the alternating pattern.
+
+The cell now has a 0.35 um pull-down with the 0.50 um pull-up, drawn and
+extracted. The table below compares it with the first cut in the leakage
+bench (``signoff sim signoff/sram16x16.toml leakage --corner fast``, extracted
+array, the rest of the macro unchanged) and in the snm bench at fs.
+
+==================  ===============  ====================  ==============  ================
+Pull-down W (um)    Pull-up L (um)   Worst read SNM (mV)   Array (nA)      Runs
+==================  ===============  ====================  ==============  ================
+0.40                0.50             117                   282.8           lk_base
+0.35                0.40             112.3                 not run         lk_snm_fs
+0.35                0.50             106.0                 257.3           lk_snm_fs_pu50,
+                                                                           lk_pd35_pu50
+==================  ===============  ====================  ==============  ================
+
+The narrower pull-down saves 25.5 nA in the macro, about 0.1 nA a cell, more
+than the column runs above suggested, because an NMOS of this kit leaks about
+0.53 nA at any width up to 0.3 um and the off-current above that grows with
+width (device off-current note, section 1). The 0.50 um pull-up was kept over
+0.40 um, which gains 6 mV of read SNM at fs for about 0.05 nA a cell more
+pull-up leakage. The drawn array passed DRC and LVS in the analog configuration
+(``signoff run signoff/sram_array.toml``, run lk_array2).
 
 4 Column periphery
 ==================

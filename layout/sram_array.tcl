@@ -101,7 +101,7 @@ proc bitcell {kind} {
     # NMOS strip: BL, access, q, pull-down, VSS, pull-down, qb, access, BLB
     r ndiff 0.60 -0.15 0.90 0.15
     r ndiff 0.675 0.15 0.825 0.55
-    r ndiff 0.55 0.55 0.95 2.63
+    r ndiff 0.575 0.55 0.925 2.63
     r ndiff 0.675 2.63 0.825 3.03
     r ndiff 0.60 3.03 0.90 3.33
 

@@ -13,7 +13,7 @@ C {lab_pin.sym} -120 -100 0 0 {name=l1 lab=qb}
 C {lab_pin.sym} -80 -130 0 1 {name=l2 lab=VSS}
 C {lab_pin.sym} -80 -70 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} -80 -100 0 1 {name=l4 lab=VDDA}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 100 0 0 {name=M2 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 100 0 0 {name=M2 l=0.13u w=0.35u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -120 100 0 0 {name=l5 lab=qb}
 C {lab_pin.sym} -80 70 0 1 {name=l6 lab=VSS}
 C {lab_pin.sym} -80 130 0 1 {name=l7 lab=VSS}
@@ -23,7 +23,7 @@ C {lab_pin.sym} 80 -100 0 0 {name=l9 lab=VSS}
 C {lab_pin.sym} 120 -130 0 1 {name=l10 lab=VSS}
 C {lab_pin.sym} 120 -70 0 1 {name=l11 lab=qb}
 C {lab_pin.sym} 120 -100 0 1 {name=l12 lab=VDDA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 100 0 0 {name=M4 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 100 0 0 {name=M4 l=0.13u w=0.35u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 80 100 0 0 {name=l13 lab=VSS}
 C {lab_pin.sym} 120 70 0 1 {name=l14 lab=qb}
 C {lab_pin.sym} 120 130 0 1 {name=l15 lab=VSS}
