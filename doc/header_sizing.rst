@@ -5,12 +5,12 @@ Periphery header sizing
 1 Design
 ========
 
-The periphery rail VDDP is fed from VDD through one PMOS header of 80 um width
-and 0.5 um length in 40 fingers. Eight MIM capacitors of 25 um by 25 um
+The periphery rail VDDP is fed from VDD through one PMOS header of 68 um width
+and 0.5 um length in 34 fingers. Eight MIM capacitors of 25 um by 25 um
 (0.94 pF each, 7.5 pF in all) decouple VDDP. The header gate is driven from
 SLEEP by two inverters on VDD. The pull-down of the second inverter turns the
-header fully on within about a nanosecond of SLEEP falling, so the ramp of VDDP
-is set by the header current into the decap and the periphery.
+header on once SLEEP falls, and the ramp of VDDP is set mostly by the header
+current into the decap and the periphery.
 
 The q_clamp cell holds each Q output low while SLEEP is high. Its NMOS
 (0.5 um by 0.13 um) only has to hold a node that the output latch has already
@@ -25,10 +25,11 @@ The header leaf contains the devices below.
 ======= ================ =========== ==========================================
 Device  Type             W / L (um)  Role
 ======= ================ =========== ==========================================
-M1, M2  pmos, nmos       0.3 / 0.2   SLEEP inverter
+M1      pmos             0.3 / 0.5   SLEEP inverter, off asleep
+M2      nmos             0.3 / 0.2   SLEEP inverter
 M3      pmos             0.3 / 0.2   Gate pull-up, turns the header off
-M4      nmos             1.0 / 0.13  Gate pull-down, turns the header on
-M5      pmos, 40 fingers 80 / 0.5    Header
+M4      nmos             0.6 / 0.13  Gate pull-down, turns the header on
+M5      pmos, 34 fingers 68 / 0.5    Header
 C1-C8   cap_cmim         25 x 25     VDDP decoupling
 ======= ================ =========== ==========================================
 
@@ -55,6 +56,28 @@ The first cut (64 um by 0.3 um, 1.9 pF of MIM) dropped 6.5 % at fast and leaked
 NMOS off-current of this kit grows with channel length and the device is off
 while asleep.
 
+The header was then narrowed from 80 um in 40 fingers to 68 um in 34 fingers
+with the same decap, and the off devices of its driver were made smaller (M1
+0.3 um by 0.5 um, M4 0.6 um wide). The steps are given below, each with the
+access bench at fast, the wake bench at slow and the leakage bench at fast.
+
+====================== ========= ============ ============= ========== ==================================
+Header and driver      Drop      Ramp (slow)  VDDP at CLAMP Channel    Runs
+====================== ========= ============ ============= ========== ==================================
+80 um, M4 1.0 um       4.84 %    8.06 ns      97.1 %        21.9 nA    pdn_access, pdn_wake_slow_ref,
+                                                                       lk_base
+72 um, M4 1.0 um       4.63 %    8.71 ns      97.0 %        19.7 nA    lk_access_fast, lk_wake_slow,
+                                                                       lk_all
+68 um, M4 0.6 um       4.78 %    9.80 ns      96.6 %        18.6 nA    lk_access_fast2, lk_wake_slow3,
+                                                                       lk_final2
+====================== ========= ============ ============= ========== ==================================
+
+The 80 um figures of drop and ramp are those of the earlier runs named, which
+were not repeated here. The ramp at slow now ends
+0.2 ns inside the period, so the header cannot be narrowed further, or its
+gate driven more weakly, without more drive or less decap, and the drop at
+fast leaves no room for less decap. The wake-up stays at 31.8 ns at slow.
+
 4 Results
 =========
 
@@ -64,18 +87,20 @@ named by its signoff output folder under build/signoff.
 =================================== ======== =========== ======== ====================
 Figure                              Corner   Value       Limit    Run
 =================================== ======== =========== ======== ====================
-VDDP drop, restore after a write    fast     4.84 %      5 %      pdn_access
-VDDP ramp, SLEEP fall to 95 %       slow     8.06 ns     10 ns    pdn_wake_slow_ref
-VDDP when CLAMP falls               slow     97.1 %      95 %     pdn_wake_slow_ref
-Header channel, VDDP collapsed      fast 85  21.9 nA              pdn_leak_ref
-VDDP asleep                         fast 85  7.8 mV               pdn_leak_ref
+VDDP drop, restore after a write    fast     4.78 %      5 %      lk_access_fast2
+VDDP ramp, SLEEP fall to 95 %       slow     9.80 ns     10 ns    lk_wake_slow3
+VDDP when CLAMP falls               slow     96.6 %      95 %     lk_wake_slow3
+Wake-up                             slow     31.8 ns     40 ns    lk_wake_slow3
+Header channel, VDDP collapsed      fast 85  18.6 nA              lk_final2
+VDDP asleep                         fast 85  3.5 mV               lk_final2
 =================================== ======== =========== ======== ====================
 
-The header leaf alone, in the kit cell leakage run (``make cell_leakage``), draws
-23.3 nA through its channel with VDDP held at 0 V and 2.4 nA in its gate driver.
-Awake it draws 22.0 nA from VDD against 13.2 nA for the first cut, about in
-the ratio of the gate areas (40 and 19 um2), so it is taken to be gate current of
-the header. It counts only against the power of the awake macro.
+The header leaf alone, in the kit cell leakage run (``make cell-leakage``), draws
+19.8 nA through its channel with VDDP held at 0 V and 1.2 nA in its gate driver.
+Awake it draws 19.0 nA from VDD against 22.0 nA at 80 um and 13.2 nA for the
+first cut, about in the ratio of the gate areas (34, 40 and 19 um2), so it is
+taken to be gate current of the header. It counts only against the power of the
+awake macro.
 
 The access bench also reports the lowest VDDP anywhere in its run, 9.45 % below
 VDD at fast, 0.9 ns after a read edge. That dip comes from the clock buffer,

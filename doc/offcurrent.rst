@@ -44,14 +44,15 @@ off-current falls steeply with length, so the bitcell pull-up (0.15 um by
 A bitcell holds one off NMOS pull-down, one off PMOS pull-up and, with the
 bitlines floating, about one access device's worth of leakage. With the
 0.4 um pull-down this is about 1.1 nA a cell, against the 0.9 nA a cell of
-the leakage budget. The measured cell and macro figures are given in the
-bitcell sizing note and the datasheet.
+the leakage budget. The 0.35 um pull-down now used saves about 0.1 nA a cell
+in the macro. The measured cell and macro figures are given in the bitcell
+sizing note and the datasheet.
 
 3 Kit cells
 ===========
 
 Every cell on VDD was measured at the same corner in one ngspice run of the
-cells alone, benches/cell_leakage.sp (``make cell_leakage``), with each cell
+cells alone, benches/cell_leakage.sp (``make cell-leakage``), with each cell
 on its own supply source and every input state applied. Flip-flops and latches
 take their state from a clock or gate pulse, after which D is moved where the
 state asks for it, and the current is averaged from 30 to 40 ns. The full table
@@ -64,13 +65,13 @@ Cell            Least (nA)   Most (nA)    Sleep state in the macro (nA)
 =============== ============ ============ ===================================
 inv_1           1.4          4.7          input 0: 1.4
 nor2_1          1.3          4.8          inputs 1 1: 1.3
-nor2b_1         2.5          8.5          A 0, B_N 1: 6.6
-nand2_1         0.5          9.3
+nor2b_1         2.5          8.5
+nand2_1         0.5          9.3          inputs 0 0: 0.5
 nand2b_1        2.3          10.6
 nand3_1         0.4          14.0
 nor3_1          0.8          4.9
-a21oi_1         1.9          7.8
-o21ai_1         1.0          5.0
+a21oi_1         1.9          7.8          inputs 1 1 1: 2.0
+o21ai_1         1.0          5.0          inputs 1 1 1: 3.3
 and2_1          5.3          8.9
 or2_1           2.5          6.9
 a21o_1          3.3          8.6
@@ -81,14 +82,16 @@ dfrbpq_1        18.9         30.2         Q 0, D 0, clock low: 20.7; Q 1, D 1: 2
 dlhq_1          14.9         21.7
 dllrq_1         14.7         21.5         open, D 0: 17.4
 dlhrq_1         14.9         21.7
-clock_gate      7.7          9.5          PD and SLEEP high: 9.0 to 9.5
+clock_gate      6.4          10.5         PD and SLEEP high: 6.4
 =============== ============ ============ ===================================
 
 A flip-flop leaks most when D differs from Q (26 to 30 nA), and the AND, OR and
 multiplexer cells leak 5 to 13 nA in almost every state, because they hold an
-inverter and an output stage. The synthesis of the sequencer is therefore held
-to inverters and NOR gates, and the sequencer's sleep state keeps D equal to Q
-in every flip-flop.
+inverter and an output stage. A NAND gate with its inputs low leaks least, 0.4
+to 0.5 nA, since its off pull-down is a stack, and a NOR gate least with its
+inputs high. The next-state gates of the sequencer are therefore placed by hand
+in forms whose sleep inputs give those states, and the sleep state keeps D
+equal to Q in every flip-flop (power-down sequencer note, section 6).
 
 The header leaf was run in the same deck, asleep with VDDP held at 0 V and
 awake with VDDP at VDD. Its figures are given in the header sizing note.

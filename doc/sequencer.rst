@@ -16,8 +16,9 @@ The sequencer holds three state flip-flops whose outputs are SLEEP, CLAMP
 (stored inverted) and an internal grant, so SLEEP and CLAMP never glitch. READY
 is grant through a kit latch with reset (sg13g2_dllrq_1) that is open while the
 clock is low. Grant settles in the high phase, so READY changes only after a
-falling edge and is steady around every rising edge. The netlist holds nine kit
-cells: three flip-flops, the latch, one inverter and four NOR gates.
+falling edge and is steady around every rising edge. The netlist holds ten kit
+cells: three flip-flops, the latch, the CLAMP inverter and five next-state gates
+placed by hand in the RTL (section 6).
 
 2 Ports
 =======
@@ -70,13 +71,13 @@ A request that changes during entry or wake-up moves on to the end state it now
 asks for. The next state is formed by the three equations below, with s, c and g
 the present SLEEP, CLAMP and grant.
 
-=========== ===========================
+=========== ===========================================
 Bit         Next value
-=========== ===========================
-SLEEP       PD and c and not g
-CLAMP       s or (PD and not g)
+=========== ===========================================
+SLEEP       PD and (c or s)
+CLAMP       s or (PD and not (g and not c))
 grant       not PD and not s
-=========== ===========================
+=========== ===========================================
 
 On the four legal codes they give the transitions below.
 
@@ -92,10 +93,11 @@ ASLEEP   ASLEEP       WAKE
 The state after edge n+1 and the state after edge m are the same, so a PD pulse
 during entry never reaches ACTIVE without one period in WAKE once the clamps are
 set, and ASLEEP is left only through WAKE, with the header on for a full period
-before CLAMP falls. The same holds for the four illegal codes: SLEEP rises only
-from a clamped code without grant, and every code with SLEEP goes to a code with
-CLAMP and without grant, so no code turns the header on and releases the clamps
-at the same edge.
+before CLAMP falls. The same holds for the four illegal codes. SLEEP rises only
+from a clamped code, and every code with SLEEP goes to a code with CLAMP and
+without grant, so no code turns the header on and releases the clamps at the
+same edge. The illegal code with CLAMP and grant but no SLEEP goes to ASLEEP
+with PD high, and to ACTIVE with PD low, with the header on in both codes.
 
 4 Reset
 =======
@@ -131,13 +133,24 @@ charge from VDD (18 nA at fast and 85 C when simulated that way). Power-up with
 PD high, a PD low for one edge and a reset while asleep all set EN, so the clock
 never stays off with the header on.
 
+Every device that is off asleep is a long PMOS (0.3 um by 0.5 um), a stack of
+two minimum NMOS, or the output PMOS of 1.2 um by 0.2 um, whose NAND is wider
+so that both GCLK edges stay within 10 ps of those of the former 0.6 um by
+0.13 um device. Asleep the gate leaks 6.4 nA against 9.5 nA before (kit cell
+leakage run). After a wake request, EN is set about 0.2 ns later than with the
+former sizes, well inside the low phase. The edge and EN figures come from runs
+of the gate alone with flip-flops and a latch as its load, at ss and 1.08 V
+(125 C for the edges, 85 C for EN), which are not kept in the project.
+
 PD falling within a few hundred picoseconds of a rising edge cuts the set pulse
 short. The latch then either flips before the edge, flips just after it, or
 falls back and stays clear until the next low phase. In the first two cases
 that edge is edge m and GCLK rises late, so its first high phase is shorter than
 the CLK high time. In the third case the next edge is edge m. The table below
 gives the typical-corner run, with PD and CLK through kit buffers and the offset
-taken between their 50 % crossings.
+taken between their 50 % crossings. It was made with the former device sizes
+and has not been repeated, so its offsets may now be up to about 0.2 ns
+larger.
 
 ================ ================ ================ ===============================
 PD before edge   First GCLK rise  First GCLK high  Edge m
@@ -157,41 +170,115 @@ probability for one wake-up. That balanced case was not simulated.
 6 Leakage
 =========
 
-The always-on parts draw the currents below asleep at fast, 1.32 V and 85 C.
-The cell figures are the sum of each kit cell's current in its sleep state from
-the kit cell leakage table (device off-current note, section 3). The last row is
-the leakage bench (``signoff sim signoff/sram16x16.toml leakage --corner fast``,
-schematic, run pdn_leak_ref), VDD current less the header channel.
+6.1 Sleep state
+---------------
+
+Asleep, the sequencer holds ASLEEP with PD high and its clock low. The
+next-state gates are placed by hand in the RTL so that each one sits in the
+least leaking state of its cell there. A NAND gate leaks least with its inputs
+low and a NOR, AOI or OAI gate with every input high, so the gates are chosen
+to match the sleep levels of PD (1), SLEEP (1), CLAMP (1), the stored CLAMP
+(0) and grant (0). The gates are listed below.
+
+=============== ========= =================================== ================
+Instance        Cell      Function                            Sleep inputs
+=============== ========= =================================== ================
+grant_gate      nor3_1    not (PD or s or s)                  1 1 1
+hold_gate       nand2_1   not (g and not c)                   0 0
+clamp_gate      a21oi_1   not ((PD and hold) or s)            1 1 1
+sleep_gate      o21ai_1   not ((c or s) and PD)               1 1 1
+sleep_inverter  nand2_1   SLEEP next value, both inputs tied  0 0
+clamp_inverter  nand2_1   CLAMP, both inputs tied             0 0
+=============== ========= =================================== ================
+
+A NAND gate with both inputs tied stands in for an inverter, because its off
+pull-down is a stack of two devices (0.5 nA against 1.4 nA for inv_1), and the
+NOR of grant takes SLEEP on two inputs for a stack of three (0.8 nA against
+1.3 nA). The OAI gate is the costliest, because the SLEEP state must follow PD
+in ASLEEP, so some gate must invert PD there and keep one off PMOS with its
+gate on PD. CLAMP comes from one inverting gate of its flip-flop, which has a
+single input and cannot glitch.
+
+The always-on parts then draw the currents below at fast, 1.32 V and 85 C.
+The cell figures come from the kit cell leakage table (device off-current
+note, section 3, ``make cell-leakage``, with the clock gate and header leaf as
+they are now). The last row is the leakage bench (``signoff sim
+signoff/sram16x16.toml leakage --corner fast``, extracted array, run
+lk_final2), VDD current less the header channel.
 
 =================================== ============ ===============================
 Part                                Current      Sleep state
 =================================== ============ ===============================
 SLEEP flip-flop                     26.2 nA      Q 1, D 1, clock low
-CLAMP and grant flip-flops          41.4 nA      Q 0, D 0, clock low
+CLAMP and grant flip-flops          41.5 nA      Q 0, D 0, clock low
 READY latch (dllrq)                 17.4 nA      open, D 0
-Inverter and four NOR gates         17.2 nA
-Sequencer, nine cells               102.2 nA     budget line 70 nA
-Clock gate                          9.5 nA
-Header gate driver                  2.4 nA
-Always-on side, leakage bench       118.8 nA
+Six gates of the table above        7.6 nA
+Sequencer, ten cells                92.6 nA      budget line 70 nA
+Clock gate                          6.4 nA       PD and SLEEP high, clock low
+Header gate driver                  1.2 nA
+Always-on side, leakage bench       106.4 nA
 =================================== ============ ===============================
 
-The first cut held five flip-flops, a latch and eleven gates (201 nA). Two
-flip-flops were removed with the release synchroniser, the gates were mapped to
-NOR forms, and the AND, OR, multiplexer and NAND-with-inverted-input cells,
-which leak 5 to 13 nA in their sleep state, are kept out of the synthesis. The
-sequencer still misses its budget line by about 32 nA, because three kit
-flip-flops and a latch alone leak 85 nA at this corner.
+The bench reads about 6 nA more than the sum of the cells, as it did before
+these changes (121.1 nA against 114.1 nA). That rest is drawn from VDD by
+parts outside the power controller's cells, and it was not split further.
 
-The whole macro draws 463.7 nA asleep with CLK running and 463.5 nA with CLK held
-low in the same run, so the clock costs 0.18 nA while asleep.
+6.2 Limits of the state cells
+-----------------------------
+
+Two flip-flops cannot hold the sequence. SLEEP must come from a flip-flop, and
+ASLEEP is the only state with SLEEP high, so the other three states would share
+one code. With SLEEP decoded from two bits instead, ACTIVE, DRAIN and WAKE are
+each reached from the other two (ACTIVE to DRAIN, DRAIN to WAKE, WAKE to
+ACTIVE), and three states that step pairwise cannot all be neighbours in a
+two-bit code. One of those steps then changes both bits and can pass through
+the fourth code, ASLEEP, for which the decoded SLEEP glitches. Routing that
+step through another state adds one period to the wake-up, which is 31.8 ns
+at slow now (run lk_wake_slow3), so about 42 ns against the 40 ns limit.
+
+The three flip-flops cannot all store 0 asleep. The kit offers reset
+flip-flops (dfrbpq) and no set flip-flop but the scan cell sdfbbp, and RST_N must
+put the sequencer in WAKE with SLEEP low, so the SLEEP flip-flop resets to 0 and
+stores 1 in ASLEEP (26.2 nA against 20.7 nA for Q 0). CLAMP is stored
+inverted for the same reason, and grant is 0 asleep.
+
+A clock held high asleep would leave the flip-flops storing 0 at 19.7 nA, the
+SLEEP flip-flop at 27.8 nA and the READY latch closed at 14.7 nA, about 3 nA
+less in all. The gate would then have to raise GCLK when it closes in a low
+phase, which gives the sequencer an extra rising edge at which a falling PD
+could be taken as edge m about 5 ns before the next CLK edge takes edge m+1,
+before VDDP has ramped. The clock stays low asleep.
+
+6.3 Attempts
+------------
+
+Each row below is one run of the leakage bench at fast, 85 C on the extracted
+array, with every change of the rows above it in place. The runs of the
+present sequencer were made with the stale operating-point guesses of its
+former gates removed (failure note on stale guesses).
+
+==================================================== ======== ====== ====== ========= ==============
+Change                                               Total    Array  Header Always-on Run
+==================================================== ======== ====== ====== ========= ==============
+None, as in run arr_leak                             425.8    282.8  21.9   121.1     lk_base
+Bitcell pull-down 0.35 um (bitcell sizing note)      400.3    257.3  21.9   121.1     lk_pd35_pu50
+Hand-placed gates, clock gate, header 72 um          386.7    257.2  19.7   109.7     lk_all
+CLAMP NAND, grant NOR3, header 68 um, driver         383.4    257.2  18.6   107.6     lk_final
+Stacked off NMOS in the clock gate                   382.3    257.2  18.6   106.4     lk_final2
+==================================================== ======== ====== ====== ========= ==============
+
+All figures are in nA. The run lk_all held the hand-placed gates with an
+inv_1 for CLAMP and a nor2_1 for grant, the clock gate with its longer off
+PMOS and wider output stage, and the 72 um header with a long SLEEP inverter
+PMOS. The run lk_final added the 0.6 um gate pull-down of the header driver.
+The clock costs 1.2 nA asleep in lk_final2 (row leakage_clock).
 
 7 Flow and timing exception
 ===========================
 
 The stock OpenROAD flow places and routes the synthesised netlist as it is,
 with no port buffers, no clock tree and no repair, so the routed netlist holds
-the same nine cells that the transistor benches simulate. flow/run_flow.sh
+the same ten cells that the transistor benches simulate. flow/run_flow.sh
 then times it with OpenSTA one corner at a time, on the kit's slow and fast
 Liberty with a 5 % derate. The clock carries the clock gate's measured
 CLK-to-GCLK delay as its source latency, and PD and RST_N are timed from CLK

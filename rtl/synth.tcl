@@ -23,11 +23,12 @@ synth -top sequencer -flatten
 # and low-active gate, which the kit has as dfrbpq and dllrq.
 dfflegalize -cell {$_DFF_PN0_} 01 -cell {$_DLATCH_NN0_} 01
 
-# Only cells with a low sleep leakage at ff, 1.32 V, 85 C are offered (kit
-# cell leakage table). AND, OR and multiplexer cells leak 5 to 13 nA in the
-# sleep state and the NAND with an inverted input 10.6 nA, against 1.3 to
-# 6.6 nA for the NOR gates that replace them. ABC needs a buffer in the
-# library, so buf_1 stays offered.
+# The next-state gates are placed by hand in the RTL, each in its least
+# leaking sleep state. For any logic left to ABC, only cells with a low sleep
+# leakage at ff, 1.32 V, 85 C are offered (kit cell leakage table). AND, OR
+# and multiplexer cells leak 5 to 13 nA in the sleep state and the NAND with
+# an inverted input 10.6 nA, against 1.3 to 6.6 nA for the NOR gates that
+# replace them. ABC needs a buffer in the library, so buf_1 stays offered.
 set unused {
   *_2 *_4 *_8 *_16 *a21o_* *a221oi* *a22oi* *sg13g2_and* *sg13g2_or* *mux* *xor* *xnor*
   *ebufn* *einvn* *nand3* *nand4* *nor3* *nor4* *nand3b* *nand2b* *dly* *sighold*

@@ -8,7 +8,8 @@ C {ipin.sym} -600 -400 0 0 {name=p1 lab=SLEEP}
 C {iopin.sym} -600 -360 0 0 {name=p2 lab=VDD}
 C {iopin.sym} -600 -320 0 0 {name=p3 lab=VDDP}
 C {iopin.sym} -600 -280 0 0 {name=p4 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=M1 l=0.2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {SLEEP inverter PMOS 0.3/0.5, off asleep, 0.15 nA against 0.48 nA at L=0.2u} -200 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=M1 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -170 0 1 {name=l5 lab=sleep_n}
 C {lab_pin.sym} -20 -200 0 0 {name=l6 lab=SLEEP}
 C {lab_pin.sym} 20 -230 0 1 {name=l7 lab=VDD}
@@ -23,18 +24,18 @@ C {lab_pin.sym} 270 -170 0 1 {name=l13 lab=gate}
 C {lab_pin.sym} 230 -200 0 0 {name=l14 lab=sleep_n}
 C {lab_pin.sym} 270 -230 0 1 {name=l15 lab=VDD}
 C {lab_pin.sym} 270 -200 0 1 {name=l16 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 250 0 0 0 {name=M4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 0 0 0 {name=M4 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 270 -30 0 1 {name=l17 lab=gate}
 C {lab_pin.sym} 230 0 0 0 {name=l18 lab=sleep_n}
 C {lab_pin.sym} 270 30 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 270 0 0 1 {name=l20 lab=VSS}
-T {gate pull-down, header gate falls within about 1 ns so the decap charges within a period at slow; minimum L, since NMOS off-current grows with L here} 310 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 550 -100 0 0 {name=M5 l=0.5u w=80u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {gate pull-down 0.6u, off asleep, weakest tried: VDDP reaches 95 % 9.8 ns after SLEEP falls at slow; minimum L, since NMOS off-current grows with L here} 310 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 550 -100 0 0 {name=M5 l=0.5u w=68u ng=34 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 570 -70 0 1 {name=l21 lab=VDDP}
 C {lab_pin.sym} 530 -100 0 0 {name=l22 lab=gate}
 C {lab_pin.sym} 570 -130 0 1 {name=l23 lab=VDD}
 C {lab_pin.sym} 570 -100 0 1 {name=l24 lab=VDD}
-T {header: 80u/0.5u, best saturation current per off nA in the kit, 23 nA off at fast 85 C, VDDP at 95 % within 7 ns of SLEEP at slow} 610 -120 0 0 0.2 0.2 {}
+T {header: 68u/0.5u in 34 fingers, best saturation current per off nA in the kit, 19.8 nA off at fast 85 C, VDDP at 95 % within 9.8 ns of SLEEP at slow} 610 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 900 -100 0 0 {name=C1 model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
 C {lab_pin.sym} 900 -130 0 1 {name=l25 lab=VDDP}
 C {lab_pin.sym} 900 -70 0 1 {name=l26 lab=VSS}

@@ -9,5 +9,10 @@ Cause: each kit flip-flop leaks 20 to 30 nA at this corner, so five of them
 cannot fit the line. The budget assumed about 0.1 nA/um of off-current, which
 this corner exceeds many times over.
 
-Fix: none yet. The power-down leakage row stays pending. Routes are
-long-channel state cells of the project's own, or fewer always-on flip-flops.
+Fix: the sequencer now holds three flip-flops, the READY latch and six gates
+placed by hand, each gate in its least leaking sleep state, for 92.6 nA by the
+kit cell leakage table. Two flip-flops cannot hold the sequence, and the SLEEP
+flip-flop must store 1 asleep (power-down sequencer note, section 6). The
+budget line of 70 nA is still missed by about 23 nA, and the power-down row is
+met through the bitcell, the header and the clock gate as well (leakage bench,
+382.3 nA, run lk_final2).
