@@ -17,8 +17,8 @@ The sequencer holds three state flip-flops whose outputs are SLEEP, CLAMP
 is grant through a kit latch with reset (sg13g2_dllrq_1) that is open while the
 clock is low. Grant settles in the high phase, so READY changes only after a
 falling edge and is steady around every rising edge. The netlist holds ten kit
-cells: three flip-flops, the latch, the CLAMP inverter and five next-state gates
-placed by hand in the RTL (section 6).
+cells: three flip-flops, the latch and six gates placed by hand in the RTL, one
+of which inverts the stored CLAMP (section 6).
 
 2 Ports
 =======
@@ -219,9 +219,9 @@ Header gate driver                  1.2 nA
 Always-on side, leakage bench       106.4 nA
 =================================== ============ ===============================
 
-The bench reads about 6 nA more than the sum of the cells, as it did before
-these changes (121.1 nA against 114.1 nA). That rest is drawn from VDD by
-parts outside the power controller's cells, and it was not split further.
+The bench reads about 6 nA more than the sum of the cells, as it did with the
+former sequencer (121.1 nA in the bench against 114.1 nA of cells). Where that
+rest is drawn from VDD was not found.
 
 6.2 Limits of the state cells
 -----------------------------
@@ -293,6 +293,7 @@ check alone, since the kit latch needs about 0.24 ns of removal against the
 0.02 ns of RST_N. Recovery of the latch and removal of the three flip-flops
 stay checked. With the datasheet's removal and hold, which carry a guard
 band of 50 ps over the transistor searches, the worst slack is 0.048 ns at
-slow and 0.052 ns at fast in the CI run of commit 4e80800. Without the guard
+slow and 0.052 ns at fast in the CI run of commit 4e80800, and 0.047 ns and
+0.051 ns with the hand-placed gates (local run lk_flow2). Without the guard
 band it was -0.002 ns at slow, on a flip-flop's removal against a measured
 RST_N removal of 0.00 ns (local run lead_flow).
