@@ -20,9 +20,9 @@ vclamp    clamp       0           0
 
 vclock    clock_source 0 PWL(0 0 1n 0 1.06n {vdd})
 rclock    clock_source clock 100
-xclkbuf   clkp clock vddp 0 sg13g2_buf_8
+xclkbuf   clkp clock vddp 0 sg13g2_buf_2
 * spine wire, the clock pins of the two address flip-flops not in this slice
-* and the data clock gate
+* and the data latch gate
 xc_spine  clkp 0 cparasitic c=8f
 xc_ffclk  clkp 0 cparasitic c=10.5f
 
@@ -61,7 +61,7 @@ xc_low3   low3_n 0 cparasitic c=11f
 xc_wl0    wl0 0 cparasitic c=8f
 * WLEN_N wire and 15 deselected row_nor inputs
 xc_wlen   wlen_n 0 cparasitic c=6f
-xc_wlnor  wlen_n 0 cparasitic c=26f
+xc_wlnor  wlen_n 0 cparasitic c=19f
 
 * ==============================================================================
 * Timing control and replica column
@@ -141,8 +141,8 @@ xarray_wires bl0 bl1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 blb0 blb1 0 0 0 0 0 0 0 0 0 0 0
 xc_sae    sae   0 cparasitic c=10f
 xc_wen    wen   0 cparasitic c=10f
 xc_pre    pre_n 0 cparasitic c=10f
-xc_saecol sae   0 cparasitic c=125f
-xc_wencol wen   0 cparasitic c=105f
+xc_saecol sae   0 cparasitic c=71f
+xc_wencol wen   0 cparasitic c=83f
 xc_precol pre_n 0 cparasitic c=25f
 
 * ==============================================================================

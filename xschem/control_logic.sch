@@ -17,13 +17,13 @@ C {lab_pin.sym} 420 -30 0 1 {name=l6 lab=VDDP}
 C {lab_pin.sym} 420 30 0 1 {name=l7 lab=done_n}
 C {lab_pin.sym} 420 0 0 1 {name=l8 lab=VDDP}
 T {small, SAE fall is not timed} 840 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MNS2 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MNS2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 0 0 0 {name=l9 lab=done_n}
 C {lab_pin.sym} 820 -30 0 1 {name=l10 lab=SAE}
 C {lab_pin.sym} 820 30 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 820 0 0 1 {name=l12 lab=VSS}
-T {16 sense amplifiers and latches, about 160 fF} 1240 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MPS2 l=0.13u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {16 sense amplifiers and latches, about 90 fF} 1240 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MPS2 l=0.13u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 0 0 0 {name=l13 lab=done_n}
 C {lab_pin.sym} 1220 -30 0 1 {name=l14 lab=VDDP}
 C {lab_pin.sym} 1220 30 0 1 {name=l15 lab=SAE}
@@ -64,26 +64,26 @@ C {lab_pin.sym} 1180 300 0 0 {name=l37 lab=done_n}
 C {lab_pin.sym} 1220 270 0 1 {name=l38 lab=VDDP}
 C {lab_pin.sym} 1220 330 0 1 {name=l39 lab=wlx}
 C {lab_pin.sym} 1220 300 0 1 {name=l40 lab=VDDP}
-T {DONE edge} 1640 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 300 0 0 {name=MNW4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {DONE edge, wide since the fall of wlen ends the read word line} 1640 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 300 0 0 {name=MNW4 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 300 0 0 {name=l41 lab=wlx}
 C {lab_pin.sym} 1620 270 0 1 {name=l42 lab=wlen}
 C {lab_pin.sym} 1620 330 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 1620 300 0 1 {name=l44 lab=VSS}
-T {WLEN rise into 16 um of gate} 2040 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 300 0 0 {name=MPW4 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {WLEN rise into 12 um of gate, starts the word line with margin} 2040 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 300 0 0 {name=MPW4 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1980 300 0 0 {name=l45 lab=wlx}
 C {lab_pin.sym} 2020 270 0 1 {name=l46 lab=VDDP}
 C {lab_pin.sym} 2020 330 0 1 {name=l47 lab=wlen}
 C {lab_pin.sym} 2020 300 0 1 {name=l48 lab=VDDP}
-T {17 row_nor inputs and 40 um of wire, 60 fF} 40 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MNW5 l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {17 row_nor inputs and 40 um of wire, about 47 fF; the word line only starts later} 40 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MNW5 l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 600 0 0 {name=l49 lab=wlen}
 C {lab_pin.sym} 20 570 0 1 {name=l50 lab=WLEN_N}
 C {lab_pin.sym} 20 630 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 20 600 0 1 {name=l52 lab=VSS}
 T {ends the read word line on DONE} 440 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=MPW5 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=MPW5 l=0.13u w=7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 600 0 0 {name=l53 lab=wlen}
 C {lab_pin.sym} 420 570 0 1 {name=l54 lab=VDDP}
 C {lab_pin.sym} 420 630 0 1 {name=l55 lab=WLEN_N}
@@ -136,14 +136,14 @@ C {lab_pin.sym} 1180 900 0 0 {name=l85 lab=RWL}
 C {lab_pin.sym} 1220 870 0 1 {name=l86 lab=e3}
 C {lab_pin.sym} 1220 930 0 1 {name=l87 lab=wen_n}
 C {lab_pin.sym} 1220 900 0 1 {name=l88 lab=VDDP}
-T {16 write drivers, about 130 fF} 1640 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 900 0 0 {name=MNE5 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {16 write drivers and write isolation, about 110 fF} 1640 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 900 0 0 {name=MNE5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 900 0 0 {name=l89 lab=wen_n}
 C {lab_pin.sym} 1620 870 0 1 {name=l90 lab=WEN}
 C {lab_pin.sym} 1620 930 0 1 {name=l91 lab=VSS}
 C {lab_pin.sym} 1620 900 0 1 {name=l92 lab=VSS}
-T {WEN rise with the word line} 2040 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 900 0 0 {name=MPE5 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {WEN rise with the word line, not on the read path} 2040 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 900 0 0 {name=MPE5 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1980 900 0 0 {name=l93 lab=wen_n}
 C {lab_pin.sym} 2020 870 0 1 {name=l94 lab=VDDP}
 C {lab_pin.sym} 2020 930 0 1 {name=l95 lab=WEN}
@@ -196,14 +196,14 @@ C {lab_pin.sym} 380 1500 0 0 {name=l125 lab=WEN}
 C {lab_pin.sym} 420 1470 0 1 {name=l126 lab=p3}
 C {lab_pin.sym} 420 1530 0 1 {name=l127 lab=pre}
 C {lab_pin.sym} 420 1500 0 1 {name=l128 lab=VDDP}
-T {precharge on, 16 cells and wire} 840 1430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1500 0 0 {name=MNP5 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {precharge on, 16 cells and wire, 4 ns of low phase} 840 1430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1500 0 0 {name=MNP5 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 1500 0 0 {name=l129 lab=pre}
 C {lab_pin.sym} 820 1470 0 1 {name=l130 lab=PRE_N}
 C {lab_pin.sym} 820 1530 0 1 {name=l131 lab=VSS}
 C {lab_pin.sym} 820 1500 0 1 {name=l132 lab=VSS}
-T {precharge off at the edge} 1240 1430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1500 0 0 {name=MPP5 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {precharge off at the edge, 50 fF} 1240 1430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1500 0 0 {name=MPP5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 1500 0 0 {name=l133 lab=pre}
 C {lab_pin.sym} 1220 1470 0 1 {name=l134 lab=VDDP}
 C {lab_pin.sym} 1220 1530 0 1 {name=l135 lab=PRE_N}

@@ -16,8 +16,8 @@ C {lab_pin.sym} 380 0 0 0 {name=l5 lab=B}
 C {lab_pin.sym} 420 -30 0 1 {name=l6 lab=s1}
 C {lab_pin.sym} 420 30 0 1 {name=l7 lab=s2}
 C {lab_pin.sym} 420 0 0 1 {name=l8 lab=VDDP}
-T {WLEN_N next to Y, the stack above is charged already} 840 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MP3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {WLEN_N next to Y, the stack above is charged already; narrow since WLEN_N carries 17 of it} 840 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MP3 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 0 0 0 {name=l9 lab=C}
 C {lab_pin.sym} 820 -30 0 1 {name=l10 lab=s2}
 C {lab_pin.sym} 820 30 0 1 {name=l11 lab=Y}
