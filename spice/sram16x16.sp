@@ -14,8 +14,8 @@
 * power-down control, always-on
 xpower CLK PD RST_N SLEEP CLAMP READY VDD VDDP VSS power_control
 
-* periphery clock
-xclkbuf CLKP CLK VDDP VSS sg13g2_buf_8
+* periphery clock, six flip-flops, the data gate and the timing control
+xclkbuf CLKP CLK VDDP VSS sg13g2_buf_2
 
 * access enable, taken only while READY
 xceand CE_READY CE READY VDDP VSS sg13g2_and2_1
@@ -28,24 +28,33 @@ xffa0 A_Q0 CLKP A0 VDDP VDDP VSS sg13g2_dfrbpq_1
 xffa1 A_Q1 CLKP A1 VDDP VDDP VSS sg13g2_dfrbpq_1
 xffa2 A_Q2 CLKP A2 VDDP VDDP VSS sg13g2_dfrbpq_1
 xffa3 A_Q3 CLKP A3 VDDP VDDP VSS sg13g2_dfrbpq_1
-* data registers clocked only in writes; the gate latches WE while CLK is low
-xdgate DCLK CLKP WE VDDP VSS sg13g2_lgcp_1
-xffd0 D_Q0 DCLK D0 VDDP VDDP VSS sg13g2_dfrbpq_1
-xffd1 D_Q1 DCLK D1 VDDP VDDP VSS sg13g2_dfrbpq_1
-xffd2 D_Q2 DCLK D2 VDDP VDDP VSS sg13g2_dfrbpq_1
-xffd3 D_Q3 DCLK D3 VDDP VDDP VSS sg13g2_dfrbpq_1
-xffd4 D_Q4 DCLK D4 VDDP VDDP VSS sg13g2_dfrbpq_1
-xffd5 D_Q5 DCLK D5 VDDP VDDP VSS sg13g2_dfrbpq_1
-xffd6 D_Q6 DCLK D6 VDDP VDDP VSS sg13g2_dfrbpq_1
-xffd7 D_Q7 DCLK D7 VDDP VDDP VSS sg13g2_dfrbpq_1
-xffd8 D_Q8 DCLK D8 VDDP VDDP VSS sg13g2_dfrbpq_1
-xffd9 D_Q9 DCLK D9 VDDP VDDP VSS sg13g2_dfrbpq_1
-xffd10 D_Q10 DCLK D10 VDDP VDDP VSS sg13g2_dfrbpq_1
-xffd11 D_Q11 DCLK D11 VDDP VDDP VSS sg13g2_dfrbpq_1
-xffd12 D_Q12 DCLK D12 VDDP VDDP VSS sg13g2_dfrbpq_1
-xffd13 D_Q13 DCLK D13 VDDP VDDP VSS sg13g2_dfrbpq_1
-xffd14 D_Q14 DCLK D14 VDDP VDDP VSS sg13g2_dfrbpq_1
-xffd15 D_Q15 DCLK D15 VDDP VDDP VSS sg13g2_dfrbpq_1
+* data registers, latches open in the low phase before a write
+* DCLK rises only once WEN has fallen, so new data never reaches the write
+* drivers while the word line of a write is still up. CLKP closes the latches
+* at the edge, as a flip-flop would take D.
+* In back-to-back writes the 16 latches flip in the low phase of the first
+* write. WEN_D holds them shut two delay cells longer, so that they flip after
+* the bitline restore and VDDP takes the two draws one after the other.
+xdlinv   WE_N   WE     VDDP VSS sg13g2_inv_1
+xdldly1  wen_d1 WEN    VDDP VSS sg13g2_dlygate4sd3_1
+xdldly2  WEN_D  wen_d1 VDDP VSS sg13g2_dlygate4sd3_1
+xdlgate  DCLK   CLKP   WEN  WE_N WEN_D VDDP VSS sg13g2_nor4_2
+xlatd0 D_Q0 D0 DCLK VDDP VSS sg13g2_dlhq_1
+xlatd1 D_Q1 D1 DCLK VDDP VSS sg13g2_dlhq_1
+xlatd2 D_Q2 D2 DCLK VDDP VSS sg13g2_dlhq_1
+xlatd3 D_Q3 D3 DCLK VDDP VSS sg13g2_dlhq_1
+xlatd4 D_Q4 D4 DCLK VDDP VSS sg13g2_dlhq_1
+xlatd5 D_Q5 D5 DCLK VDDP VSS sg13g2_dlhq_1
+xlatd6 D_Q6 D6 DCLK VDDP VSS sg13g2_dlhq_1
+xlatd7 D_Q7 D7 DCLK VDDP VSS sg13g2_dlhq_1
+xlatd8 D_Q8 D8 DCLK VDDP VSS sg13g2_dlhq_1
+xlatd9 D_Q9 D9 DCLK VDDP VSS sg13g2_dlhq_1
+xlatd10 D_Q10 D10 DCLK VDDP VSS sg13g2_dlhq_1
+xlatd11 D_Q11 D11 DCLK VDDP VSS sg13g2_dlhq_1
+xlatd12 D_Q12 D12 DCLK VDDP VSS sg13g2_dlhq_1
+xlatd13 D_Q13 D13 DCLK VDDP VSS sg13g2_dlhq_1
+xlatd14 D_Q14 D14 DCLK VDDP VSS sg13g2_dlhq_1
+xlatd15 D_Q15 D15 DCLK VDDP VSS sg13g2_dlhq_1
 
 * control, decoder, array and column periphery
 xtiming CLKP CE_Q WE_Q RBL RWL PRE_N WLEN_N SAE WEN CLAMP VDDP VSS timing_control
@@ -65,8 +74,8 @@ xtop_wires CLKP DCLK CE_Q WE_Q A_Q0 A_Q1 A_Q2 A_Q3 D_Q0 D_Q1 D_Q2 D_Q3 D_Q4 D_Q5
 * ==============================================================================
 * Top-level wire loads
 * ==============================================================================
-* Clock spine across 7 flip-flops, the data clock gate and the control, and the
-* data clock along 16 flip-flops, about 120 um of Metal2 in all;
+* Clock spine across 6 flip-flops, the data latch gate and the control, and the
+* data latch enable along 16 latches, about 120 um of Metal2 in all;
 * address and data from the flip-flops to the decoder and write drivers, 40 um each.
 .subckt sram16x16_wires CLKP DCLK CE_Q WE_Q A_Q0 A_Q1 A_Q2 A_Q3 D_Q0 D_Q1 D_Q2 D_Q3 D_Q4 D_Q5 D_Q6 D_Q7 D_Q8 D_Q9 D_Q10 D_Q11 D_Q12 D_Q13 D_Q14 D_Q15 VSS
 xcclk CLKP VSS cparasitic c=8f

@@ -28,8 +28,8 @@ TOP_GROUPS = [
     ("cegate", "CE and READY gate, CLAMP inverter", "VDDP", r"xceand|xclampn"),
     ("ffctrl", "CE and WE flip-flops", "VDDP", r"xffce|xffwe"),
     ("ffaddr", "Address flip-flops (4)", "VDDP", r"xffa\d+"),
-    ("dclkgate", "Data clock gate", "VDDP", r"xdgate"),
-    ("ffdata", "Data flip-flops (16)", "VDDP", r"xffd\d+"),
+    ("dclkgate", "Data latch gate", "VDDP", r"xdlinv|xdldly\d|xdlgate"),
+    ("ffdata", "Data latches (16)", "VDDP", r"xlatd\d+"),
     ("timing", "Timing control", "VDDP", r"xtiming|xtiming_wires"),
     ("rows", "Row decoder and word-line drivers", "VDDP", r"xrows|xrows_wires"),
     ("array", "Array and replica column (VDDA)", "VDDA", r"xarray|xarray_wires"),
@@ -80,7 +80,7 @@ WAVEFORMS = ["xdut.bl0", "xdut.blb0", "xdut.xcolumns.sn0", "xdut.xcolumns.snb0",
 
 # Clock and control lines split into the load each group presents
 CLOCK_LOADS = ["ffctrl", "ffaddr", "dclkgate", "timing"]
-CLOCK_LABELS = ["CE and WE flip-flops", "address flip-flops", "data clock gate", "timing control"]
+CLOCK_LABELS = ["CE and WE flip-flops", "address flip-flops", "data latch gate", "timing control"]
 CONTROL_LINES = ["SAE", "WEN", "PRE_N", "WLEN_N"]
 
 
@@ -495,7 +495,7 @@ def breakdown(raw, spans, vdd, vdda):
 
     lines = [(f"clk_{key}", f"Clock line into {label}", cycle_energy(time, probe(f"vk_{key}"), spans, vdd, True))
              for key, label in zip(CLOCK_LOADS, CLOCK_LABELS)]
-    lines.append(("clk_ffdata", "Data clock into data flip-flops", cycle_energy(time, probe("vk_dclk"), spans, vdd, True)))
+    lines.append(("clk_ffdata", "Data latch enable into data latches", cycle_energy(time, probe("vk_dclk"), spans, vdd, True)))
     lines += [(f"line_{name.lower()}", f"{name} line load", cycle_energy(time, probe(f"vs_{name.lower()}"),
                                                                          spans, vdd, True))
               for name in CONTROL_LINES]
