@@ -71,11 +71,31 @@ def power(first, last):
             ".meas tran power_uw param='-(ivdd*vdd + ivdda*vdda)*1e6'"]
 
 
+def read_low(cycles):
+    """Lowest level of any bitline in the given read cycles."""
+    lines = ["* lowest bitline in a read, set by how soon the word line falls after DONE"]
+    names = []
+    for k in cycles:
+        for c in range(BITS):
+            for line in ("bl", "blb"):
+                name = f"low{line}{c}_{k}"
+                lines.append(f".meas tran {name} min v(xdut.{line}{c}) from={edge(k):g}n to={edge(k + 1):g}n")
+                names.append(name)
+    lines += smallest("read_low", names)
+    lines.append(".meas tran bl_read_low_mv param='read_low*1000'")
+    return lines
+
+
+def wrong_bits(total, cycles):
+    """Wrong bits of the read checks of the given cycles only."""
+    return sums(total, [f"eq_{k}_{c}" for k in cycles for c in range(BITS)])
+
+
 def bench_access():
     word = 0x5555
     inverse = word ^ 0xFFFF
     first = FIRST_ACCESS
-    sequence = Sequence(first + 8)
+    sequence = Sequence(first + 13)
     sequence.access(first, 15, True, word)
     sequence.access(first + 1, 0, True, inverse)
     sequence.read(first + 2, 0, inverse)
@@ -83,10 +103,19 @@ def bench_access():
     sequence.read(first + 4, 0, inverse)
     sequence.access(first + 5, 3, True, word)
     sequence.read(first + 6, 3, word)
+
+    # back-to-back writes, one row then the next, every D bit changing
+    sequence.access(first + 7, 9, True, inverse)
+    sequence.access(first + 8, 9, True, word)
+    sequence.access(first + 9, 10, True, inverse)
+    sequence.read(first + 10, 9, word)
+    sequence.read(first + 11, 10, inverse)
+
     # droop on each read after a write (review R1); in a write the drivers start with the word line
     return [*sequence.sources(), *cell_ic([0] * ROWS), *sequence.checks(), *access_times([first + 3, first + 4]),
             *held(first + 5, inverse), *write_droop([first + 2, first + 6]), *restore_drop(sequence, first),
-            f".param tstop={edge(first + 7):g}n"]
+            *read_low([first + 2, first + 3, first + 4]), *wrong_bits("back_to_back_errors", [first + 10, first + 11]),
+            f".param tstop={edge(first + 12):g}n"]
 
 
 def cycle_energy(name, cycles):

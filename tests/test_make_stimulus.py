@@ -64,3 +64,33 @@ def test_sleep_state_sets_slave_latches():
     assert "xreg_sleep.net5)={vdd}" in lines
     assert "xreg_clamp_n.net5)=0" in lines
     assert "xgate.en)=0" in lines
+
+
+def test_read_low_takes_the_lowest_of_both_lines():
+    lines = awake_stimulus.read_low([3])
+    first = next(line for line in lines if line.startswith(".meas tran lowbl0_3 "))
+    assert f"min v(xdut.bl0) from={stimulus.edge(3):g}n to={stimulus.edge(4):g}n" in first
+    assert any(line.startswith(".meas tran lowblb15_3 min v(xdut.blb15)") for line in lines)
+    assert any("min(read_low_0, lowblb0_3)" in line for line in lines)
+    assert lines[-1] == ".meas tran bl_read_low_mv param='read_low*1000'"
+
+
+def test_wrong_bits_count_only_the_given_reads():
+    lines = awake_stimulus.wrong_bits("late", [11, 12])
+    used = re.findall(r"\beq_\d+_\d+\b", " ".join(lines))
+    assert sorted(used) == sorted(f"eq_{k}_{c}" for k in (11, 12) for c in range(16))
+    assert lines[-1].startswith(".meas tran late param=")
+
+
+def test_access_writes_back_to_back_with_every_bit_changing():
+    lines = awake_stimulus.bench_access()
+    data = [line for line in lines if line.startswith("vd") and "_in " in line]
+    assert len(data) == 16
+    first = stimulus.FIRST_ACCESS
+    for line in data:
+        times = [float(time) for time in re.findall(r"([\d.]+)n", line)]
+        for k in (first + 8, first + 9):
+            change = stimulus.edge(k - 1) + stimulus.INPUT_DELAY_NS
+            assert change in times
+    assert any(line.startswith(".meas tran back_to_back_errors param=") for line in lines)
+    assert any(f"sq_{first + 10}_0 find v(q0)" in line for line in lines)
