@@ -111,6 +111,11 @@ of the same kind, since it vanishes with the trapezoidal rule.
 3.1 Blocks
 ----------
 
+The tables of section 3 are from the circuit of section 2 only, with the
+schematic array and the data flip-flops clocked on every edge, before any of
+the changes that follow in this document. They do not describe the current
+design, whose breakdown is in section 7.
+
 The table below gives the energy of each block a cycle and its share of the
 cycle total. Mean power for alternating reads and writes is 324 uW at 100 MHz,
 against the limit of 250 uW.
@@ -418,3 +423,209 @@ path. The latch opens as CLK falls in a write, so in back-to-back writes,
 which the power bench does not run, new data may reach the write driver
 before the word line of the write before has fallen. No run has checked that
 case.
+
+7 Fifth attempt, through the split bench at slow
+=================================================
+
+7.1 Changes
+-----------
+
+The circuit of this section changes the cells below against the design of
+section 6.6 (run pwr_power, 305.7 uW). Every figure of this section is from
+the extracted array with the schematic netlists of every other block and their
+estimated wire loads.
+
+================================ ============================== ==============================
+Part                             Section 6.6                    This section
+================================ ============================== ==============================
+Sense amplifier input pair       2 um by 0.3 um                 1.2 um by 0.3 um
+Sense amplifier load pair        0.6 um by 0.3 um               0.4 um by 0.3 um
+Sense amplifier foot             2 um                           1.2 um
+Read and write isolation         1 um each                      0.6 um each
+Output latch                     first sizes                    sizes of attempt 5
+SAE driver (MPS2, MNS2)          16 um, 1.5 um                  10 um, 1 um
+WLEN_N path (MNW4, MPW4)         2 um, 6 um                     3 um, 3 um
+WLEN_N driver (MNW5, MPW5)       10 um, 6 um                    5 um, 7 um
+WEN driver (MNE5, MPE5)          3 um, 4 um                     2 um, 3 um
+PRE_N driver (MNP5, MPP5)        4 um, 3 um                     3 um, 2 um
+row_nor, WLEN_N device MP3       2 um                           1.2 um
+wl_driver, wlb rise MP1          0.8 um                         2 um
+wl_driver, word-line fall MN2    1.2 um                         3 um
+Periphery clock buffer           sg13g2_buf_8                   sg13g2_buf_2
+Data registers                   16 sg13g2_dfrbpq_1 behind an   16 sg13g2_dlhq_1 open in the
+                                 sg13g2_lgcp_1                  low phase before a write
+================================ ============================== ==============================
+
+The foot stays at 1.2 um, since the foot of 0.8 um of attempt 5 latched late
+at slow (failure note on the sense amplifier shrink). The data latches open
+through an sg13g2_nor4_2 of CLKP, WEN, the inverse of WE and WEN delayed by two
+sg13g2_dlygate4sd3_1. They therefore stay shut until the word line and the
+write drivers of a write have let go, and in back-to-back writes they flip
+after the bitline restore rather than during it (failure note on the restore
+dip). CLKP closes them at the edge. The split bench holds the SAE and WEN gates
+of the 14 columns outside its slice as 71 and 83 fF, scaled from 125 and 105
+fF by the gate width that each column puts on the line (3.3 against 5.8 um on
+SAE, 1.2 against 2 um of isolation on WEN), and its clock buffer and the 15
+deselected row_nor inputs on WLEN_N (19 fF) follow the macro.
+
+7.2 Word-line cut
+-----------------
+
+A copy of the slow split deck (sample 1, build/pw_exp) gives the stage delays
+of a read below. The cut runs from DONE through the NAND3 and two inverters of
+control_logic to WLEN_N, then through row_nor and wl_driver.
+
+================================ ============ ============ ============
+Step at slow (ps)                Before       wl_driver    Both
+================================ ============ ============ ============
+DONE to WLEN_N at 50 %           319          319          254
+WLEN_N to row select at 50 %     81           88           75
+Row select to word line at 50 %  210          126          123
+DONE to word line at 50 %        610          533          452
+Lowest bitline of the read (mV)  92           147          252
+================================ ============ ============ ============
+
+The first column has the sizes of section 7.1 except for wl_driver, row_nor
+and the WLEN_N path (MNW4, MPW4, MNW5 and MPW5 of 1.5, 4.5, 7 and 5 um). The
+second adds the wl_driver change, the third the WLEN_N path of section 7.1 as
+well. The narrower MP3 of row_nor then gave 441 ps (build/pw_exp/wl_slow_f).
+The word line still falls 0.44 to 0.45 ns after DONE at slow, against the
+0.2 ns that was sought. Most of what is left
+is the three stages from DONE to WLEN_N, which this attempt shortened only by
+shifting width within control_logic. The access bench prints the lowest
+bitline of its three reads as bl_read_low_mv.
+
+7.3 Attempts
+------------
+
+Each attempt below was run through signoff on the power bench at typ with the
+sizes of section 7.1 and the data register shown (``signoff sim
+signoff/sram16x16.toml power --corner typ -j 1 --out build/signoff/RUN``). The
+decks carried trapezoidal integration at reltol 5e-4 with klu, as the bench
+sets. Read and write are the cycle energies from VDD and VDDA together, and
+every run has 16 Q toggles on every read.
+
+=== =============================================== ======= ===== ===== =========== ======
+No. Data register and change                        Power   Read  Write Run         CPU
+                                                    (uW)    (pJ)  (pJ)              (s)
+=== =============================================== ======= ===== ===== =========== ======
+0   section 6.6, flip-flops behind a clock gate     305.7   2.885 3.207 pwr_power   405.5
+1   latches behind a NOR3 of CLKP, WEN and WE       252.1   2.785 2.236 pw_power    324.5
+    inverted, row_nor MP3 of 2 um
+2   1 with a NOR4_2 and three delay cells on WEN    258.8   2.779 2.378 pw_power2   375.5
+3   pulsed latches, AND2, dlygate4sd2, NOR2B_2      219.7   2.374 2.004 pw_power3   366.5
+4   pulsed latches, NAND2, dlygate4sd3, BUF_4       271.5   2.929 2.484 pw_power4   317.9
+5   pulsed latches, NAND3 with WLEN_N, INV_4        266.4   2.883 2.421 pw_power5   281.0
+6   NOR4_1 and two delay cells, row_nor MP3 1.2 um  255.2   2.783 2.304 pw_power6   386.8
+7   NOR4_2 and two delay cells, row_nor MP3 1.2 um  253.9   2.748 2.314 pw_power7   390.8
+=== =============================================== ======= ===== ===== =========== ======
+
+Attempt 1 missed the VDDP drop row at fast and attempts 3 to 5 lost writes at
+slow, so none of them is in the design (failure notes on the data latches and
+the restore dip, and on the pulsed data latches). The power bench never reads
+back the rows that it writes, so the figure of attempt 3, whose writes all
+failed, has no meaning. Attempt 6 stopped at slow on the access bench with
+'timestep too small' on VDD (run pw_access_slow6). Attempt 7 is the design of
+this section. The latches move the energy of the data register from the write
+into the read before it, since they open in the low phase of that read.
+
+7.4 Breakdown after the change
+------------------------------
+
+The breakdown of attempt 7 (``python3 tools/power_breakdown.py --run
+build/signoff/pw_power7/spec/power/typ --out build/pw_breakdown``, the deck's
+trapezoidal integration at reltol 5e-4 without klu, 600.4 s of analysis) gives
+253.8 uW, 16 Q toggles on every read, and blocks that add up to the bench
+supplies. The table below compares the parts with the breakdown of the
+starting point (section 6.3, run pwr_power). The data register of the starting
+point was given only for writes (section 6.1).
+
+==================================== ======= ======= ======= =======
+Part                                 Read            Write
+------------------------------------ --------------- ---------------
+(pJ)                                 before  after   before  after
+==================================== ======= ======= ======= =======
+Data register with its gate                  0.479   0.90    0.298
+SAE driver and line                  0.342   0.213   0.000   0.000
+WLEN_N gate and driver               0.212   0.168   0.207   0.160
+WEN gate and driver                  0.002   0.002   0.208   0.173
+PRE_N gate and driver                0.124   0.114   0.120   0.111
+Precharge and equalise               0.658   0.478   0.325   0.274
+Sense amplifiers                     0.174   0.104   0.001   0.000
+Output latches, inside the latch     0.407   0.297   0.004   0.001
+Output latches, Q driver and Q loads 0.247   0.247   0.000   0.000
+All blocks, VDD and VDDA             2.895   2.757   3.217   2.320
+==================================== ======= ======= ======= =======
+
+The after column splits further as follows. The periphery clock buffer draws
+0.085 pJ every cycle, the address flip-flops 0.142 to 0.145 pJ, and the
+sequencer with its clock gate 0.10 pJ. The write drivers draw 0.534 pJ a write,
+the Q outputs with their loads 0.256 pJ a read, and the data latches alone
+0.387 pJ in the read before a write and 0.194 pJ in the write.
+
+7.5 Rows checked
+----------------
+
+The rows that the change can move were rerun through signoff on the design of
+attempt 7, as listed below. The split runs hold 30 mismatch samples each, gear
+at reltol 1e-4 with klu. The access decks carried trapezoidal integration at
+reltol 5e-4 with klu, and the checkerboard deck at reltol 1e-3. CPU is the sum
+of the runs' own time.
+
+============================== ========================= ======= ================ ========
+Row                            Run                       Corner  Figure           CPU (s)
+============================== ========================= ======= ================ ========
+Bitline split (mV)             pw_split_typ              typ     231.6 to 289.0   181.5
+Bitline split (mV)             pw_split_slow3            slow    180.8 to 240.3   132.8
+Bitline split (mV)             pw_split_fast             fast    275.2 to 329.8   166.6
+Bitline split (mV)             pw_split_sf2              sf      174.0 to 234.6   191.2
+Bitline split (mV)             pw_split_fs               fs      233.1 to 292.7   149.3
+Sense errors                   the five split runs       all     0
+Latch at SAE plus 300 ps (V)   pw_split_slow3            slow    0.652 at least
+Read access (ns)               pw_access_slow_s1         slow    2.254            291.4
+Read access (ns)               pw_access_fast7           fast    0.923            319.8
+Wrong bits, back-to-back       both access runs          slow,   0, 0
+writes                                                   fast
+VDDP drop in the restore (%)   both access runs          slow,   3.55, 4.74
+                                                         fast
+Bitline droop (mV)             both access runs          slow,   0, 0
+                                                         fast
+Q held through a write         both access runs          slow,   0, 0
+                                                         fast
+Lowest bitline of a read (mV)  both access runs          slow,   182.9, 193.2
+                                                         fast
+Checkerboard, wrong bits       pw_checkerboard           typ     0                552.4
+============================== ========================= ======= ================ ========
+
+The worst latch level 300 ps after SAE at slow is 0.652 V against the 0.540 V
+at which the split bench counts a sense error, where attempt 5 of section 6
+reached only 0.519 V in one sample. The runs pw_split_slow and pw_split_sf,
+made before the row_nor change with the clock buffer of the first cut in the
+bench, gave 182.4 to 238.9 mV and 175.2 to 235.2 mV. The access bench at typ,
+the checkerboard at the other corners and the inverse checkerboard were not
+run. The offset of the smaller input pair was not simulated. The planted fault
+sae_driver_length now gives the SAE driver's pull-up 10 um at 1.3 um length in
+place of 10 um at 0.13 um, and the model bench was not rerun with it.
+
+The back-to-back case of the access bench writes row 9 twice and then row 10,
+every D bit changing at each write, and reads rows 9 and 10 back. It adds five
+cycles, so the access bench runs 135 ns in place of 85 ns, about 60 % more
+time at every corner.
+
+7.6 What is left
+----------------
+
+Attempt 7 brings the power row from 305.7 to 253.9 uW, 3.9 uW above the limit.
+The sources named below remain.
+
+- The word line falls 0.44 ns after DONE at slow. Moving the cut nearer the
+  rows, for example a cut line from DONE into each row_nor, needs a port on
+  timing_control and row_decoder, which the model bench and the pin timing
+  decks instantiate as they are.
+- The delay cells and the NOR4 that keep the data latches shut through the
+  restore switch in every write. The data latch gate draws 0.104 pJ a write
+  against 0.012 pJ for the NOR3 of attempt 1 (build/pw_breakdown_a, the same
+  tool at trapezoidal reltol 5e-4), about 4.6 uW.
+- The 16 data latches switch their input stage whenever a D pin moves, and the
+  bench changes D in every cycle.
+- The four address flip-flops and the clock floor, which every cycle pays.
