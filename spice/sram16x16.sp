@@ -5,6 +5,7 @@
 .include row_decoder.sp
 .include timing_control.sp
 .include power_control.sp
+.include ../build/xschem/data_latch.spice
 
 * ==============================================================================
 * sram16x16
@@ -35,26 +36,29 @@ xffa3 A_Q3 CLKP A3 VDDP VDDP VSS sg13g2_dfrbpq_1
 * In back-to-back writes the 16 latches flip in the low phase of the first
 * write. WEN_D holds them shut two delay cells longer, so that they flip after
 * the bitline restore and VDDP takes the two draws one after the other.
+* The latches are pass-gate latches of the project's own, whose D pin drives
+* the storage node, so no input stage switches when D moves in a read.
 xdlinv   WE_N   WE     VDDP VSS sg13g2_inv_1
 xdldly1  wen_d1 WEN    VDDP VSS sg13g2_dlygate4sd3_1
 xdldly2  WEN_D  wen_d1 VDDP VSS sg13g2_dlygate4sd3_1
 xdlgate  DCLK   CLKP   WEN  WE_N WEN_D VDDP VSS sg13g2_nor4_2
-xlatd0 D_Q0 D0 DCLK VDDP VSS sg13g2_dlhq_1
-xlatd1 D_Q1 D1 DCLK VDDP VSS sg13g2_dlhq_1
-xlatd2 D_Q2 D2 DCLK VDDP VSS sg13g2_dlhq_1
-xlatd3 D_Q3 D3 DCLK VDDP VSS sg13g2_dlhq_1
-xlatd4 D_Q4 D4 DCLK VDDP VSS sg13g2_dlhq_1
-xlatd5 D_Q5 D5 DCLK VDDP VSS sg13g2_dlhq_1
-xlatd6 D_Q6 D6 DCLK VDDP VSS sg13g2_dlhq_1
-xlatd7 D_Q7 D7 DCLK VDDP VSS sg13g2_dlhq_1
-xlatd8 D_Q8 D8 DCLK VDDP VSS sg13g2_dlhq_1
-xlatd9 D_Q9 D9 DCLK VDDP VSS sg13g2_dlhq_1
-xlatd10 D_Q10 D10 DCLK VDDP VSS sg13g2_dlhq_1
-xlatd11 D_Q11 D11 DCLK VDDP VSS sg13g2_dlhq_1
-xlatd12 D_Q12 D12 DCLK VDDP VSS sg13g2_dlhq_1
-xlatd13 D_Q13 D13 DCLK VDDP VSS sg13g2_dlhq_1
-xlatd14 D_Q14 D14 DCLK VDDP VSS sg13g2_dlhq_1
-xlatd15 D_Q15 D15 DCLK VDDP VSS sg13g2_dlhq_1
+xdlgaten DCLK_N DCLK   VDDP VSS sg13g2_inv_2
+xlatd0 D_Q0 D0 DCLK DCLK_N VDDP VSS data_latch
+xlatd1 D_Q1 D1 DCLK DCLK_N VDDP VSS data_latch
+xlatd2 D_Q2 D2 DCLK DCLK_N VDDP VSS data_latch
+xlatd3 D_Q3 D3 DCLK DCLK_N VDDP VSS data_latch
+xlatd4 D_Q4 D4 DCLK DCLK_N VDDP VSS data_latch
+xlatd5 D_Q5 D5 DCLK DCLK_N VDDP VSS data_latch
+xlatd6 D_Q6 D6 DCLK DCLK_N VDDP VSS data_latch
+xlatd7 D_Q7 D7 DCLK DCLK_N VDDP VSS data_latch
+xlatd8 D_Q8 D8 DCLK DCLK_N VDDP VSS data_latch
+xlatd9 D_Q9 D9 DCLK DCLK_N VDDP VSS data_latch
+xlatd10 D_Q10 D10 DCLK DCLK_N VDDP VSS data_latch
+xlatd11 D_Q11 D11 DCLK DCLK_N VDDP VSS data_latch
+xlatd12 D_Q12 D12 DCLK DCLK_N VDDP VSS data_latch
+xlatd13 D_Q13 D13 DCLK DCLK_N VDDP VSS data_latch
+xlatd14 D_Q14 D14 DCLK DCLK_N VDDP VSS data_latch
+xlatd15 D_Q15 D15 DCLK DCLK_N VDDP VSS data_latch
 
 * control, decoder, array and column periphery
 xtiming CLKP CE_Q WE_Q RBL RWL PRE_N WLEN_N SAE WEN CLAMP VDDP VSS timing_control
@@ -67,7 +71,7 @@ xrows_wires A_Q0 A_Q1 A_Q2 A_Q3 WLEN_N CLAMP WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8
 xcolumns_wires D_Q0 D_Q1 D_Q2 D_Q3 D_Q4 D_Q5 D_Q6 D_Q7 D_Q8 D_Q9 D_Q10 D_Q11 D_Q12 D_Q13 D_Q14 D_Q15 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 PRE_N WEN SAE CLAMP SLEEP VSS column_io_wires
 xtiming_wires CLKP CE_Q WE_Q RBL RWL PRE_N WLEN_N SAE WEN CLAMP VDDP VSS timing_control_wires
 xpower_wires SLEEP CLAMP READY VSS power_control_wires
-xtop_wires CLKP DCLK CE_Q WE_Q A_Q0 A_Q1 A_Q2 A_Q3 D_Q0 D_Q1 D_Q2 D_Q3 D_Q4 D_Q5 D_Q6 D_Q7 D_Q8 D_Q9 D_Q10 D_Q11 D_Q12 D_Q13 D_Q14 D_Q15 VSS sram16x16_wires
+xtop_wires CLKP DCLK DCLK_N CE_Q WE_Q A_Q0 A_Q1 A_Q2 A_Q3 D_Q0 D_Q1 D_Q2 D_Q3 D_Q4 D_Q5 D_Q6 D_Q7 D_Q8 D_Q9 D_Q10 D_Q11 D_Q12 D_Q13 D_Q14 D_Q15 VSS sram16x16_wires
 
 .ends sram16x16
 
@@ -75,11 +79,12 @@ xtop_wires CLKP DCLK CE_Q WE_Q A_Q0 A_Q1 A_Q2 A_Q3 D_Q0 D_Q1 D_Q2 D_Q3 D_Q4 D_Q5
 * Top-level wire loads
 * ==============================================================================
 * Clock spine across 6 flip-flops, the data latch gate and the control, and the
-* data latch enable along 16 latches, about 120 um of Metal2 in all;
+* data latch enables along 16 latches, about 120 um of Metal2 in all;
 * address and data from the flip-flops to the decoder and write drivers, 40 um each.
-.subckt sram16x16_wires CLKP DCLK CE_Q WE_Q A_Q0 A_Q1 A_Q2 A_Q3 D_Q0 D_Q1 D_Q2 D_Q3 D_Q4 D_Q5 D_Q6 D_Q7 D_Q8 D_Q9 D_Q10 D_Q11 D_Q12 D_Q13 D_Q14 D_Q15 VSS
+.subckt sram16x16_wires CLKP DCLK DCLK_N CE_Q WE_Q A_Q0 A_Q1 A_Q2 A_Q3 D_Q0 D_Q1 D_Q2 D_Q3 D_Q4 D_Q5 D_Q6 D_Q7 D_Q8 D_Q9 D_Q10 D_Q11 D_Q12 D_Q13 D_Q14 D_Q15 VSS
 xcclk CLKP VSS cparasitic c=8f
 xcdclk DCLK VSS cparasitic c=10f
+xcdclkn DCLK_N VSS cparasitic c=10f
 xcce CE_Q VSS cparasitic c=6f
 xcwe WE_Q VSS cparasitic c=6f
 xca0 A_Q0 VSS cparasitic c=6f
