@@ -112,8 +112,9 @@ power-breakdown: netlists
 # Operating-point guesses of the benches, outside CI
 # ------------------------------------------------------------------------------
 
-# Rerun after a change of any netlist. A stale guess only costs time, since
-# ngspice ignores a nodeset on a node that is gone and falls back to gmin stepping.
+# Rerun after a change of any netlist. ngspice stops on a guess whose path runs
+# through an instance that is gone, so after a renamed or removed instance the
+# files are cut to their two header lines first and the benches start unguided.
 .PHONY: nodesets
 nodesets: netlists
 	signoff sim $(CONFIG) checkerboard --corner typ -j 1 --out build/signoff/nodeset_awake
@@ -202,8 +203,8 @@ model-params: netlists
 	  cp build/signoff/mdl_$$corner/spec/model/$$corner/$$corner.svh model/params/ || exit 1; \
 	done
 
-# Rerun after a change of any netlist. A guess on a node that is gone costs one
-# extra parse of the deck.
+# Rerun after a change of any netlist, with the files cut to their header lines
+# first if an instance was renamed or removed (see the nodesets target).
 model-nodesets: netlists
 	-signoff sim $(CONFIG) model --corner typ -j 1 --out build/signoff/mdl_guesses
 	cd build/signoff/mdl_guesses/spec/model/typ && SIGNOFF_DIR=$$PWD SIGNOFF_CORNER=typ SIGNOFF_VDD=1.2 \

@@ -109,6 +109,28 @@ def test_hold_without_move():
     assert not pt.judge_bit(moving, "out", VDD, 5.0, 0, 0)[0]
 
 
+
+def test_latch_settled_before_edge():
+    waves = ramp_waves(5.0, 4.2)
+    passed, delay, _ = pt.judge_latch(waves, "out", VDD, 5.0, 1)
+    assert passed and delay == pytest.approx(-0.8, abs=2e-3)
+
+
+def test_latch_settled_late_fails():
+    assert pt.judge_latch(ramp_waves(5.0, 5.15), "out", VDD, 5.0, 1)[0]
+    passed, delay, _ = pt.judge_latch(ramp_waves(5.0, 5.4), "out", VDD, 5.0, 1)
+    assert not passed and delay == pytest.approx(0.4, abs=2e-3)
+
+
+def test_latch_wrong_value_fails():
+    assert not pt.judge_latch(ramp_waves(5.0, 4.2), "out", VDD, 5.0, 0)[0]
+    assert pt.judge_latch(ramp_waves(5.0, 4.2, rising=False), "out", VDD, 5.0, 0)[0]
+
+
+def test_latch_taking_later_data_fails():
+    waves = ramp_waves(5.0, 4.2, extra=(6.0, 12.0))
+    assert not pt.judge_latch(waves, "out", VDD, 5.0, 1)[0]
+
 def test_missing_clock_edge():
     waves = ramp_waves(5.0, 5.3)
     with pytest.raises(pt.PinTimingError):

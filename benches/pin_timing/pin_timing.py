@@ -145,6 +145,29 @@ def judge_bit(waves, name, vdd, edge, before, after, reference=None, settle=SETT
     return True, delay, "moved"
 
 
+
+# The data latches are open in the low phase before a write, so their outputs
+# move before the edge. A data bit must hold the value due at the edge from
+# this time after the edge on.
+LATCH_SETTLED_NS = 0.2
+
+
+def judge_latch(waves, name, vdd, edge, value, settle=SETTLE_NS):
+    """Check one latch output over the edge that closes it: settled at the due
+    value LATCH_SETTLED_NS after the edge, and still there after settle.
+
+    Returns (passed, delay, reason), the delay being the last 50 % crossing
+    relative to the edge, or None if the output did not cross near the edge.
+    """
+    moves = crossings(waves.time, waves[name], vdd / 2, edge - 1.0, edge + settle)
+    level_after = level_at(waves, name, edge + settle)
+    if abs(level_after - value * vdd) > RAIL_SHARE * vdd:
+        return False, None, f"{name} at {level_after:.3f} V after the edge, expected {value}"
+    delay = moves[-1][0] - edge if moves else None
+    if delay is not None and delay > LATCH_SETTLED_NS:
+        return False, delay, f"{name} settled {delay:.3f} ns after the edge"
+    return True, delay, "settled"
+
 # ==============================================================================
 # Bisection
 # ==============================================================================
@@ -676,17 +699,19 @@ def input_events(trials, offsets, initial=None):
 
 
 def judge_input_trial(waves, vdd, pin, output, index, trial, offset, references, data_output=None):
-    """The flip-flop takes the value due at the tested edge; a write also moves its data flip-flop."""
+    """The flip-flop or data latch takes the value due at the tested edge; a write also moves its data latch."""
     kind, value = trial
     prep, test = trial_edges(index)
     edge = clock_edge(waves, edge_time(test), vdd)
     measured = pin_crossing(waves, pin, edge_time(test) + offset, vdd) - edge
     reference = None if references is None else references.get((output, index))
-    passed, delay, reason = judge_bit(waves, output, vdd, edge, 1 - value, value, reference)
+    if output.startswith("d_q"):
+        passed, delay, reason = judge_latch(waves, output, vdd, edge, value)
+    else:
+        passed, delay, reason = judge_bit(waves, output, vdd, edge, 1 - value, value, reference)
     delays = {(output, index): delay}
     if passed and data_output is not None:
-        reference = None if references is None else references.get((data_output, index))
-        passed, delay, reason = judge_bit(waves, data_output, vdd, edge, 0, 1, reference)
+        passed, delay, reason = judge_latch(waves, data_output, vdd, edge, 1)
         delays[(data_output, index)] = delay
     return passed, measured, delays, reason
 
