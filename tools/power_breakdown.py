@@ -28,7 +28,7 @@ TOP_GROUPS = [
     ("cegate", "CE and READY gate, CLAMP inverter", "VDDP", r"xceand|xclampn"),
     ("ffctrl", "CE and WE flip-flops", "VDDP", r"xffce|xffwe"),
     ("ffaddr", "Address flip-flops (4)", "VDDP", r"xffa\d+"),
-    ("dclkgate", "Data latch gate", "VDDP", r"xdlinv|xdldly\d|xdlgate"),
+    ("dclkgate", "Data latch gate", "VDDP", r"xdlinv|xdldly\d|xdlgaten?"),
     ("ffdata", "Data latches (16)", "VDDP", r"xlatd\d+"),
     ("timing", "Timing control", "VDDP", r"xtiming|xtiming_wires"),
     ("rows", "Row decoder and word-line drivers", "VDDP", r"xrows|xrows_wires"),
