@@ -629,3 +629,81 @@ The sources named below remain.
 - The 16 data latches switch their input stage whenever a D pin moves, and the
   bench changes D in every cycle.
 - The four address flip-flops and the clock floor, which every cycle pays.
+
+8 Sixth attempt, pass-gate data latches
+=======================================
+
+8.1 Change
+----------
+
+The kit latch sg13g2_dlhq_1 buffers D through an inverter of 0.84 and 0.55 um
+into a clocked stage of 1 and 0.74 um, and gates its enable through two
+inverters of its own. The bench moves every D pin in every cycle, so the 16
+input inverters switched in every read. The data registers are now latches of
+the project's own (xschem/data_latch.sch). The D pin drives the storage node
+through a pass gate of 0.3 um devices, a storage inverter and a keeper clocked
+off while the pass gate is open follow, and an output inverter of 0.5 and
+0.75 um drives D_Q. One sg13g2_inv_2 at the top level makes the inverse
+enable for all 16 latches. The enable gate, its two delay cells and the
+clock buffer are those of section 7.1. Each latch holds 10 devices against
+18 in the kit latch.
+
+8.2 Result
+----------
+
+The power bench gives 233.2 uW at typ (read 2.49 pJ, write 2.16 pJ, idle
+0.34 pJ a cycle, 16 Q toggles on every read, run dl_power, ``signoff sim
+signoff/sram16x16.toml power --corner typ -j 1 --out build/signoff/dl_power``,
+extracted array with schematic periphery). The access bench at slow and fast
+on the same netlists gives the figures below.
+
+============================== ================= ================= =================
+Figure                         pw_access_slow_s1 dl_access_slow    dl_access_fast
+                               (slow, section 7)
+============================== ================= ================= =================
+Read access (ns)               2.254             2.284             0.922
+Back-to-back writes, wrong     0                 0                 0
+bits
+VDDP drop in the restore (%)   3.55              3.14              3.86
+Lowest bitline of a read (mV)  182.9             206.0             215.6
+Bitline droop, Q disturb       0, 0              0, 0              0, 0
+============================== ================= ================= =================
+
+The checkerboard at typ wrote and read its pattern with 0 wrong bits on the
+same netlists (run nodeset_awake, made for the operating-point guesses and
+started without them, 553.6 s).
+
+8.3 Breakdown
+-------------
+
+The breakdown of run dl_power (``python3 tools/power_breakdown.py --run
+build/signoff/dl_power/spec/power/typ --out build/dl_breakdown``, the deck's
+trapezoidal integration at reltol 5e-4 without klu, 948.9 s of analysis on a
+loaded machine) gives 233.1 uW. The parts that changed against section 7.4
+are listed below.
+
+==================================== ======= ======= ======= =======
+Part                                 Read            Write
+------------------------------------ --------------- ---------------
+(pJ)                                 7.4     now     7.4     now
+==================================== ======= ======= ======= =======
+Data latches (16)                    0.387   0.172   0.194   0.004
+Data latch gate                      n/a     0.045   0.104   0.140
+All blocks, VDD and VDDA             2.757   2.501   2.320   2.161
+==================================== ======= ======= ======= =======
+
+The rest of the cycle splits as follows. The column periphery draws 1.150 pJ
+a read and 0.807 pJ a write, the timing control 0.625 and 0.570 pJ, the
+address flip-flops 0.141 pJ every access cycle, the periphery clock buffer
+0.085 pJ every cycle, and the sequencer with its clock gate 0.109 pJ every
+cycle. The Q outputs with their loads take 0.259 pJ a read and the write
+drivers 0.528 pJ a write.
+
+8.4 Standing of the row
+-----------------------
+
+The row is met, 16.8 uW under the limit, on the run of section 8.2. The aim
+of 200 uW is not reached. What is left towards it is the word-line cut of
+section 7.6 (the word line still falls about 0.44 ns after DONE at slow), the
+enable gate's delay cells (0.14 pJ a write), and the address flip-flops and
+clock floor that every cycle pays.
