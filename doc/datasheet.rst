@@ -306,13 +306,14 @@ is 306 uW for alternating reads and writes at 100 MHz.
 
 The energy of each block in a read, a write and an idle cycle is plotted
 below from a breakdown of the power bench's deck at the typical corner with a
-zero-volt probe in each block's supply branch (power breakdown note, run
-pt_pwr_power with the breakdown in build/pt_pwr, extracted array, schematic
-periphery, 305.6 uW). The column periphery and the timing control take
-2.28 of the 2.90 pJ of a read. In a write the data flip-flops (0.76 pJ) and
-the write drivers (0.65 pJ) take the largest shares. The idle floor of
-0.40 pJ is the clock buffer, the input flip-flops, the timing control's clock
-delay and the sequencer with its clock gate.
+zero-volt probe in each block's supply branch (power breakdown note, section
+8, run dl_power with the breakdown in build/dl_breakdown, extracted array,
+schematic periphery, 233.1 uW). The column periphery and the timing control
+take 1.78 of the 2.50 pJ of a read. In a write the column periphery (0.81 pJ,
+most of it the write drivers) and the timing control (0.57 pJ) take the
+largest shares, and the data latches with their enable gate 0.14 pJ. The idle
+floor of 0.34 pJ is the clock buffer, the input flip-flops, the timing
+control's clock delay and the sequencer with its clock gate.
 
 .. image:: power_split.png
    :width: 80 %

@@ -142,3 +142,33 @@ R23   A model that makes every PD change inside moderate Awake, setup and hold v
                                                          inside recovery and removal makes the state
                                                          X.
 ===== ========================================= ======== ============================================ =============================================
+
+5 Findings on the power and leakage levers
+==========================================
+
+The levers that brought power and power-down leakage inside their limits
+raised the findings below while they were built. Each carries the run or row
+that covers it.
+
+===== ========================================= ======== ============================================ =============================================
+Id    Failing case                              Severity Fix                                          Test or run
+===== ========================================= ======== ============================================ =============================================
+R24   Data latches open in the low phase of a   serious  The latch enable waits for WEN and WEN       back_to_back_writes in the access bench:
+      write could pass the next word to the              delayed by two delay cells, so the latches   row 9 written twice, then row 10, every D
+      write drivers while the word line of the           open only after the write drivers and the    bit changing, both read back, at every
+      write was still up.                                word line have let go.                       corner.
+R25   The latches flipping during the bitline   moderate The same delayed enable (failure note on     vddp_drop at every corner in the access
+      restore deepened the VDDP dip to 5.58 %            the data latches and the restore dip).       bench.
+      at fast.
+R26   Operating-point guesses that name a       moderate Guesses regenerated after every renamed or   make nodesets and make model-nodesets, with
+      removed instance stop ngspice, so a                removed instance (failure note on stale      the files cut to their headers first.
+      renamed cell breaks the awake, asleep              guesses).
+      and leakage benches.
+R27   A smaller sense amplifier foot latched    serious  Foot kept at 1.2 um while the input pair,    bitline_split and sense_errors over 30
+      late at slow (failure note on the sense            load pair, isolation and drivers shrink.     samples at every corner; the split bench's
+      amplifier shrink).                                                                          loads of the other columns follow the gates.
+R28   The slower clock gate of long off         moderate The gate window is searched with a 2 ns      Pin timing note; wakeup at every corner.
+      devices wakes on the next edge for a PD            bracket and published; waking on the next
+      fall 0.8 ns before an edge at slow.                edge is allowed (architecture, section
+                                                         4.3).
+===== ========================================= ======== ============================================ =============================================

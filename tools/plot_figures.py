@@ -46,7 +46,7 @@ ALWAYS_ON_NA = {"SLEEP flip-flop": 26.2, "CLAMP and grant flip-flops": 41.4, "RE
                 "Inverter, four NOR": 17.2, "Clock gate": 9.5, "Header driver": 2.4}
 
 # Cycle energy by block at typ, power breakdown of the power bench
-POWER_RUN = "Power breakdown of run pt_pwr_power (build/pt_pwr), typ, extracted array"
+POWER_RUN = "Power breakdown of run dl_power (build/dl_breakdown), typ, extracted array"
 SMALL_PJ = 0.005
 
 
