@@ -166,7 +166,7 @@ R26   Operating-point guesses that name a       moderate Guesses regenerated aft
       and leakage benches.
 R27   A smaller sense amplifier foot latched    serious  Foot kept at 1.2 um while the input pair,    bitline_split and sense_errors over 30
       late at slow (failure note on the sense            load pair, isolation and drivers shrink.     samples at every corner; the split bench's
-      amplifier shrink).                                                                          loads of the other columns follow the gates.
+      amplifier shrink).                                                                              loads of the other columns follow the gates.
 R28   The slower clock gate of long off         moderate The gate window is searched with a 2 ns      Pin timing note; wakeup at every corner.
       devices wakes on the next edge for a PD            bracket and published; waking on the next
       fall 0.8 ns before an edge at slow.                edge is allowed (architecture, section
