@@ -65,7 +65,7 @@ Id    Failing case                              Severity Fix                    
 S1    Reset while asleep with PD high left the  serious  The clock enable is set while CLK is low and reset_asleep: RST_N pulsed while asleep with
       sequencer clock off with the header on,            PD or SLEEP is low, and cleared only while   PD high, SLEEP must rise again within 50 ns.
       so the macro never returned to sleep.              CLK is low with SLEEP and PD high.
-S2    No bench wrote a bitcell under mismatch,  serious  Pull-up sized far below the access device   write_failures: both values written through
+S2    No bench wrote a bitcell under mismatch,  serious  Pull-up sized far below the access device    write_failures: both values written through
       so a cell that cannot be written passed            (0.15 um by 0.5 um PMOS).                    the write driver, 30 samples at every corner.
       every row.
 S3    Power-down entry was never simulated on   serious  None needed in the circuit. A bench now      pd_entry_errors: last write, entry through
