@@ -798,7 +798,7 @@ PHASE_FIRST_ACCESS = 15.0
 SHORTEST_PHASE_NS = 0.2
 PHASE_OPTIONS = ".option method=trap reltol=5e-4 klu"
 # A phase deck that stops under the trapezoidal rule is run once more under the
-# sign-off setting, and the log says so.
+# sign-off setting, as are the later decks of the part, and the log says so.
 PHASE_FALLBACK_OPTIONS = ".option method=gear reltol=1e-4 klu"
 
 
@@ -953,6 +953,7 @@ def run_phases(simulator, count, log, wanted=lambda name: True, save=lambda resu
     vdd = simulator.vdd
     vdda = float(os.environ.get("SIGNOFF_VDDA", vdd))
     results = {}
+    options = PHASE_OPTIONS
     for phase in ("high", "low"):
         if not wanted(f"clk_{phase}"):
             continue
@@ -962,12 +963,14 @@ def run_phases(simulator, count, log, wanted=lambda name: True, save=lambda resu
             high, low = (width, PERIOD / 2) if phase == "high" else (PERIOD / 2, width)
             name = f"clk_{phase}_{bisection.step}"
             try:
-                waves = simulator.run(name, phase_deck(simulator.header, netlist, high, low, "WAVES"))
+                waves = simulator.run(name, phase_deck(simulator.header, netlist, high, low, "WAVES", options))
             except PinTimingError as error:
-                log(f"{name}: {error}; run again with '{PHASE_FALLBACK_OPTIONS}'")
+                if options == PHASE_FALLBACK_OPTIONS:
+                    raise
+                log(f"{name}: {error}; this and the later decks run with '{PHASE_FALLBACK_OPTIONS}'")
+                options = PHASE_FALLBACK_OPTIONS
                 name = f"{name}_gear"
-                waves = simulator.run(name, phase_deck(simulator.header, netlist, high, low, "WAVES",
-                                                       PHASE_FALLBACK_OPTIONS))
+                waves = simulator.run(name, phase_deck(simulator.header, netlist, high, low, "WAVES", options))
             cells = read_cells(os.path.join(simulator.work, name + ".log"))
             wrong, stored = judge_phases(waves, cells, vdd, vdda, high, low)
             detail = dict(offset=width, pin_offset=width, wrong_q=wrong, wrong_cells=stored, run=name,
