@@ -157,7 +157,8 @@ The timing of the pins is given below at the slow corner (ss, 1.08 V, 85 C)
 and the fast corner (ff, 1.32 V, -40 C). Each figure comes from a search over
 the input edge on transistors, measured at the pins with the inputs driven
 through kit buffers. The searches, their pass criteria and their runs are
-described in the pin timing note, which names the run of every figure. The
+described in the pin timing note, section 7, which names the run of every
+figure. The
 setup, hold, recovery, removal and pulse figures come from runs of the input
 path and of the power control on the schematic netlists with estimated wire
 loads. The CLK phases come from the whole macro with the extracted array.
@@ -169,21 +170,21 @@ a negative hold time that it may change before it.
 Symbol               Parameter                                    slow (ns) fast (ns) Note
 ==================== ============================================ ========= ========= =====================
 t_cyc                CLK period                                   10        10        100 MHz
-t_ch                 CLK high phase, shortest                     0.60      0.35      whole macro
-t_cl                 CLK low phase, shortest                      2.51      1.10      whole macro
-t_s                  A, CE, WE setup before CLK rises             0.20      0.08
-t_h                  A, CE, WE hold after CLK rises               0.09      0.04
-t_sd                 D setup before CLK rises                     -0.39     -0.17     D clocked by DCLK
-t_hd                 D hold after CLK rises                       0.59      0.25      D clocked by DCLK
+t_ch                 CLK high phase, shortest                     0.65      0.24      whole macro
+t_cl                 CLK low phase, shortest                      3.20      1.33      whole macro
+t_s                  A, CE, WE setup before CLK rises             0.71      0.18      WE of a write
+t_h                  A, CE, WE hold after CLK rises               0.18      0.08
+t_sd                 D setup before CLK rises                     0.00      -0.10     D latched
+t_hd                 D hold after CLK rises                       0.35      0.15      D latched
 t_acc                CLK to Q, read access                        2.06      0.84      CI run of 0e98bab
-t_spd                PD setup before CLK rises, awake             0.33      0.14
-t_hpd                PD hold after CLK rises, awake               0.14      0.06
-t_gw                 PD fall asleep, gate window                  0.41      0.18      that edge or the next
-t_rec                RST_N recovery, rise before CLK rises        0.05      0.01
-t_rem                RST_N removal, rise after CLK rises          0.00      0.01
+t_spd                PD setup before CLK rises, awake             0.21      0.07
+t_hpd                PD hold after CLK rises, awake               0.09      0.05
+t_gw                 PD fall asleep, gate window                  0.96      0.43      that edge or the next
+t_rec                RST_N recovery, rise before CLK rises        0.07      0.02
+t_rem                RST_N removal, rise after CLK rises          -0.01     0.01
 t_rst                RST_N low pulse                              10        10        one clock period
 t_rstc               RST_N low pulse that resets the sequencer    0.22      0.09      circuit alone
-t_gclk               CLK to the sequencer's clock GCLK            0.165     0.072     clock gate latency
+t_gclk               CLK to the sequencer's clock GCLK            0.160     0.074     clock gate latency
 ==================== ============================================ ========= ========= =====================
 
 Clock to Q is the read access time of section 4.1 at each corner. The
@@ -195,12 +196,13 @@ the far shorter pulse t_rstc.
 The table gives the measured worst at each corner. The limits that the
 system must meet add a guard band of 50 ps to every setup, hold, recovery,
 removal, gate window and shortest phase, for example a RST_N removal of
-0.05 ns at slow and a PD hold of 0.11 ns at fast. The model of the macro and
+0.04 ns at slow and a PD hold of 0.10 ns at fast. The model of the macro and
 the flow of the sequencer check these guarded limits, which ``make
 pin-timing`` writes into model/pin_timing.svh and flow/pin_timing.tcl from
-the same runs. Without the guard band the flow read -0.002 ns of removal
-slack at slow on a flip-flop of the sequencer, because the kit's Liberty asks
-a little more than the 0.00 ns measured on the transistors.
+the same runs. On the sequencer before its leakage changes, the flow without
+the guard band read -0.002 ns of removal slack at slow on a flip-flop, because
+the kit's Liberty asks a little more than the 0.00 ns then measured on the
+transistors.
 
 4 Characteristics
 =================

@@ -356,3 +356,157 @@ power-control runs have no array, and the input path has its word lines and
 the replica bitline unloaded, because neither reaches the flip-flops that are
 searched. The CLK phases were searched one at a time with the other at 5 ns,
 not both short together, and with five bisection steps.
+
+
+7 Rerun on the data latches and the low-leakage power control
+==============================================================
+
+7.1 Runs
+--------
+
+The data registers became pass-gate latches open in the low phase before a
+write, the periphery clock buffer a sg13g2_buf_2, and the clock gate, header
+and sequencer gates were resized for power-down leakage (power breakdown note,
+section 8, and sequencer note, section 6). benches/pin_timing/pin_paths.sp
+follows the new top level, and every search was run again on the present
+netlists with the runs below. The figures of sections 3 and 4 are those of
+the design before these changes and are kept for comparison.
+
+=============================== ========== ======== ========================================= ===== ========
+Run folder                      Bench      Corner   Searches                                  Steps CPU (s)
+=============================== ========== ======== ========================================= ===== ========
+build/signoff/pin_timing        pin_power  fast     every power-control search                7     2,364.3
+build/signoff/pin_timing        pin_power  slow     every one but the gate window             7     not kept
+build/signoff/pin_timing        pin_inputs slow     A0, CE, WE and D0                         7     633.7
+build/signoff/pin_timing        pin_inputs fast     A0, CE, WE and D0                         7     804.7
+build/signoff/pin_timing        pin_phases fast     CLK phases and clock to Q                 7     2,608.2
+build/signoff/pt13_window_slow  pin_power  slow     gate window and scan, 2 ns bracket        7     334.6
+build/signoff/pt13_high_slow    pin_phases slow     CLK high phase and clock to Q             5     1,980.2
+build/signoff/pt13_low_slow     pin_phases slow     CLK low phase and clock to Q              5     2,152.3
+=============================== ========== ======== ========================================= ===== ========
+
+The slow power-control part stopped at its gate window, whose passing end of
+0.8 ns woke the sequencer on the next edge, so its CPU seconds were not
+written. The window is now searched with a bracket of 2 ns. The first slow
+phase run stopped on its first deck with 'timestep too small' on VDD under the
+trapezoidal rule. The phase part now runs such a deck again, and every later
+deck of the part, at gear with reltol 1e-4, and says so in its log. Both slow
+phase searches took that path at their first deck (clk_high_0_gear and
+clk_low_0_gear). The two phases at slow were run as separate parts with five
+steps so that they ran side by side. The collection read the folders in the
+order of the table, so the later runs fill in what the first one left out.
+
+7.2 Results
+-----------
+
+The figures at slow and fast are listed below, as the collection printed them.
+
+=========================== ========= =========
+Figure                      slow (ns) fast (ns)
+=========================== ========= =========
+A, CE, WE setup             0.703     0.173
+A, CE, WE hold              0.177     0.074
+D setup                     -0.001    -0.100
+D hold                      0.345     0.144
+PD setup, awake             0.205     0.062
+PD hold, awake              0.087     0.041
+RST_N recovery              0.064     0.016
+RST_N removal               -0.014    0.009
+RST_N low pulse, circuit    0.212     0.089
+PD fall asleep, gate window 0.959     0.429
+CLK high phase, shortest    0.650     0.238
+CLK low phase, shortest     3.200     1.325
+CLK to Q, nominal phases    2.238     0.915
+CLK to GCLK, clock gate     0.160     0.074
+=========================== ========= =========
+
+Every search is listed below with the trial that gave its figure.
+
+======================= ================== ========= ========= =====================================================
+Search                  Figure             slow (ns) fast (ns) Passing trial, slow / fast
+======================= ================== ========= ========= =====================================================
+a0_hold_fall            input_hold         0.113     0.048     inputs_8 / inputs_8
+a0_hold_rise            input_hold         0.177     0.074     inputs_4 / inputs_8
+a0_setup_fall           input_setup        -0.053    -0.024    inputs_7 / inputs_8
+a0_setup_rise           input_setup        -0.023    -0.011    inputs_6 / inputs_7
+ce_hold_fall            input_hold         -0.012    -0.001    inputs_8 / inputs_8
+ce_hold_rise            input_hold         0.097     0.039     inputs_8 / inputs_6
+ce_setup_fall           input_setup        0.046     0.011     inputs_7 / inputs_2
+ce_setup_rise           input_setup        0.102     0.037     inputs_7 / inputs_7
+clk_high                clk_high           0.650     0.238     clk_high_6 / clk_high_8
+clk_low                 clk_low            3.200     1.325     clk_low_4 / clk_low_7
+clock_to_q              clock_to_q         2.238     0.915     clk_low_0_gear / clk_low_0
+d0_hold_fall            data_hold          0.345     0.144     data_7 / data_8
+d0_hold_rise            data_hold          0.256     0.113     data_7 / data_7
+d0_setup_fall           data_setup         -0.015    -0.100    data_8 / data_8
+d0_setup_rise           data_setup         -0.001    -0.111    data_7 / data_7
+gate_delay              clock_latency      0.160     0.074     gate_delay / gate_delay
+gate_scan               gate_scan_failures 0.000     0.000      /
+gate_window             gate_window        0.959     0.429     gate_window_7 / gate_window_8
+pd_fall_active_hold     pd_hold            -0.094    -0.025    pd_fall_active_hold_5 / pd_fall_active_hold_7
+pd_fall_active_setup    pd_setup           0.133     0.038     pd_fall_active_setup_8 / pd_fall_active_setup_8
+pd_fall_drain_hold      pd_hold            -0.032    0.001     pd_fall_drain_hold_8 / pd_fall_drain_hold_2
+pd_fall_drain_setup     pd_setup           0.193     0.062     pd_fall_drain_setup_4 / pd_fall_drain_setup_8
+pd_fall_wake_hold       pd_hold            -0.055    -0.011    pd_fall_wake_hold_8 / pd_fall_wake_hold_8
+pd_fall_wake_setup      pd_setup           0.205     0.061     pd_fall_wake_setup_8 / pd_fall_wake_setup_8
+pd_rise_active_hold     pd_hold            -0.002    0.015     pd_rise_active_hold_8 / pd_rise_active_hold_8
+pd_rise_active_setup    pd_setup           0.039     -0.003    pd_rise_active_setup_6 / pd_rise_active_setup_2
+pd_rise_wake_hold       pd_hold            0.087     0.041     pd_rise_wake_hold_7 / pd_rise_wake_hold_8
+pd_rise_wake_setup      pd_setup           0.152     0.059     pd_rise_wake_setup_8 / pd_rise_wake_setup_8
+rst_pulse_high          rst_pulse          0.212     0.089     rst_pulse_high_8 / rst_pulse_high_8
+rst_pulse_low           rst_pulse          0.179     0.078     rst_pulse_low_7 / rst_pulse_low_7
+rst_release_pd_recovery rst_recovery       0.038     0.004     rst_release_pd_recovery_8 / rst_release_pd_recovery_8
+rst_release_pd_removal  rst_removal        -0.014    0.009     rst_release_pd_removal_8 / rst_release_pd_removal_2
+rst_release_recovery    rst_recovery       0.064     0.016     rst_release_recovery_8 / rst_release_recovery_7
+rst_release_removal     rst_removal        -0.014    0.009     rst_release_removal_8 / rst_release_removal_2
+we_hold_fall            input_hold         0.097     0.042     inputs_8 / inputs_6
+we_hold_rise            input_hold         0.169     0.068     inputs_7 / inputs_7
+we_setup_fall           input_setup        -0.042    -0.030    inputs_6 / inputs_8
+we_setup_rise           input_setup        0.703     0.173     inputs_8 / inputs_8
+======================= ================== ========= ========= =====================================================
+
+The data latches are judged by the level that they hold from 0.2 ns after the
+closing edge, since their outputs move in the open low phase before it. The
+WE setup for a write, 0.70 ns at slow, is now the largest input figure,
+because WE opens the data latches through an inverter and the enable NOR, and
+the latch must pass the new word before CLKP closes it. D itself may change
+up to the edge at slow, and its hold is shorter than through the data clock
+gate, 0.35 ns at slow. The shortest CLK low phase grew to 3.20 ns at slow,
+since the latches open only after WEN and its delayed copy have fallen. With
+40 to 60 % duty at 100 MHz each phase is at least 4 ns, which leaves 0.8 ns on
+the low phase at slow. The gate window grew to 0.96 ns at slow with the
+clock gate's longer off devices. A PD fall inside it wakes the sequencer on
+that edge or the next, which the architecture allows, and the scan found no
+short GCLK pulse and no failure at either corner. Clock to Q at nominal phases
+is 2.24 ns at slow and 0.92 ns at fast.
+
+7.3 Files
+---------
+
+The files written from these runs hold the values below. They are the inputs
+of the model's timing checks and of the flow's constraints in the CI run that
+follows them.
+
+============== ===================== ==========
+File           Name                  Value (ns)
+============== ===================== ==========
+pin_timing.svh SETUP_INPUT_NS        0.760
+pin_timing.svh HOLD_INPUT_NS         0.400
+pin_timing.svh SETUP_PD_NS           0.260
+pin_timing.svh HOLD_PD_NS            0.140
+pin_timing.svh RECOVERY_RST_NS       0.120
+pin_timing.svh REMOVAL_RST_NS        0.060
+pin_timing.svh PULSE_RST_NS          10.000
+pin_timing.svh PULSE_RST_CIRCUIT_NS  0.270
+pin_timing.svh CLK_HIGH_MIN_NS       0.700
+pin_timing.svh CLK_LOW_MIN_NS        3.250
+pin_timing.svh GATE_WINDOW_NS        1.010
+pin_timing.tcl clock_latency_slow_ns 0.160
+pin_timing.tcl pd_hold_slow_ns       0.140
+pin_timing.tcl rst_removal_slow_ns   0.040
+pin_timing.tcl clock_latency_fast_ns 0.075
+pin_timing.tcl pd_hold_fast_ns       0.100
+pin_timing.tcl rst_removal_fast_ns   0.060
+pin_timing.tcl pd_setup_slow_ns      0.260
+pin_timing.tcl rst_recovery_slow_ns  0.120
+============== ===================== ==========
