@@ -1,7 +1,9 @@
 * wake  Wake-up from a settled sleep, PD falling just after an edge, all-ones word read
 
 * Integration settings of this bench, checked against gear at reltol 1e-4
-.option method=gear reltol=3e-4 klu
+* At reltol 3e-4 the fast corner stopped at the header turn-on with the
+* 68 um header and its slower gate driver.
+.option method=gear reltol=2e-4 klu
 
 .include ../spice/sram16x16.sp
 .include bench_io.inc
