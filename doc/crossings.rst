@@ -175,3 +175,17 @@ The checkerboard, retention, leakage, power, pd_entry, wake_reset and
 reset_asleep benches were not run at the crossings. The cap corner does not
 reach the extracted array (section 1), so the passive crossings of access and
 wake test the periphery's loads only.
+
+5 Read SNM with the pull-down of 0.35 um
+========================================
+
+The bitcell pull-down went from 0.4 to 0.35 um for power-down leakage (bitcell
+sizing note). The read SNM was run again at ff_hot_low over 30 samples with
+the new cell (``signoff sim benches/crossings.toml snm --corner ff_hot_low
+-j 4 --out build/signoff/cross13_snm``, schematic bitcell, 18.0 CPU s). The
+worst sample, sample 24, gives 92.9 mV against the row's 100 mV, and the 30
+samples range from 92.9 to 130.1 mV with a sigma of 9.2 mV. One sample of 30
+is below the limit. The same crossing gave 103.7 mV with the pull-down of
+0.4 um (run cross_snm30). At the five signed-off corners the row is met, with
+106.0 mV worst at fs. This crossing therefore stands open on the pending list.
+The other benches of the crossings were not run again on the changed design.

@@ -30,20 +30,20 @@ WAKE_SIGNALS = ["v(clk)", "v(pd)", "v(xdut.sleep)", "v(xdut.clamp)", "v(ready)",
 # Measured figures of the bar charts
 # ------------------------------------------------------------------------------
 
-# Read access on the extracted array, CI run of commit 0e98bab (access bench)
-ACCESS_RUN = "CI run of commit 0e98bab, access bench, extracted array, schematic periphery"
-ACCESS_NS = {"typ": 1.27, "slow": 2.06, "fast": 0.84, "sf": 1.59, "fs": 1.67}
+# Read access on the extracted array, CI run of commit f8b5fdb (access bench)
+ACCESS_RUN = "CI run of commit f8b5fdb, access bench, extracted array, schematic periphery"
+ACCESS_NS = {"typ": 1.41, "slow": 2.28, "fast": 0.92, "sf": 1.73, "fs": 1.85}
 ACCESS_LIMIT_NS = 4.0
 
-# Sleep current at fast, 1.32 V, 85 C, leakage bench (run arr_leak and the CI
-# run of commit 0e98bab), and the kit cells of the always-on side from the
-# kit cell leakage table (schematic, run pdn_leak_ref)
-LEAKAGE_RUN = "Leakage bench, fast 1.32 V 85 C, run arr_leak, extracted array"
-LEAKAGE_NA = {"Array (VDDA)": 282.8, "Header (VDD to VDDP)": 21.9, "Always-on (VDD)": 121.1}
+# Sleep current at fast, 1.32 V, 85 C, leakage bench (CI run of commit
+# f8b5fdb), and the kit cells of the always-on side from the kit cell leakage
+# table (schematic, sequencer note, section 6)
+LEAKAGE_RUN = "Leakage bench, fast 1.32 V 85 C, CI run of commit f8b5fdb, extracted array"
+LEAKAGE_NA = {"Array (VDDA)": 257.3, "Header (VDD to VDDP)": 18.6, "Always-on (VDD)": 102.3}
 LEAKAGE_LIMIT_NA = 384.0
 ALWAYS_ON_RUN = "Always-on kit cells in their sleep state, cell leakage table (schematic), fast 1.32 V 85 C"
-ALWAYS_ON_NA = {"SLEEP flip-flop": 26.2, "CLAMP and grant flip-flops": 41.4, "READY latch": 17.4,
-                "Inverter, four NOR": 17.2, "Clock gate": 9.5, "Header driver": 2.4}
+ALWAYS_ON_NA = {"SLEEP flip-flop": 26.2, "CLAMP and grant flip-flops": 41.5, "READY latch": 17.4,
+                "Six hand-placed gates": 7.6, "Clock gate": 6.4, "Header driver": 1.2}
 
 # Cycle energy by block at typ, power breakdown of the power bench
 POWER_RUN = "Power breakdown of run dl_power (build/dl_breakdown), typ, extracted array"
