@@ -92,17 +92,17 @@ R13   The high-side bitline floated in a write  moderate The write driver drives
       so the written one stood low.                      high side.                                   every corner; high_side_min_mv printed.
 R14   A nominal split of 150 to 250 mV cannot   serious  Large split kept, word line ends at DONE.    bitline_split, sense_errors; the split bench
       be reached after the replica trip.                                                              prints the trip-to-SAE delay.
-R15   The leakage budget did not close.         serious  Three-bit sequencer without release          pd_leakage (still missed, on the pending
-                                                         flip-flops, 80 um by 0.5 um header,          list); leakage prints array, header,
-                                                         periphery n-wells on VDD.                    always-on and the bitline levels asleep;
-                                                                                                      kit cell table (make cell-leakage).
+R15   The leakage budget did not close.         serious  Three-bit sequencer without release          pd_leakage (met with the levers of section
+                                                         flip-flops, 80 um by 0.5 um header,          5 and the sequencer note); leakage prints
+                                                         periphery n-wells on VDD.                    array, header, always-on and the bitline
+                                                                                                      levels asleep; kit cell table.
 R16   CI time could not meet its budget.        serious  Benches from their operating point with      CPU table of the CI run printed by .ci/run
                                                          guessed nodes, checkerboard in two passes,   and kept in the simulation time note (190.3
                                                          settings per bench.                          against 160, still open).
 R17   A wake by RST_N expected the first edge   moderate The case expects the first edge refused and  wake_reset_errors; vddp_at_clamp_pct
       after release to be accepted.                      later edges accepted.                        printed after a one-period RST_N pulse.
-R18   The power levers could not reach the      moderate Data registers clocked only in writes,       power (still missed, on the pending list).
-      goal.                                              sense nodes isolated during writes.
+R18   The power levers could not reach the      moderate Data registers clocked only in writes,       power (met with the levers of the power
+      goal.                                              sense nodes isolated during writes.          breakdown note, sections 7 and 8).
 ===== ========================================= ======== ============================================ =============================================
 
 4 Findings on the model, the sequencer views and the pin timing
