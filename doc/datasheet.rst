@@ -229,7 +229,7 @@ Read access, CLK to Q (ns)                     at most 4    extracted        1.4
 Bitline split at SAE (mV)                      at least 100 schematic slice  224    174    266    167    224    met
 Sense errors                                   0            schematic slice  0      0      0      0      0      met
 Read SNM at 1.08 V (mV)                        at least 100 schematic cell   156    168    146    200    106    met
-Wake-up to first correct data (ns)             at most 40   extracted        31.1   32.0          31.4   31.5   met
+Wake-up to first correct data (ns)             at most 40   extracted        31.1   32.0   30.6   31.4   31.5   met
 Power-down leakage, 1.32 V, 85 C (nA)          at most 384  extracted                      378                  met
 Power at 100 MHz, every Q and D toggling (uW)  at most 250  extracted        233                                met
 Model access error (%)                         at most 10   model, extracted 0.73   1.60   0.47   0.23   0.28   met
@@ -291,7 +291,7 @@ VDDP drop in the restore after a write (%) at most 5    3.45   3.14   3.86   3.1
 Q bits moved by a write of the inverse     0            0      0      0      0      0
 Failed writes under mismatch               0            0      0      0      0      0
 Written node at word-line fall (% VDDA)    at least 90  97.4   97.5   97.3   97.5   97.3
-VDDP at the wake request (mV)              at most 100  5.4    24.3          28.0   6.3
+VDDP at the wake request (mV)              at most 100  5.4    24.3   10.6   28.0   6.3
 Wake by RST_N, wrong bits                  0            0
 Entry and wake, storage nodes changed      0            0      0      0      0      0
 Sleep current, CLK running less low (nA)   at most 5                  2.51

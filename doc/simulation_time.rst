@@ -368,3 +368,45 @@ the word lines and the bitlines switch, and about two a nanosecond in the
 quiet phases at the largest step of 0.5 ns. A smaller count of devices in the
 passes, such as data registers of fewer devices (architecture, section 5.3),
 is the lever left.
+
+
+8 CPU time of the CI run of commit f8b5fdb
+==========================================
+
+The table below is the CPU time of every ngspice run in the CI run of commit
+f8b5fdb (``.ci/run`` on a clean clone with an empty HOME, 1,986 s of wall time on
+8 cores, with no other ngspice run on the machine after its first minutes), as tools/cpu_table.py printed it
+at the end of that run. The right column is the CI run of commit 4e80800
+(section 7).
+
+===================================== ==== ======== ======== ===========
+Bench                                 Runs CPU min  Longest  4e80800
+                                                             (CPU min)
+===================================== ==== ======== ======== ===========
+faults/bitcell_pull_down/run/spec/snm  150      1.1      0.0         1.2
+faults/sae_driver_length/run/spec/mod    1      2.4      2.4         2.9
+spec/access                              5     23.0      4.8        13.6
+spec/checkerboard                        5     57.9     12.1        53.2
+spec/checkerboard_inverse                5     47.7      9.9        58.2
+spec/leakage                             1      2.5      2.5         3.4
+spec/model                               5     12.1      2.6        13.6
+spec/pd_entry                            5     15.6      3.2        20.3
+spec/power                               1      5.0      5.0         6.0
+spec/reset_asleep                        1      2.3      2.3         2.0
+spec/retention                           5     13.2      2.9        18.2
+spec/snm                               150      0.7      0.0         1.1
+spec/split                             150     18.3      0.2        16.7
+spec/wake                                5      9.9      2.5        12.7
+spec/wake_reset                          1      4.0      4.0         4.1
+spec/write_margin                      150      3.5      0.0         4.4
+spec/array_swing (sram_array)            3      1.7      0.6         1.9
+Total                                         220.9     12.1       233.5
+===================================== ==== ======== ======== ===========
+
+The total is 220.9 CPU minutes against the budget of 200, so the budget stays
+on the pending list. The longest run is within the limit of 20 minutes. The
+access bench grew by its back-to-back write case (135 ns in place of 85 ns),
+and the wake bench runs at reltol 2e-4 (failure note on the wake bench at
+fast). The 16 data latches of 10 devices each, in place of kit flip-flops of 32,
+took about 350 devices out of the checkerboard passes, which moved their time
+little.
