@@ -148,7 +148,6 @@ def judge_bit(waves, name, vdd, edge, before, after, reference=None, settle=SETT
     return True, delay, "moved"
 
 
-
 # The data latches are open in the low phase before a write, so their outputs
 # move before the edge. A data bit must hold the value due at the edge from
 # this time after the edge on.
@@ -170,6 +169,7 @@ def judge_latch(waves, name, vdd, edge, value, settle=SETTLE_NS):
     if delay is not None and delay > LATCH_SETTLED_NS:
         return False, delay, f"{name} settled {delay:.3f} ns after the edge"
     return True, delay, "settled"
+
 
 # ==============================================================================
 # Bisection
