@@ -95,27 +95,23 @@ def bench_access():
     word = 0x5555
     inverse = word ^ 0xFFFF
     first = FIRST_ACCESS
-    sequence = Sequence(first + 13)
-    sequence.access(first, 15, True, word)
-    sequence.access(first + 1, 0, True, inverse)
-    sequence.read(first + 2, 0, inverse)
-    sequence.read(first + 3, 15, word)
-    sequence.read(first + 4, 0, inverse)
-    sequence.access(first + 5, 3, True, word)
-    sequence.read(first + 6, 3, word)
-
-    # back-to-back writes, one row then the next, every D bit changing
-    sequence.access(first + 7, 9, True, inverse)
-    sequence.access(first + 8, 9, True, word)
-    sequence.access(first + 9, 10, True, inverse)
-    sequence.read(first + 10, 9, word)
-    sequence.read(first + 11, 10, inverse)
+    sequence = Sequence(first + 9)
+    # back-to-back writes, one row twice and then the next, every D bit changing;
+    # the reads after them give the access after the opposite word
+    sequence.access(first, 15, True, inverse)
+    sequence.access(first + 1, 15, True, word)
+    sequence.access(first + 2, 0, True, inverse)
+    sequence.read(first + 3, 0, inverse)
+    sequence.read(first + 4, 15, word)
+    sequence.read(first + 5, 0, inverse)
+    sequence.access(first + 6, 3, True, word)
+    sequence.read(first + 7, 3, word)
 
     # droop on each read after a write (review R1); in a write the drivers start with the word line
-    return [*sequence.sources(), *cell_ic([0] * ROWS), *sequence.checks(), *access_times([first + 3, first + 4]),
-            *held(first + 5, inverse), *write_droop([first + 2, first + 6]), *restore_drop(sequence, first),
-            *read_low([first + 2, first + 3, first + 4]), *wrong_bits("back_to_back_errors", [first + 10, first + 11]),
-            f".param tstop={edge(first + 12):g}n"]
+    return [*sequence.sources(), *cell_ic([0] * ROWS), *sequence.checks(), *access_times([first + 4, first + 5]),
+            *held(first + 6, inverse), *write_droop([first + 3, first + 7]), *restore_drop(sequence, first),
+            *read_low([first + 3, first + 4, first + 5]), *wrong_bits("back_to_back_errors", [first + 3, first + 4]),
+            f".param tstop={edge(first + 8):g}n"]
 
 
 def cycle_energy(name, cycles):

@@ -89,8 +89,8 @@ def test_access_writes_back_to_back_with_every_bit_changing():
     first = stimulus.FIRST_ACCESS
     for line in data:
         times = [float(time) for time in re.findall(r"([\d.]+)n", line)]
-        for k in (first + 8, first + 9):
+        for k in (first + 1, first + 2):
             change = stimulus.edge(k - 1) + stimulus.INPUT_DELAY_NS
             assert change in times
     assert any(line.startswith(".meas tran back_to_back_errors param=") for line in lines)
-    assert any(f"sq_{first + 10}_0 find v(q0)" in line for line in lines)
+    assert any(f"sq_{first + 4}_0 find v(q0)" in line for line in lines)
