@@ -90,7 +90,7 @@ xcell0_13  bl0 blb0 0   vdda 0 bitcell
 xcell0_14  bl0 blb0 0   vdda 0 bitcell
 xcell0_15  bl0 blb0 0   vdda 0 bitcell
 xpc0      bl0 blb0 pre_n vddp vddp precharge
-xwd0      bl0 blb0 0 wen vddp 0 vddp write_driver
+xwd0      bl0 blb0 0 wen vddp 0 write_driver
 xsa0      bl0 blb0 sae wen sn0 snb0 vddp 0 vddp sense_amp
 xdl0      sn0 snb0 sae clamp q0 vddp 0 dout_latch
 xc_q0     q0 0 cparasitic c=10f
@@ -112,7 +112,7 @@ xcell1_13  bl1 blb1 0   vdda 0 bitcell
 xcell1_14  bl1 blb1 0   vdda 0 bitcell
 xcell1_15  bl1 blb1 0   vdda 0 bitcell
 xpc1      bl1 blb1 pre_n vddp vddp precharge
-xwd1      bl1 blb1 0 wen vddp 0 vddp write_driver
+xwd1      bl1 blb1 0 wen vddp 0 write_driver
 xsa1      bl1 blb1 sae wen sn1 snb1 vddp 0 vddp sense_amp
 xdl1      sn1 snb1 sae clamp q1 vddp 0 dout_latch
 xc_q1     q1 0 cparasitic c=10f
@@ -137,12 +137,14 @@ xcell15_3 vdda vdda wl3 vdda 0 bitcell
 xarray_wires bl0 bl1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 blb0 blb1 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 wl3 0 0 0 0 0 0 0 0 0 0 0 0 rwl rbl vdda 0 sram_array_wires
 
-* column wires of SAE, WEN, PRE_N and the gates of the other 14 columns
+* column wires of SAE, WEN, PRE_N and the gates of the other 14 columns;
+* WEN: 4.2 um of gate a column (two 1.5 um write devices, 1.2 um of sense
+* amplifier isolation), 105 fF scaled from 3.8 um
 xc_sae    sae   0 cparasitic c=10f
 xc_wen    wen   0 cparasitic c=10f
 xc_pre    pre_n 0 cparasitic c=10f
 xc_saecol sae   0 cparasitic c=71f
-xc_wencol wen   0 cparasitic c=83f
+xc_wencol wen   0 cparasitic c=116f
 xc_precol pre_n 0 cparasitic c=25f
 
 * ==============================================================================
@@ -201,7 +203,9 @@ xc_precol pre_n 0 cparasitic c=25f
 * A shunt of 1e12 ohm on every node lets the operating point of every
 * mismatch sample converge (sf sample 28 failed without it). It draws about
 * 1 pA a node, nothing against the microamperes of a read.
-.option method=gear reltol=1e-4 rshunt=1e12 klu
+* Integration settings of this bench, checked against gear at reltol 1e-4
+* at sf over the 30 samples (simulation time, section 9)
+.option method=trap reltol=2e-4 rshunt=1e12 klu
 
 * ==============================================================================
 * Measurement

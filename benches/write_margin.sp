@@ -16,7 +16,7 @@ rvdda    vdda_in vdda 1
 * bitline, which slightly overstates the load the driver sees.
 xcell  bl blb wl vdda 0 bitcell
 xpc    bl blb pre_n vddp vddp precharge
-xwd    bl blb d wen vddp 0 vddp write_driver
+xwd    bl blb d wen vddp 0 write_driver
 xsa    bl blb sae wen sn snb vddp 0 vddp sense_amp
 xwl    wl_in wl vddp 0 wl_driver
 xc_bl  bl  0 cparasitic c=25f
@@ -41,9 +41,11 @@ rwlin wl_src  wl_in 200
 .ic v(xcell.q)=0 v(xcell.qb)={vdda} v(bl)={vdd} v(blb)={vdd}
 
 .control
-option method=gear reltol=1e-4
+* settings checked against gear at reltol 1e-4 with 5 ps steps, fs, 30 samples
+* (simulation time, section 9)
+option method=trap reltol=2e-4
 save v(wl) v(bl) v(blb) v(xcell.q) v(xcell.qb) v(vdda)
-tran 5p 11n uic
+tran 5p 11n 0 50p uic
 
 meas tran vdda_level find v(vdda) at=0.5n
 meas tran q_after_write1 find v(xcell.q) at=5.5n
