@@ -115,3 +115,8 @@ sense_amp      Correct decision at 25 mV split              every corner
 dout_latch     Q edge 10 to 90 %, 24 fF, ss                 0.16 ns
 dout_latch     SAE to Q at 50 %, ss                         0.55 ns
 =============  ===========================================  ====================
+
+These figures are of the first leaves. The write driver has since become two
+stacks of six devices in all, and its write of a bitcell through the word
+line of the write margin bench takes 193 ps at slow against 192 ps before
+(runs c7_wd_wm and the CI run of commit f8b5fdb, schematic).

@@ -79,9 +79,10 @@ precharge off at the edge, so the bitlines float until the word line rises.
 In a read the replica bitline falls through the detector's trip point, DONE
 ends the word line and fires SAE, and the output latches take the sense
 amplifiers only while SAE is high. In a write the word line stays up for the
-whole high phase, and each write driver pulls one bitline low and holds the
-other high, from single devices whose gates are decoded from WEN and D. The
-sense nodes are isolated from the bitlines while WEN is high. After CLK falls
+whole high phase, and each write driver pulls one bitline low through a
+WEN device at the bitline over a data device at VSS, while the other bitline
+floats at its precharge level. The sense nodes are isolated from the bitlines
+while WEN is high. After CLK falls
 the word line falls first, then the write drivers release, then the
 precharge returns.
 

@@ -87,9 +87,11 @@ R12   Every read of the power bench returned    serious  Reads alternate between
       one word, so no Q bit toggled and the              every write inverts the stored word and      read, write and idle cycle energies from VDD
       odd data bits never changed.                       every D bit.                                 and VDDA. Breakdown by block outside CI
                                                                                                       (make power-breakdown).
-R13   The high-side bitline floated in a write  moderate The write driver drives both bitlines from   written_node: written node at the word-line
-      and a flipping cell pulled it to 0.42 V,           gated single devices, a PMOS holding the     fall, at least 90 % of VDDA over 30 samples at
-      so the written one stood low.                      high side.                                   every corner; high_side_min_mv printed.
+R13   The high-side bitline floated in a write  moderate A PMOS held the high side at first. The six-  written_node: written node at the word-line
+      and a flipping cell pulled it to 0.42 V,           device write driver leaves it floating       fall, at least 90 % of VDDA over 30 samples at
+      so the written one stood low.                      again, and with the present bitcell it       every corner; high_side_min_mv printed.
+                                                         stays above 0.98 V, with the written node
+                                                         within 0.01 % (run c7_wd_wm, schematic).
 R14   A nominal split of 150 to 250 mV cannot   serious  Large split kept, word line ends at DONE.    bitline_split, sense_errors; the split bench
       be reached after the replica trip.                                                              prints the trip-to-SAE delay.
 R15   The leakage budget did not close.         serious  Three-bit sequencer without release          pd_leakage (met with the levers of section

@@ -21,3 +21,14 @@ data change reaches no bitline, and in a write the high side is held at
 VDDP. The access bench then gave no fall at all between the edge and the word
 line at any corner (the bitlines still rise 14 to 17 mV as the restore ends),
 in the CI run recorded in the simulation time note.
+
+Later change: once the data registers became latches that open only in the
+low phase before a write, the data inputs of the write drivers no longer
+change after an edge, so stacks came back with the order turned round. Each
+bitline now has an NMOS gated by WEN at the bitline over an NMOS gated by the
+data at VSS (six devices a column against 18). In a read the bitline sees
+only the off WEN device, and no bitline fell between the edge and the word
+line at slow or fast (runs c7_wd_access_slow and c7_wd_access_fast, extracted
+array). In a write the side whose data device is off takes the charge of its
+stack node as WEN rises, and its lowest level is 0.988 V at fs against
+1.025 V with the PMOS (run c7_wd_wm).
