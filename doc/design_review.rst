@@ -173,4 +173,8 @@ R28   The slower clock gate of long off         moderate The gate window is sear
       devices wakes on the next edge for a PD            bracket and published; waking on the next
       fall 0.8 ns before an edge at slow.                edge is allowed (architecture, section
                                                          4.3).
+R29   An output latch of NMOS stacks on a       serious  An NMOS gated by CLAMP holds the set input   An operating point of the latch and one sense
+      cross-coupled pair kept Q high when                low, so the clamp wins with SAE high         amplifier at five corners (failure note on the
+      CLAMP rose while SAE was high.                     (16 devices a latch).                        output latch of 15 devices). No bench raises
+                                                                                                      CLAMP inside a read.
 ===== ========================================= ======== ============================================ =============================================

@@ -67,8 +67,8 @@ INNER_SPLITS = [
     ]),
     ("dout_latch", "VDDP", "cells", [f"xcolumns.xdl{bit}" for bit in range(16)], [
         ("input", "Input inverters on SN and SNB", r"xm[1-4]"),
-        ("gates", "Set and reset gates, clamp inverter", r"xm(5|6|7|8|9|10|13|14|15|16)"),
-        ("latch", "Latch", r"xm(17|18|19|20|21|22|23|24|25|26)"),
+        ("gates", "Set and reset stacks, clamp devices", r"xm([5-9]|10)"),
+        ("latch", "Latch", r"xm(17|18|19|20)"),
         ("qdrv", "Q driver", r"xm(27|28)"),
     ]),
 ]
