@@ -119,4 +119,9 @@ dout_latch     SAE to Q at 50 %, ss                         0.55 ns
 These figures are of the first leaves. The write driver has since become two
 stacks of six devices in all, and its write of a bitcell through the word
 line of the write margin bench takes 193 ps at slow against 192 ps before
-(runs c7_wd_wm and the CI run of commit f8b5fdb, schematic).
+(runs c7_wd_wm and the CI run of commit f8b5fdb, schematic). The output latch
+has become a cross-coupled pair set and reset by NMOS stacks, 16 devices in
+all, and its SAE to Q at slow is 439 ps for a rising Q and 515 ps for a
+falling Q, against 572 and 561 ps for the latch of NAND gates (a scratch deck
+of the latch and one sense amplifier in build/dl7_scratch, schematic, not a
+project bench).

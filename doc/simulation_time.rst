@@ -18,14 +18,15 @@ checkerboard        awake OP, guesses trap, reltol 5e-4    0.5 ns
 checkerboard_inv.   awake OP, guesses trap, reltol 5e-4    0.5 ns
 access              awake OP, guesses trap, reltol 5e-4    0.5 ns
 power               awake OP, guesses trap, reltol 5e-4    0.5 ns
-split               OP, guesses       gear, reltol 1e-4    100 ps
+split               OP, guesses       trap, reltol 2e-4    100 ps
 pd_entry            .ic, uic          gear, reltol 3e-4    0.5 ns
-wake                sleep OP, guesses gear, reltol 3e-4    0.5 ns
+wake                sleep OP, guesses gear, reltol 2e-4    0.5 ns
 retention           sleep OP, guesses gear, reltol 3e-4    0.5 ns
 wake_reset          sleep OP, guesses gear, reltol 3e-4    0.5 ns
 reset_asleep        sleep OP, guesses gear, reltol 5e-4    0.5 ns
 leakage             sleep OP, guesses gear, reltol 1e-4    0.5 ns
-snm, write_margin   own               gear, reltol 1e-4    own
+snm                 own               gear, reltol 1e-4    own
+write_margin        own, uic          trap, reltol 2e-4    50 ps
 =================== ================= ==================== ====================
 
 The awake benches start from an operating point with both rails at their
@@ -410,3 +411,66 @@ and the wake bench runs at reltol 2e-4 (failure note on the wake bench at
 fast). The 16 data latches of 10 devices each, in place of kit flip-flops of 32,
 took about 350 devices out of the checkerboard passes, which moved their time
 little.
+
+
+9 Fewer devices and shorter runs
+================================
+
+A profile of one checkerboard pass at typ (a copy of the CI run's deck of
+commit f8b5fdb with ``.option acct``, 601.2 CPU s) counted 4,859 time points,
+1,021 of them rejected, and 22,035 Newton iterations, with 523.7 s of matrix
+load. About 115 time points fall in each 10 ns period, 41 % of them in the
+1.5 ns after the rising edge. The cost is therefore set by the PSP devices
+evaluated at each iteration and by the number of periods. The levers below
+were run, each on one bench at one corner.
+
+9.1 Changes kept
+----------------
+
+The changes below were taken into the design and the benches.
+
+===================================== ============================================ ==============================
+Change                                Figures                                      Runs
+===================================== ============================================ ==============================
+Access bench from 135 to 95 ns: the   176.1 CPU s at fast against 270.2 s in the   c7_access_fast
+back-to-back writes open the          CI run of f8b5fdb; 0.92197 ns against
+sequence and feed the reads after     0.92198 ns, VDDP drop 3.859 against 3.863 %,
+them                                  0 wrong bits
+Write driver of 6 devices in place    Checkerboard pass at typ: 570.8 s, 21,708    c7_wd_cb_typ, c7_cb_base_typ
+of 18 (192 devices fewer)             iterations, 493.5 s of load, against 601.2
+                                      s, 22,035 and 523.7 s
+Output latch of 16 devices in place   Side by side on copies: checkerboard at sf   build/dl7_cpu
+of 26 (160 devices fewer)             451.4 against 490.2 s, access at slow 125.2
+                                      against 132.0 s
+Split at trap, reltol 2e-4, in place  30 samples at sf within -0.53 to +0.015 %    c7_wd_split_sf,
+of gear at 1e-4                       of gear at 1e-4, worst sample 172.26         c7_wd_split_t2_sf
+                                      against 172.65 mV, 0 sense errors; 187.1
+                                      against 202.6 CPU s
+Write margin at trap, reltol 2e-4,    30 samples at fs: written node 97.303        c7_wm_ref_fs, c7_wm_t2s50_fs
+with a largest step of 50 ps in       against 97.278 %, 0 failures; 15.5 against
+place of gear at 1e-4 and 5 ps        36.0 CPU s
+===================================== ============================================ ==============================
+
+The split settings were first compared on the earlier write driver. Trap at
+reltol 5e-4 put the worst sample 1.27 % on the optimistic side (168.90
+against 166.78 mV), outside the rule of section 3, and gear at 3e-4 and trap
+at 2e-4 were within it (runs c7_split_t5_sf, c7_split_g3_sf, c7_split_t2_sf
+and c7_split_g1_sf). Gear at 1e-4 with the largest step of 50 ps gave the
+write margin 97.282 % in 17.6 s (run c7_wm_s50_fs).
+
+9.2 Trials not kept
+-------------------
+
+Two trials on the checkerboard pass at typ gave no saving and were dropped.
+Inputs changing 2.5 ns after the edge in place of 1 ns took 23,074
+iterations and 643.7 s against 22,035 and 601.2 s (runs c7_cb_d25_typ and
+c7_cb_base_typ, stimulus written to build/cpu7/stim). A Newton limit of 25
+iterations a time point (itl4) gave the same 21,708 iterations and 4,807 time
+points as the limit of 10 (runs c7_cb_i25_typ and c7_cb_base2_typ), so the
+rejected time points are cut by the truncation error and not by Newton.
+
+The CPU seconds of this section were taken on a machine whose load changed
+between two and eight ngspice runs, which moves a run's time by about 10 %
+(the same checkerboard deck took 570.8 and 524.6 s, runs c7_wd_cb_typ and
+c7_cb_base2_typ). Counts of iterations and time points do not depend on the
+load.
