@@ -510,3 +510,51 @@ pin_timing.tcl rst_removal_fast_ns   0.060
 pin_timing.tcl pd_setup_slow_ns      0.260
 pin_timing.tcl rst_recovery_slow_ns  0.120
 ============== ===================== ==========
+
+
+8 Rerun on the six-device write driver and the 16-device output latch
+=====================================================================
+
+The write driver became two NMOS stacks and the output latch a cross-coupled
+pair with NMOS stacks (simulation time, section 9). The input path of
+benches/pin_timing/pin_paths.sp holds neither block, so the input searches
+were not run again. The power-control and phase searches were run on the new
+netlists, with the runs below (``PIN_TIMING_ONLY`` selected the phase, and
+``PIN_TIMING_COUNT=5`` gave five steps to each phase).
+
+=============================== ========== ======== ========================= ===== ============
+Run folder                      Bench      Corner   Searches                  Steps CPU (s)
+=============================== ========== ======== ========================= ===== ============
+build/signoff/pt7_power         pin_power  slow     every power-control one   7     1,375.2
+build/signoff/pt7_power         pin_power  fast     every power-control one   7     1,450.5
+build/signoff/pt7_high          pin_phases slow     CLK high and clock to Q   5     656.9
+build/signoff/pt7_high          pin_phases fast     CLK high and clock to Q   5     765.2
+build/signoff/pt7_low           pin_phases slow     CLK low and clock to Q    5     710.1
+build/signoff/pt7_low           pin_phases fast     CLK low and clock to Q    5     749.5
+=============================== ========== ======== ========================= ===== ============
+
+Every power-control figure at slow is the same as in section 7 to the
+tenth of a picosecond, and the gate window at fast moved from 0.429 to
+0.435 ns. The changed figures are listed below.
+
+=========================== ================ ================
+Figure                      slow (ns)        fast (ns)
+=========================== ================ ================
+CLK high phase, shortest    0.650 (0.650)    0.350 (0.238)
+CLK low phase, shortest     3.350 (3.200)    1.400 (1.325)
+CLK to Q, nominal phases    2.196 (2.238)    0.891 (0.915)
+PD setup, awake             0.205 (0.205)    0.063 (0.062)
+=========================== ================ ================
+
+The figures of section 7 are in parentheses. The fast phases of section 7
+had seven steps, so those pairs differ partly by the coarser step. At slow
+both low-phase searches had five steps, and the shortest low phase grew by
+one step of 0.15 ns. Each write driver's data devices now load the data
+latch output with 2.45 um of gate in place of 1.35 um, which slows its
+settling in the low phase. CLK to Q is 2 to 3 % shorter with the new output
+latch. The collection read build/signoff/pin_timing, pt13_window_slow,
+pt13_high_slow, pt13_low_slow, pt7_power, pt7_high and pt7_low in that order,
+so the new runs override the old ones, and it changed one constant of
+model/pin_timing.svh, CLK_LOW_MIN_NS from 3.25 to 3.40 ns. With 40 to 60 %
+duty at 100 MHz each phase is at least 4 ns, which leaves 0.6 ns on the low
+phase at slow. flow/pin_timing.tcl kept its values.
