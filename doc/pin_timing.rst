@@ -549,9 +549,9 @@ PD setup, awake             0.205 (0.205)    0.063 (0.062)
 The figures of section 7 are in parentheses. The fast phases of section 7
 had seven steps, so those pairs differ partly by the coarser step. At slow
 both low-phase searches had five steps, and the shortest low phase grew by
-one step of 0.15 ns. Each write driver's data devices now load the data
-latch output with 2.45 um of gate in place of 1.35 um, which slows its
-settling in the low phase. CLK to Q is 2 to 3 % shorter with the new output
+one step of 0.15 ns. A likely cause, which no run isolated, is the data
+latch output, now loaded by 2.45 um of write driver gate in place of 1.35 um,
+settling later in the low phase. CLK to Q is 2 to 3 % shorter with the new output
 latch. The collection read build/signoff/pin_timing, pt13_window_slow,
 pt13_high_slow, pt13_low_slow, pt7_power, pt7_high and pt7_low in that order,
 so the new runs override the old ones, and it changed one constant of
