@@ -707,3 +707,33 @@ of 200 uW is not reached. What is left towards it is the word-line cut of
 section 7.6 (the word line still falls about 0.44 ns after DONE at slow), the
 enable gate's delay cells (0.14 pJ a write), and the address flip-flops and
 clock floor that every cycle pays.
+
+
+9 Write driver and output latch of fewer devices
+================================================
+
+The write driver of six devices and the output latch of 16 (simulation time,
+section 9) were built to cut the CPU time of the whole-macro benches, and
+their effect on the cycle energy was measured afterwards with ``make
+power-breakdown`` (run pwr_power, breakdown in build/pwr, extracted array,
+schematic periphery, trapezoidal at reltol 5e-4). The power bench gives
+224.8 uW at typ against 233.2 uW in section 8.2. The cycle energies are
+compared below.
+
+======================================= ========= ========= =========
+Cycle energy (pJ)                       Read      Write     Idle
+======================================= ========= ========= =========
+Section 8.3, run dl_power               2.50      2.16      0.34
+Now, run pwr_power                      2.54      1.96      0.34
+======================================= ========= ========= =========
+
+A write draws 0.20 pJ less. The decoded write driver switched its NAND gates
+and gate inverters in every write and held the high side through a PMOS from
+VDDP (0.528 pJ a write in section 8.3). The stacks now draw nothing from a
+supply in the write itself, and the discharged bitline is restored by the
+precharge afterwards (0.352 pJ a write). The high side of each column is
+restored by the flipping cell from VDDA, which now draws 0.238 pJ a write
+against 0.05 pJ. The WEN line carries 1.2 um more gate a column and draws
+0.208 pJ a write. The output latches with their Q drivers draw 0.532 pJ a
+read, and the read grew by 0.04 pJ, which no run split further. The aim of
+200 uW is not reached.

@@ -46,7 +46,7 @@ ALWAYS_ON_NA = {"SLEEP flip-flop": 26.2, "CLAMP and grant flip-flops": 41.5, "RE
                 "Six hand-placed gates": 7.6, "Clock gate": 6.4, "Header driver": 1.2}
 
 # Cycle energy by block at typ, power breakdown of the power bench
-POWER_RUN = "Power breakdown of run dl_power (build/dl_breakdown), typ, extracted array"
+POWER_RUN = "Power breakdown of run pwr_power (build/pwr), typ, extracted array"
 SMALL_PJ = 0.005
 
 
