@@ -93,8 +93,8 @@ offcurrent:
 
 .PHONY: plots
 plots: netlists
-	signoff sim $(CONFIG) snm --corner fs --samples 1 --out build/signoff/plots_snm
-	signoff sim $(CONFIG) split --corner sf --samples 1 --out build/signoff/plots_split
+	signoff sim $(CONFIG) snm --corner fs --samples 2 --out build/signoff/plots_snm
+	signoff sim $(CONFIG) split --corner sf --samples 2 --out build/signoff/plots_split
 	SPICE_USERINIT_DIR=$(CURDIR)/build/signoff/plots_split/spice PDK=$(PDK) $(PYTHON) tools/plot_figures.py \
 	  --snm $$(ls -d build/signoff/plots_snm/spec/snm/*sample_1) \
 	  --split $$(ls -d build/signoff/plots_split/spec/split/*sample_1) --out doc

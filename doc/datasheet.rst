@@ -212,11 +212,11 @@ transistors.
 -----------------------------
 
 The rows of the specification are listed below with the CI run of commit
-f8b5fdb on 2026-12-25 (``.ci/run`` on a clean clone with an empty HOME,
-``signoff run`` on both configurations, run folder build/signoff/sram16x16).
-Every row but the wake-up had the same figures in the CI run of commit
-56554dd, whose wake bench stopped at the fast corner (failure note on the wake
-bench at fast).
+89a0d28 on 2026-12-25 (``.ci/run`` on a clean clone with an empty HOME,
+``signoff run`` on both configurations, run folder build/signoff/sram16x16),
+on the six-device write driver and the 16-device output latch. The mismatch
+samples draw anew whenever a netlist gains or loses a device, so the worst
+split sample differs from earlier runs.
 Each figure is a transistor-level transient. Where the source says extracted,
 the macro is simulated with the array extracted from its layout (capacitance
 only) and the periphery schematic with estimated wire loads. Rows with
@@ -226,14 +226,14 @@ samples give the worst of 30 mismatch samples.
 Row                                            Limit        Source           typ    slow   fast   sf     fs     Status
 ============================================== ============ ================ ====== ====== ====== ====== ====== ===============
 Checkerboard and its inverse, wrong bits       0            extracted        0      0      0      0      0      met
-Read access, CLK to Q (ns)                     at most 4    extracted        1.41   2.28   0.92   1.73   1.85   met
-Bitline split at SAE (mV)                      at least 100 schematic slice  224    174    266    167    224    met
+Read access, CLK to Q (ns)                     at most 4    extracted        1.37   2.20   0.89   1.67   1.79   met
+Bitline split at SAE (mV)                      at least 100 schematic slice  217    167    263    160    215    met
 Sense errors                                   0            schematic slice  0      0      0      0      0      met
 Read SNM at 1.08 V (mV)                        at least 100 schematic cell   156    168    146    200    106    met
-Wake-up to first correct data (ns)             at most 40   extracted        31.1   32.0   30.6   31.4   31.5   met
-Power-down leakage, 1.32 V, 85 C (nA)          at most 384  extracted                      378                  met
-Power at 100 MHz, every Q and D toggling (uW)  at most 250  extracted        233                                met
-Model access error (%)                         at most 10   model, extracted 0.73   1.60   0.47   0.23   0.28   met
+Wake-up to first correct data (ns)             at most 40   extracted        31.0   31.8   30.6   31.4   31.4   met
+Power-down leakage, 1.32 V, 85 C (nA)          at most 384  extracted                      379                  met
+Power at 100 MHz, every Q and D toggling (uW)  at most 250  extracted        225                                met
+Model access error (%)                         at most 10   model, extracted 0.23   0.84   0.95   0.05   1.04   met
 Retention at 0.8 V, wrong bits (stretch)       0            extracted        0      0      0      0      0      stretch, met
 ============================================== ============ ================ ====== ====== ====== ====== ====== ===============
 
@@ -259,7 +259,7 @@ The split and sense rows come from the split bench, one column slice with the
 replica column and the timing control, loaded by the capacitance that the
 extraction gives for the other columns. The read SNM row is judged on the
 bitcell schematic. The leakage and power rows are met. Their attempts are
-described in the power breakdown note, sections 6 to 8, and the sequencer
+described in the power breakdown note, sections 6 to 9, and the sequencer
 note, section 6.
 
 The read access of the same run is plotted below against the corner.
@@ -269,7 +269,10 @@ The read access of the same run is plotted below against the corner.
 
 The replica-timed read and the read butterfly below are single runs of the
 split bench at sf and of the snm bench at fs, both schematic (``make plots``,
-runs plots_split and plots_snm).
+runs plots_split and plots_snm). In this sample the high bitline falls too,
+by 0.29 V before the word line ends, and the same sample on the netlists of
+commit f8b5fdb does the same (run c7_split_g1_sf). Its cause was not
+isolated by a run.
 
 .. image:: read.png
    :width: 70 %
@@ -288,11 +291,12 @@ Row                                        Limit        typ    slow   fast   sf 
 ========================================== ============ ====== ====== ====== ====== ======
 Inverse over the checkerboard, wrong bits  0            0      0      0      0      0
 Bitline droop before the word line (mV)    at most 50   0      0      0      0      0
-VDDP drop in the restore after a write (%) at most 5    3.45   3.14   3.86   3.12   3.45
+VDDP drop in the restore after a write (%) at most 5    3.48   3.21   3.87   3.27   3.46
 Q bits moved by a write of the inverse     0            0      0      0      0      0
+Back-to-back writes read back, wrong bits  0            0      0      0      0      0
 Failed writes under mismatch               0            0      0      0      0      0
 Written node at word-line fall (% VDDA)    at least 90  97.4   97.5   97.3   97.5   97.3
-VDDP at the wake request (mV)              at most 100  5.4    24.3   10.6   28.0   6.3
+VDDP at the wake request (mV)              at most 100  5.5    23.6   10.0   23.5   7.0
 Wake by RST_N, wrong bits                  0            0
 Entry and wake, storage nodes changed      0            0      0      0      0      0
 Sleep current, CLK running less low (nA)   at most 5                  2.51
@@ -302,21 +306,22 @@ RST_N asleep with PD high, to SLEEP (ns)   at most 50   9.95
 4.3 Power
 ---------
 
-The power bench reads 2.49 pJ a read, 2.10 pJ a write and 0.34 pJ an idle
-cycle from VDD, and 0.05 pJ a write from VDDA, with all 16 Q bits toggling on
-every read (CI run of commit f8b5fdb, typical corner, extracted array). This
-is 233 uW for alternating reads and writes at 100 MHz.
+The power bench reads 2.53 pJ a read, 1.71 pJ a write and 0.34 pJ an idle
+cycle from VDD, and 0.24 pJ a write from VDDA, with all 16 Q bits toggling on
+every read (CI run of commit 89a0d28, typical corner, extracted array). This
+is 225 uW for alternating reads and writes at 100 MHz.
 
 The energy of each block in a read, a write and an idle cycle is plotted
 below from a breakdown of the power bench's deck at the typical corner with a
 zero-volt probe in each block's supply branch (power breakdown note, section
-8, run dl_power with the breakdown in build/dl_breakdown, extracted array,
-schematic periphery, 233.1 uW). The column periphery and the timing control
-take 1.78 of the 2.50 pJ of a read. In a write the column periphery (0.81 pJ,
-most of it the write drivers) and the timing control (0.57 pJ) take the
-largest shares, and the data latches with their enable gate 0.14 pJ. The idle
-floor of 0.34 pJ is the clock buffer, the input flip-flops, the timing
-control's clock delay and the sequencer with its clock gate.
+9, run pwr_power with the breakdown in build/pwr, extracted array, schematic
+periphery, 224.7 uW). The column periphery and the timing control take 1.79
+of the 2.54 pJ of a read. In a write the timing control (0.63 pJ), the column
+periphery (0.36 pJ, most of it the precharge restoring the written bitline)
+and the array from VDDA (0.24 pJ) take the largest shares, and the data
+latches with their enable gate 0.14 pJ. The idle floor of 0.34 pJ is the
+clock buffer, the input flip-flops, the timing control's clock delay and the
+sequencer with its clock gate.
 
 .. image:: power_split.png
    :width: 80 %
@@ -324,8 +329,8 @@ control's clock delay and the sequencer with its clock gate.
 4.4 Power-down leakage
 ----------------------
 
-The leakage of 378 nA at fast, 1.32 V and 85 C splits as listed below
-(leakage bench, extracted array, CI run of commit f8b5fdb). The array leaks
+The leakage of 379 nA at fast, 1.32 V and 85 C splits as listed below
+(leakage bench, extracted array, CI run of commit 89a0d28). The array leaks
 about 1.0 nA a cell with the bitcell pull-down of 0.35 um, and most of the
 always-on current is the three state flip-flops and the READY latch of the
 sequencer.
@@ -333,10 +338,10 @@ sequencer.
 ======================================= ========== ==================================
 Part                                    Current    Source
 ======================================= ========== ==================================
-Array and active replica cells (VDDA)   257.3 nA   leakage bench, VDDA current
+Array and active replica cells (VDDA)   256.6 nA   leakage bench, VDDA current
 Header, VDD to the collapsed VDDP       18.6 nA    leakage bench, header channel
-Sequencer, clock gate, header driver    102.3 nA   leakage bench, VDD less the header
-Whole macro                             378.3 nA   limit 384 nA
+Sequencer, clock gate, header driver    103.6 nA   leakage bench, VDD less the header
+Whole macro                             378.8 nA   limit 384 nA
 ======================================= ========== ==================================
 
 The always-on side splits by kit cell as given in the sequencer note, section

@@ -474,3 +474,49 @@ between two and eight ngspice runs, which moves a run's time by about 10 %
 (the same checkerboard deck took 570.8 and 524.6 s, runs c7_wd_cb_typ and
 c7_cb_base2_typ). Counts of iterations and time points do not depend on the
 load.
+
+10 CPU time of the CI run of commit 89a0d28
+===========================================
+
+The table below is the CPU time of every ngspice run in the CI run of commit
+89a0d28 (``.ci/run`` on a clean clone with an empty HOME, 1,351 s of wall
+time on 8 cores with no other work on the machine, SIGNOFF PASS for both
+configurations), as tools/cpu_table.py printed it at the end of that run. The
+right column is the CI run of commit f8b5fdb (section 8).
+
+===================================== ==== ======== ======== ===========
+Bench                                 Runs CPU min  Longest  f8b5fdb
+                                                             (CPU min)
+===================================== ==== ======== ======== ===========
+faults/bitcell_pull_down/run/spec/snm  150      0.8      0.0         1.1
+faults/sae_driver_length/run/spec/mod    1      1.9      1.9         2.4
+spec/access                              5     10.2      2.1        23.0
+spec/checkerboard                        5     35.3      7.3        57.9
+spec/checkerboard_inverse                5     35.4      7.3        47.7
+spec/leakage                             1      2.0      2.0         2.5
+spec/model                               5      9.2      1.9        12.1
+spec/pd_entry                            5     11.9      2.5        15.6
+spec/power                               1      3.9      3.9         5.0
+spec/reset_asleep                        1      1.6      1.6         2.3
+spec/retention                           5     10.5      2.3        13.2
+spec/snm                               150      0.8      0.0         0.7
+spec/split                             150      7.9      0.1        18.3
+spec/wake                                5      8.7      2.0         9.9
+spec/wake_reset                          1      2.9      2.9         4.0
+spec/write_margin                      150      1.0      0.0         3.5
+spec/array_swing (sram_array)            3      1.3      0.4         1.7
+Total                                         145.5      7.3       220.9
+===================================== ==== ======== ======== ===========
+
+The total is 145.5 CPU minutes against the budget of 200, and the longest run,
+a checkerboard pass at fast, takes 7.3 minutes against 20, so the budget is
+met and leaves the pending list. A pass of the checkerboard took 413 to 438 s
+against 543 to 723 s in the run of commit f8b5fdb. The write driver and the
+output latch shed 352 devices, which the side-by-side runs of section 9.1 put
+at about 5 and 8 % of a pass each. No run isolated the rest of the
+difference. The same pass at typ on the final netlists took 468.9 s without
+operating-point guesses, which cost about 50 s of operating point (section
+4), while four other runs loaded the machine (run nodeset_awake), and the run
+of commit
+f8b5fdb shared its first minutes with other ngspice runs. On the standard
+machine with 2 cores the run would take about 73 minutes of ngspice.
