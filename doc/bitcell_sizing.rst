@@ -123,5 +123,5 @@ line of the write margin bench takes 193 ps at slow against 192 ps before
 has become a cross-coupled pair set and reset by NMOS stacks, 16 devices in
 all, and its SAE to Q at slow is 439 ps for a rising Q and 515 ps for a
 falling Q, against 572 and 561 ps for the latch of NAND gates (a scratch deck
-of the latch and one sense amplifier in build/dl7_scratch, schematic, not a
-project bench).
+of the latch and one sense amplifier in build/dl7_scratch of a separate
+checkout, since removed, schematic, not a project bench).

@@ -451,6 +451,11 @@ with a largest step of 50 ps in       against 97.278 %, 0 failures; 15.5 against
 place of gear at 1e-4 and 5 ps        36.0 CPU s
 ===================================== ============================================ ==============================
 
+The output-latch runs (build/dl7_cpu and the dl7_ runs) were made in a
+separate checkout, whose build folder was removed after the latch was merged,
+so those folders no longer exist and their figures are the ones recorded at
+the time.
+
 The split settings were first compared on the earlier write driver. Trap at
 reltol 5e-4 put the worst sample 1.27 % on the optimistic side (168.90
 against 166.78 mV), outside the rule of section 3, and gear at 3e-4 and trap

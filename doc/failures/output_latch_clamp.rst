@@ -23,3 +23,6 @@ while VDDP ramps if DONE rises before the replica bitline is restored. The
 Fix: a 16th device, an NMOS gated by CLAMP on snb_low, holds the set stack
 off. With qi held low, SAE, CLAMP and SN high and SNB low, qbi stays at VDD
 at slow, fast, sf, fs and typ in an operating point of the same deck.
+
+The decks of this note ran in build/dl7_scratch of a separate checkout,
+which was removed after the latch was merged.
