@@ -212,7 +212,7 @@ transistors.
 -----------------------------
 
 The rows of the specification are listed below with the CI run of commit
-89a0d28 on 2026-12-25 (``.ci/run`` on a clean clone with an empty HOME,
+f712399 on 2026-12-25 (``.ci/run`` on a clean clone with an empty HOME,
 ``signoff run`` on both configurations, run folder build/signoff/sram16x16),
 on the six-device write driver and the 16-device output latch. The mismatch
 samples draw anew whenever a netlist gains or loses a device, so the worst
@@ -227,7 +227,7 @@ Row                                            Limit        Source           typ
 ============================================== ============ ================ ====== ====== ====== ====== ====== ===============
 Checkerboard and its inverse, wrong bits       0            extracted        0      0      0      0      0      met
 Read access, CLK to Q (ns)                     at most 4    extracted        1.37   2.20   0.89   1.67   1.79   met
-Bitline split at SAE (mV)                      at least 100 schematic slice  217    167    263    160    215    met
+Bitline split at SAE (mV)                      at least 100 schematic slice  220    170    267    162    218    met
 Sense errors                                   0            schematic slice  0      0      0      0      0      met
 Read SNM at 1.08 V (mV)                        at least 100 schematic cell   156    168    146    200    106    met
 Wake-up to first correct data (ns)             at most 40   extracted        31.0   31.8   30.6   31.4   31.4   met
@@ -308,7 +308,7 @@ RST_N asleep with PD high, to SLEEP (ns)   at most 50   9.95
 
 The power bench reads 2.53 pJ a read, 1.71 pJ a write and 0.34 pJ an idle
 cycle from VDD, and 0.24 pJ a write from VDDA, with all 16 Q bits toggling on
-every read (CI run of commit 89a0d28, typical corner, extracted array). This
+every read (CI run of commit f712399, typical corner, extracted array). This
 is 225 uW for alternating reads and writes at 100 MHz.
 
 The energy of each block in a read, a write and an idle cycle is plotted
@@ -330,7 +330,7 @@ sequencer with its clock gate.
 ----------------------
 
 The leakage of 379 nA at fast, 1.32 V and 85 C splits as listed below
-(leakage bench, extracted array, CI run of commit 89a0d28). The array leaks
+(leakage bench, extracted array, CI run of commit f712399). The array leaks
 about 1.0 nA a cell with the bitcell pull-down of 0.35 um, and most of the
 always-on current is the three state flip-flops and the READY latch of the
 sequencer.

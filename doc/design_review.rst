@@ -100,8 +100,8 @@ R15   The leakage budget did not close.         serious  Three-bit sequencer wit
                                                                                                       levels asleep; kit cell table.
 R16   CI time could not meet its budget.        serious  Benches from their operating point with      CPU table of the CI run printed by .ci/run
                                                          guessed nodes, checkerboard in two passes,   and kept in the simulation time note (145.5
-                                                         settings per bench, write driver and output  against 200 in the CI run of commit 89a0d28,
-                                                         latch of fewer devices.                      section 10).
+                                                         settings per bench, write driver and output  and 154.9 against 200 in the CI runs of
+                                                         latch of fewer devices.                      commits 89a0d28 and f712399, section 10).
 R17   A wake by RST_N expected the first edge   moderate The case expects the first edge refused and  wake_reset_errors; vddp_at_clamp_pct
       after release to be accepted.                      later edges accepted.                        printed after a one-period RST_N pulse.
 R18   The power levers could not reach the      moderate Data registers clocked only in writes,       power (met with the levers of the power

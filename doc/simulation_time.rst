@@ -480,48 +480,53 @@ between two and eight ngspice runs, which moves a run's time by about 10 %
 c7_cb_base2_typ). Counts of iterations and time points do not depend on the
 load.
 
-10 CPU time of the CI run of commit 89a0d28
-===========================================
+10 CPU time of the CI runs of commits 89a0d28 and f712399
+=========================================================
 
-The table below is the CPU time of every ngspice run in the CI run of commit
-89a0d28 (``.ci/run`` on a clean clone with an empty HOME, 1,351 s of wall
-time on 8 cores with no other work on the machine, SIGNOFF PASS for both
-configurations), as tools/cpu_table.py printed it at the end of that run. The
-right column is the CI run of commit f8b5fdb (section 8).
+The table below is the CPU time of every ngspice run in the CI runs of
+commits 89a0d28 and f712399 (``.ci/run`` on a clean clone with an empty HOME,
+1,351 and 1,442 s of wall time on 8 cores with no other work on the machine,
+SIGNOFF PASS for both configurations in both), as tools/cpu_table.py printed
+it at the end of each run. The two commits differ only in the SAE load of
+the split bench and in documents. The right column is the CI run of commit
+f8b5fdb (section 8).
 
-===================================== ==== ======== ======== ===========
-Bench                                 Runs CPU min  Longest  f8b5fdb
-                                                             (CPU min)
-===================================== ==== ======== ======== ===========
-faults/bitcell_pull_down/run/spec/snm  150      0.8      0.0         1.1
-faults/sae_driver_length/run/spec/mod    1      1.9      1.9         2.4
-spec/access                              5     10.2      2.1        23.0
-spec/checkerboard                        5     35.3      7.3        57.9
-spec/checkerboard_inverse                5     35.4      7.3        47.7
-spec/leakage                             1      2.0      2.0         2.5
-spec/model                               5      9.2      1.9        12.1
-spec/pd_entry                            5     11.9      2.5        15.6
-spec/power                               1      3.9      3.9         5.0
-spec/reset_asleep                        1      1.6      1.6         2.3
-spec/retention                           5     10.5      2.3        13.2
-spec/snm                               150      0.8      0.0         0.7
-spec/split                             150      7.9      0.1        18.3
-spec/wake                                5      8.7      2.0         9.9
-spec/wake_reset                          1      2.9      2.9         4.0
-spec/write_margin                      150      1.0      0.0         3.5
-spec/array_swing (sram_array)            3      1.3      0.4         1.7
-Total                                         145.5      7.3       220.9
-===================================== ==== ======== ======== ===========
+===================================== ==== ======== ======== ======== ======== ===========
+Bench                                 Runs 89a0d28  Longest  f712399  Longest  f8b5fdb
+                                           (CPU min)         (CPU min)         (CPU min)
+===================================== ==== ======== ======== ======== ======== ===========
+faults/bitcell_pull_down/run/spec/snm  150      0.8      0.0      0.9      0.0         1.1
+faults/sae_driver_length/run/spec/mod    1      1.9      1.9      2.1      2.1         2.4
+spec/access                              5     10.2      2.1     10.3      2.2        23.0
+spec/checkerboard                        5     35.3      7.3     36.0      7.4        57.9
+spec/checkerboard_inverse                5     35.4      7.3     39.1      8.1        47.7
+spec/leakage                             1      2.0      2.0      2.0      2.0         2.5
+spec/model                               5      9.2      1.9      9.9      2.1        12.1
+spec/pd_entry                            5     11.9      2.5     13.6      3.0        15.6
+spec/power                               1      3.9      3.9      4.1      4.1         5.0
+spec/reset_asleep                        1      1.6      1.6      1.9      1.9         2.3
+spec/retention                           5     10.5      2.3     11.5      2.6        13.2
+spec/snm                               150      0.8      0.0      0.8      0.0         0.7
+spec/split                             150      7.9      0.1      8.4      0.1        18.3
+spec/wake                                5      8.7      2.0      8.5      1.9         9.9
+spec/wake_reset                          1      2.9      2.9      3.1      3.1         4.0
+spec/write_margin                      150      1.0      0.0      1.0      0.0         3.5
+spec/array_swing (sram_array)            3      1.3      0.4      1.7      0.6         1.7
+Total                                         145.5      7.3    154.9      8.1       220.9
+===================================== ==== ======== ======== ======== ======== ===========
 
-The total is 145.5 CPU minutes against the budget of 200, and the longest run,
-a checkerboard pass at fast, takes 7.3 minutes against 20, so the budget is
-met and leaves the pending list. A pass of the checkerboard took 413 to 438 s
-against 543 to 723 s in the run of commit f8b5fdb. The write driver and the
-output latch shed 352 devices, which the side-by-side runs of section 9.1 put
-at about 5 and 8 % of a pass each. No run isolated the rest of the
-difference. The same pass at typ on the final netlists took 468.9 s without
-operating-point guesses, which cost about 50 s of operating point (section
-4), while four other runs loaded the machine (run nodeset_awake), and the run
-of commit
+The totals are 145.5 and 154.9 CPU minutes against the budget of 200, and the
+longest run, a checkerboard pass, takes 7.3 and 8.1 minutes against 20, so
+the budget is met and leaves the pending list. The benches that the two runs
+share on the same netlists took 6 % more in the second, with no other work
+on the machine in either.
+
+A pass of the checkerboard took 413 to 488 s in these runs against 543 to
+723 s in the run of commit f8b5fdb. The write driver and the output latch
+shed 352 devices, which the side-by-side runs of section 9.1 put at about 5
+and 8 % of a pass each. No run isolated the rest of the difference. The same
+pass at typ on the final netlists took 468.9 s without operating-point
+guesses, which cost about 50 s of operating point (section 4), while four
+other runs loaded the machine (run nodeset_awake), and the run of commit
 f8b5fdb shared its first minutes with other ngspice runs. On the standard
-machine with 2 cores the run would take about 73 minutes of ngspice.
+machine with 2 cores these runs would take about 73 to 78 minutes of ngspice.

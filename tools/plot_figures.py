@@ -30,15 +30,15 @@ WAKE_SIGNALS = ["v(clk)", "v(pd)", "v(xdut.sleep)", "v(xdut.clamp)", "v(ready)",
 # Measured figures of the bar charts
 # ------------------------------------------------------------------------------
 
-# Read access on the extracted array, CI run of commit 89a0d28 (access bench)
-ACCESS_RUN = "CI run of commit 89a0d28, access bench, extracted array, schematic periphery"
+# Read access on the extracted array, CI run of commit f712399 (access bench)
+ACCESS_RUN = "CI run of commit f712399, access bench, extracted array, schematic periphery"
 ACCESS_NS = {"typ": 1.37, "slow": 2.20, "fast": 0.89, "sf": 1.67, "fs": 1.79}
 ACCESS_LIMIT_NS = 4.0
 
 # Sleep current at fast, 1.32 V, 85 C, leakage bench (CI run of commit
-# 89a0d28), and the kit cells of the always-on side from the kit cell leakage
+# f712399), and the kit cells of the always-on side from the kit cell leakage
 # table (schematic, sequencer note, section 6)
-LEAKAGE_RUN = "Leakage bench, fast 1.32 V 85 C, CI run of commit 89a0d28, extracted array"
+LEAKAGE_RUN = "Leakage bench, fast 1.32 V 85 C, CI run of commit f712399, extracted array"
 LEAKAGE_NA = {"Array (VDDA)": 256.6, "Header (VDD to VDDP)": 18.6, "Always-on (VDD)": 103.6}
 LEAKAGE_LIMIT_NA = 384.0
 ALWAYS_ON_RUN = "Always-on kit cells in their sleep state, cell leakage table (schematic), fast 1.32 V 85 C"
