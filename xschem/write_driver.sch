@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {write_driver.sch  Stacked bitline pull-downs, WEN at the bitline} -400 -400 0 0 0.3 0.3 {}
-T {BL write device, off whenever WEN is low, so in a read the bitline sees only its drain; 1.5u with M2 pulls 25 fF below 0.1 V well inside the word line at sf} -60 50 0 0 0.15 0.15 {}
+T {BL write device, off whenever WEN is low, so in a read the bitline sees only its drain; 1.5u with M2 flips the cell within 142 ps of the word line at sf (write margin bench)} -60 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=WEN}
 C {lab_pin.sym} 20 -30 0 1 {name=l2 lab=BL}
