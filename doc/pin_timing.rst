@@ -520,7 +520,9 @@ pair with NMOS stacks (simulation time, section 9). The input path of
 benches/pin_timing/pin_paths.sp holds neither block, so the input searches
 were not run again. The power-control and phase searches were run on the new
 netlists, with the runs below (``PIN_TIMING_ONLY`` selected the phase, and
-``PIN_TIMING_COUNT=5`` gave five steps to each phase).
+``PIN_TIMING_COUNT=5`` gave five steps to each phase). The phase decks hold
+the extracted array and the schematic periphery, and the power-control decks
+are schematic.
 
 =============================== ========== ======== ========================= ===== ============
 Run folder                      Bench      Corner   Searches                  Steps CPU (s)

@@ -422,7 +422,9 @@ commit f8b5fdb with ``.option acct``, 601.2 CPU s) counted 4,859 time points,
 load. About 115 time points fall in each 10 ns period, 41 % of them in the
 1.5 ns after the rising edge. The cost is therefore set by the PSP devices
 evaluated at each iteration and by the number of periods. The levers below
-were run, each on one bench at one corner.
+were run, each on one bench at one corner. The access and checkerboard runs
+use the extracted array with the schematic periphery, and the split and
+write margin runs are schematic.
 
 9.1 Changes kept
 ----------------
