@@ -138,14 +138,14 @@ xarray_wires bl0 bl1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 blb0 blb1 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 wl3 0 0 0 0 0 0 0 0 0 0 0 0 rwl rbl vdda 0 sram_array_wires
 
 * column wires of SAE, WEN, PRE_N and the gates of the other 14 columns;
-* SAE: 3.6 um of gate a column (sense amplifier 2.4 um, output latch 1.2 um),
-* 125 fF scaled from 5.8 um; WEN: 4.2 um a column (two 1.5 um write devices,
-* 1.2 um of sense amplifier isolation), 105 fF scaled from 3.8 um
+* SAE: 4.95 um of gate a column (sense amplifier 3.75 um, output latch 1.2 um),
+* 125 fF scaled from 5.8 um; WEN: 5.4 um a column (two 1.5 um write devices,
+* 2.4 um of sense amplifier isolation), 105 fF scaled from 3.8 um
 xc_sae    sae   0 cparasitic c=10f
 xc_wen    wen   0 cparasitic c=10f
 xc_pre    pre_n 0 cparasitic c=10f
-xc_saecol sae   0 cparasitic c=78f
-xc_wencol wen   0 cparasitic c=116f
+xc_saecol sae   0 cparasitic c=107f
+xc_wencol wen   0 cparasitic c=149f
 xc_precol pre_n 0 cparasitic c=25f
 
 * ==============================================================================
@@ -212,8 +212,9 @@ xc_precol pre_n 0 cparasitic c=25f
 * Measurement
 * ==============================================================================
 .control
-save xtiming.xlogic.wlen xtiming.xlogic.done_n clock vddp clkp wl3 wl0 rwl xtiming.clk_d xtiming.done wlen_n pre_n rbl sae bl0 blb0 bl1 blb1 sn0 snb0 sn1 snb1
+save xtiming.xlogic.wlen xtiming.xlogic.done_n clock vddp clkp wl3 wl0 rwl xtiming.clk_d xtiming.done wlen_n pre_n rbl sae bl0 blb0 bl1 blb1 sn0 snb0 sn1 snb1 xdl0.snb_low xdl1.sn_low
 save @n.xcell0_3.xm5.nsg13_lv_nmos[ids] @n.xcell1_3.xm6.nsg13_lv_nmos[ids]
+save xcell0_3.q xcell0_3.qb xcell1_3.q xcell1_3.qb xcell2_3.q xcell2_3.qb xcell3_3.q xcell3_3.qb xcell4_3.q xcell4_3.qb xcell5_3.q xcell5_3.qb xcell6_3.q xcell6_3.qb xcell7_3.q xcell7_3.qb xcell8_3.q xcell8_3.qb xcell9_3.q xcell9_3.qb xcell10_3.q xcell10_3.qb xcell11_3.q xcell11_3.qb xcell12_3.q xcell12_3.qb xcell13_3.q xcell13_3.qb xcell14_3.q xcell14_3.qb xcell15_3.q xcell15_3.qb
 save @n.xreplica.xr0.xm5.nsg13_lv_nmos[ids] @n.xreplica.xr1.xm5.nsg13_lv_nmos[ids]
 * Steps up to 100 ps in the quiet phases, against 10 ps from the output step alone
 tran 10p 3n 0 100p
@@ -260,6 +261,66 @@ let sense_errors = (decide0 lt half) or (decide1 lt half)
 echo "split_mv = $&split_mv"
 echo "sense_errors = $&sense_errors"
 echo "current_ratio = $&ratio"
+
+* split at the amplifier's inputs, behind the isolation devices
+let input0 = v(snb0) - v(sn0)
+let input1 = v(sn1) - v(snb1)
+meas tran split_input0 find input0 at=t_sae
+meas tran split_input1 find input1 at=t_sae
+let split_input_mv = 1000 * split_input0
+if split_input1 lt split_input0
+  let split_input_mv = 1000 * split_input1
+end
+echo "split_input_mv = $&split_input_mv"
+
+* high bitline of each read, from the word line to the end of the run
+meas tran high0 min v(blb0) from=t_rwl to=3n
+meas tran high1 min v(bl1) from=t_rwl to=3n
+let high_bitline_mv = 1000 * high0
+if high1 lt high0
+  let high_bitline_mv = 1000 * high1
+end
+echo "high_bitline_mv = $&high_bitline_mv"
+
+* winning sense node while the amplifier resolves, against the switching
+* level of the output latch's input inverter (sn_low and snb_low)
+meas tran winner0 min v(snb0) from=t_sae to=t_decide
+meas tran winner1 min v(sn1) from=t_sae to=t_decide
+let winner_mv = 1000 * winner0
+if winner1 lt winner0
+  let winner_mv = 1000 * winner1
+end
+echo "winner_min_mv = $&winner_mv"
+meas tran loser_out0 max v(xdl0.snb_low) from=t_sae to=t_decide
+meas tran loser_out1 max v(xdl1.sn_low) from=t_sae to=t_decide
+let latch_input_mv = 1000 * loser_out0
+if loser_out1 gt loser_out0
+  let latch_input_mv = 1000 * loser_out1
+end
+echo "latch_glitch_mv = $&latch_input_mv"
+
+* storage nodes of the read row at the end of the run against the data of
+* the .ic lines; a word line still up at the end counts as 16 flips, since
+* the read is then not over
+let last = length(time) - 1
+let flipped = 16 * (v(wl3)[last] gt half)
+let flipped = flipped + (v(xcell0_3.q)[last] gt v(xcell0_3.qb)[last])
+let flipped = flipped + (v(xcell1_3.q)[last] lt v(xcell1_3.qb)[last])
+let flipped = flipped + (v(xcell2_3.q)[last] gt v(xcell2_3.qb)[last])
+let flipped = flipped + (v(xcell3_3.q)[last] lt v(xcell3_3.qb)[last])
+let flipped = flipped + (v(xcell4_3.q)[last] gt v(xcell4_3.qb)[last])
+let flipped = flipped + (v(xcell5_3.q)[last] lt v(xcell5_3.qb)[last])
+let flipped = flipped + (v(xcell6_3.q)[last] gt v(xcell6_3.qb)[last])
+let flipped = flipped + (v(xcell7_3.q)[last] lt v(xcell7_3.qb)[last])
+let flipped = flipped + (v(xcell8_3.q)[last] gt v(xcell8_3.qb)[last])
+let flipped = flipped + (v(xcell9_3.q)[last] lt v(xcell9_3.qb)[last])
+let flipped = flipped + (v(xcell10_3.q)[last] gt v(xcell10_3.qb)[last])
+let flipped = flipped + (v(xcell11_3.q)[last] lt v(xcell11_3.qb)[last])
+let flipped = flipped + (v(xcell12_3.q)[last] gt v(xcell12_3.qb)[last])
+let flipped = flipped + (v(xcell13_3.q)[last] lt v(xcell13_3.qb)[last])
+let flipped = flipped + (v(xcell14_3.q)[last] gt v(xcell14_3.qb)[last])
+let flipped = flipped + (v(xcell15_3.q)[last] lt v(xcell15_3.qb)[last])
+echo "read_flips = $&flipped"
 
 * analysis time for the CPU table
 rusage
