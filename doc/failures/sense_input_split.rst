@@ -1,6 +1,6 @@
-=============================================
+===============================================
 Half of the bitline split lost before the latch
-=============================================
+===============================================
 
 The split bench, printing the split at SN and SNB beside the split at the
 bitlines, read a worst input split of 83.7 mV at sf against 162.4 mV at the

@@ -1,0 +1,319 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# datasheet_tables.py  Figure tables of the datasheet and README from runs
+# ==============================================================================
+"""Two steps.
+
+record: reads one sign-off run (build/signoff/NAME with spec/values.csv and
+report.json) and writes doc/runs/NAME.csv, the worst figure of every row at
+every corner, with its unit, netlist and status.
+
+write: types the figure tables of doc/datasheet.rst and README.md from the
+committed records and the configuration, between their start and end
+markers. With --check it changes nothing and fails where a document differs.
+"""
+
+import argparse
+import csv
+import json
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+CORNERS = ["typ", "slow", "fast", "sf", "fs"]
+
+# ------------------------------------------------------------------------------
+# Row labels and figure formats
+# ------------------------------------------------------------------------------
+# label, decimals; a row missing here stops the write, so that every new row
+# gets a label on purpose
+LABELS = {
+    "function_typ":        ("Checkerboard at typical, wrong bits", 0),
+    "function":            ("Checkerboard at every corner, wrong bits", 0),
+    "read_access":         ("Read access, CLK to Q (ns)", 2),
+    "bitline_split":       ("Bitline split at SAE (mV)", 1),
+    "sense_errors":        ("Sense errors", 0),
+    "read_snm":            ("Read SNM at 1.08 V (mV)", 1),
+    "wakeup":              ("Wake-up to first correct data (ns)", 1),
+    "pd_leakage":          ("Power-down leakage, 1.32 V, 85 C (nA)", 1),
+    "power":               ("Power at 100 MHz, every Q and D toggling (uW)", 1),
+    "model_error":         ("Model access error (%)", 2),
+    "retention_0v8":       ("Retention at 0.8 V, wrong bits", 0),
+    "logic_bench":         ("Logic bench, failed checks", 0),
+    "logic_reset":         ("Reset test, unknown outputs", 0),
+    "flow_violations":     ("Flow violations", 0),
+    "slack_slow":          ("Worst slack at slow, 5 % derate (ns)", 3),
+    "slack_fast":          ("Worst slack at fast, 5 % derate (ns)", 3),
+    "model_access_typ":    ("Model read access at typical (ns)", 3),
+    "flow_uncovered_cells": ("Routed cells no bench simulates", 0),
+    "function_inverse":    ("Inverse over the checkerboard, wrong bits", 0),
+    "bitline_droop":       ("Bitline droop before the word line (mV)", 1),
+    "vddp_drop":           ("VDDP drop in a read or restore (%)", 2),
+    "q_hold":              ("Q bits moved by a write of the inverse", 0),
+    "back_to_back_writes": ("Back-to-back writes read back, wrong bits", 0),
+    "write_failures":      ("Failed writes under mismatch", 0),
+    "written_node":        ("Written node at word-line fall (% VDDA)", 1),
+    "wake_vddp":           ("VDDP at the wake request (mV)", 1),
+    "wake_reset_errors":   ("Wake by RST_N, wrong bits", 0),
+    "pd_entry_errors":     ("Entry and wake, storage nodes changed", 0),
+    "leakage_clock":       ("Sleep current, CLK running less low (nA)", 2),
+    "reset_asleep":        ("RST_N asleep with PD high, to SLEEP (ns)", 2),
+    "sense_offset":        ("Sense amplifier offset, worst sample (mV)", 1),
+    "sense_offset_sigma":  ("Sense amplifier offset, sigma (mV)", 1),
+    "split_inputs":        ("Split at SN and SNB at SAE (mV)", 1),
+    "sense_winner":        ("Winning sense node, lowest level (mV)", 1),
+    "read_flips":          ("Read row cells flipped by a read", 0),
+}
+
+# the logic rows run once and stand in a table of their own
+LOGIC_ROWS = ["logic_bench", "logic_reset", "flow_violations", "slack_slow", "slack_fast"]
+
+
+# ------------------------------------------------------------------------------
+# Configuration
+# ------------------------------------------------------------------------------
+def load_rows(config):
+    """Rows of a configuration and its includes, in file order, as dicts."""
+    config = Path(config)
+    root = config.parent.parent
+    data = tomllib.loads(config.read_text())
+    rows = []
+    include = data.get("include")
+    if include:
+        for row in load_rows(root / include):
+            row["locked"] = True
+            rows.append(row)
+    for spec in data.get("spec", []):
+        row = dict(spec)
+        row.setdefault("locked", False)
+        rows.append(row)
+    return rows
+
+
+def limit_text(row):
+    unit = row.get("unit", "")
+    if "min" in row:
+        return f"at least {row['min']:g}"
+    if "max" in row:
+        if row["max"] == 0 and not unit:
+            return "0"
+        return f"at most {row['max']:g}"
+    raise ValueError(f"row {row['name']}: no min or max")
+
+
+# ------------------------------------------------------------------------------
+# Record of a run
+# ------------------------------------------------------------------------------
+def corner_of(where):
+    """Corner of a values.csv 'where' field: 'sf sample 3', 'typ, sigma of 100 samples', 'typ'."""
+    word = re.split(r"[ ,]", where.strip(), maxsplit=1)[0]
+    if word not in CORNERS:
+        raise ValueError(f"unknown corner in {where!r}")
+    return word
+
+
+def worst_by_corner(values, rows):
+    """{(row, corner): (value, unit, netlist)}, the worst sample by the row's limit."""
+    direction = {row["name"]: ("min" if "min" in row else "max") for row in rows}
+    worst = {}
+    for entry in values:
+        name = entry["row"]
+        if name not in direction:
+            raise ValueError(f"row {name} of the run is not in the configuration")
+        value = float(entry["value"])
+        key = (name, corner_of(entry["where"]))
+        if key in worst:
+            held = worst[key][0]
+            if direction[name] == "min" and value >= held:
+                continue
+            if direction[name] == "max" and value <= held:
+                continue
+        worst[key] = (value, entry["unit"], entry["netlist"])
+    return worst
+
+
+def statuses(report):
+    """{row: status} from the spec check of a report.json."""
+    items = report.get("checks", {}).get("spec", {}).get("items")
+    if not items:
+        raise ValueError("report.json has no spec items")
+    return {item["name"]: item["status"] for item in items}
+
+
+def record(run, config, out, source):
+    run = Path(run)
+    rows = load_rows(config)
+    with open(run / "spec" / "values.csv", newline="") as handle:
+        values = list(csv.DictReader(handle))
+    if not values:
+        raise ValueError(f"{run}: spec/values.csv holds no figure")
+    report = json.loads((run / "report.json").read_text())
+    status = statuses(report)
+    worst = worst_by_corner(values, rows)
+    lines = [f"# generated by tools/datasheet_tables.py record from {source}, do not edit",
+             f"# verdict {report.get('verdict')}, signoff {report.get('version')}"]
+    body = ["row,corner,value,unit,netlist,status"]
+    for (name, corner), (value, unit, netlist) in sorted(
+            worst.items(), key=lambda item: (item[0][0], CORNERS.index(item[0][1]))):
+        body.append(f"{name},{corner},{value:.6g},{unit},{netlist},{status.get(name, 'unknown')}")
+    Path(out).write_text("\n".join(lines + body) + "\n")
+
+
+def read_record(path):
+    lines = [line for line in Path(path).read_text().splitlines() if not line.startswith("#")]
+    table = {}
+    for entry in csv.DictReader(lines):
+        table[(entry["row"], entry["corner"])] = entry
+    if not table:
+        raise ValueError(f"{path}: no figures")
+    return table
+
+
+# ------------------------------------------------------------------------------
+# Tables
+# ------------------------------------------------------------------------------
+def label(name):
+    if name not in LABELS:
+        raise KeyError(f"row {name} has no label in tools/datasheet_tables.py")
+    return LABELS[name]
+
+
+def figure(record_table, name, corner):
+    entry = record_table.get((name, corner))
+    if entry is None:
+        return ""
+    decimals = label(name)[1]
+    return f"{float(entry['value']):.{decimals}f}"
+
+
+def status_text(record_table, row):
+    found = {entry["status"] for (name, _), entry in record_table.items() if name == row["name"]}
+    if not found:
+        return "not run"
+    if found == {"pass"}:
+        text = "met"
+    elif "fail" in found:
+        text = "missed"
+    else:
+        text = ", ".join(sorted(found))
+    return f"stretch, {text}" if row.get("stretch") else text
+
+
+def source_text(record_table, name):
+    found = sorted({entry["netlist"] for (row, _), entry in record_table.items() if row == name})
+    return ", ".join(found)
+
+
+def rst_table(header, lines):
+    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *lines)]
+    rule = " ".join("=" * width for width in widths)
+    def line(cells):
+        return " ".join(str(cell).ljust(width) for cell, width in zip(cells, widths)).rstrip()
+    return [rule, line(header), rule] + [line(cells) for cells in lines] + [rule]
+
+
+def md_table(header, lines):
+    out = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    out += ["| " + " | ".join(str(cell) for cell in cells) + " |" for cells in lines]
+    return out
+
+
+def corner_lines(record_table, rows, with_status):
+    lines = []
+    for row in rows:
+        cells = [label(row["name"])[0], limit_text(row), source_text(record_table, row["name"])]
+        cells += [figure(record_table, row["name"], corner) for corner in CORNERS]
+        if with_status:
+            cells.append(status_text(record_table, row))
+        lines.append(cells)
+    return lines
+
+
+def tables(config, record_path):
+    rows = load_rows(config)
+    record_table = read_record(record_path)
+    spec = [row for row in rows if row["locked"] and row["name"] not in LOGIC_ROWS]
+    logic = [row for row in rows if row["name"] in LOGIC_ROWS]
+    project = [row for row in rows if not row["locked"] and row["name"] not in LOGIC_ROWS]
+    corner_header = ["Row", "Limit", "Source"] + CORNERS
+    made = {}
+    made["spec_rows"] = rst_table(corner_header + ["Status"], corner_lines(record_table, spec, True))
+    made["project_rows"] = rst_table(corner_header + ["Status"], corner_lines(record_table, project, True))
+    logic_lines = []
+    for row in logic:
+        value = next((figure(record_table, row["name"], corner) for corner in CORNERS
+                      if (row["name"], corner) in record_table), "")
+        logic_lines.append([label(row["name"])[0], limit_text(row), value, status_text(record_table, row)])
+    made["logic_rows"] = rst_table(["Row", "Limit", "Figure", "Status"], logic_lines)
+    made["readme_rows"] = md_table(corner_header + ["Status"], corner_lines(record_table, spec + logic, True))
+    return made
+
+
+# ------------------------------------------------------------------------------
+# Documents
+# ------------------------------------------------------------------------------
+MARKERS = {
+    ".rst": (".. table-start: {}", ".. table-end: {}"),
+    ".md": ("<!-- table-start: {} -->", "<!-- table-end: {} -->"),
+}
+
+
+def fill(text, suffix, made):
+    """The document with every marked table replaced; each marker pair must name a made table."""
+    start_form, end_form = MARKERS[suffix]
+    pattern = re.compile(re.escape(start_form.format("@")).replace("@", r"(\w+)"))
+    names = pattern.findall(text)
+    if not names:
+        raise ValueError("no table markers")
+    for name in names:
+        if name not in made:
+            raise KeyError(f"no table named {name}")
+        start, end = start_form.format(name), end_form.format(name)
+        head, rest = text.split(start + "\n", 1)
+        if end not in rest:
+            raise ValueError(f"table {name} has no end marker")
+        _, tail = rest.split(end, 1)
+        text = head + start + "\n\n" + "\n".join(made[name]) + "\n\n" + end + tail
+    return text
+
+
+def write(config, record_path, documents, check):
+    made = tables(config, record_path)
+    differ = []
+    for document in documents:
+        path = Path(document)
+        old = path.read_text()
+        new = fill(old, path.suffix, made)
+        if new != old:
+            differ.append(str(path))
+            if not check:
+                path.write_text(new)
+    return differ
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    sub = parser.add_subparsers(dest="step", required=True)
+    rec = sub.add_parser("record")
+    rec.add_argument("--run", required=True)
+    rec.add_argument("--config", required=True)
+    rec.add_argument("--out", required=True)
+    rec.add_argument("--source", required=True, help="the run, as the record's header names it")
+    wri = sub.add_parser("write")
+    wri.add_argument("--config", required=True)
+    wri.add_argument("--record", required=True)
+    wri.add_argument("--check", action="store_true")
+    wri.add_argument("documents", nargs="+")
+    args = parser.parse_args(argv)
+    if args.step == "record":
+        record(args.run, args.config, args.out, args.source)
+        return 0
+    differ = write(args.config, args.record, args.documents, args.check)
+    for path in differ:
+        print(f"{path}: tables differ from the record" if args.check else f"{path}: tables written")
+    return 1 if (args.check and differ) else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
