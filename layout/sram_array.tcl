@@ -19,6 +19,11 @@ set strap_left   1.20
 set strap_middle 1.20
 set strap_right  1.50
 
+# Metal2 tracks of a data cell: BL, the VSS shield, BLB
+set bl_x     0.75
+set shield_x 1.25
+set blb_x    1.75
+
 # poly word lines and the strap via stack, in cell coordinates
 set wl_low  {0.24 0.37}
 set wl_high {2.81 2.94}
@@ -88,7 +93,7 @@ proc set_cell {row column} {
 # kind: data, active (replica on RWL), cut (replica, unpowered), dummy
 
 proc bitcell {kind} {
-    global width height wl_low wl_high
+    global width height wl_low wl_high bl_x shield_x blb_x
     set w $width
 
     # wells and ties, the ptap implant sized for the pSD area rule
@@ -158,20 +163,29 @@ proc bitcell {kind} {
         r metal1 0 0.53 0.62 0.78
     }
 
-    # bitline contacts and vias
+    # bitline contacts and vias; the data cell takes BLB past the shield track
     r metal1 0.59 -0.16 0.91 0.16
-    if {$kind eq "active"} {
-        r metal1 0.59 3.02 $w 3.34
-    } else {
-        r metal1 0.59 3.02 1.40 3.34
-    }
     r via1 0.65 -0.10 0.85 0.10
-    if {$kind ne "active"} {
-        r via1 1.15 3.08 1.35 3.28
+    switch $kind {
+        data {
+            r metal1 0.59 3.02 [expr {$blb_x + 0.15}] 3.34
+            r via1 [expr {$blb_x - 0.10}] 3.08 [expr {$blb_x + 0.10}] 3.28
+        }
+        active {
+            r metal1 0.59 3.02 $w 3.34
+        }
+        default {
+            r metal1 0.59 3.02 1.40 3.34
+            r via1 1.15 3.08 1.35 3.28
+        }
     }
+
+    # bitlines with the VSS shield between them; the shield reaches VSS at
+    # the top bus, since the q node holds its Metal1 track inside the cell
     if {$kind eq "data"} {
-        r metal2 0.65 -0.15 0.85 [expr {$height + 0.15}]
-        r metal2 1.15 -0.15 1.35 [expr {$height + 0.15}]
+        foreach x [list $bl_x $shield_x $blb_x] {
+            r metal2 [expr {$x - 0.10}] -0.15 [expr {$x + 0.10}] [expr {$height + 0.15}]
+        }
     }
 }
 
@@ -270,21 +284,31 @@ foreach row {0 1} {
 }
 r metal2 [expr {$rwl_x - 0.10}] $pin_low [expr {$rwl_x + 0.10}] [expr {$height + 1.74}]
 
-# replica bitline over rows 0 and 1, ending at the contact shared with row 2
+# replica bitline over rows 0 to 6, ending at the contact shared with rows 5
+# and 6, beside a VSS line on the BLB track as in the data columns
 set bl [expr {$replica_x + 0.75}]
 set blb [expr {$replica_x + 1.25}]
-r metal2 [expr {$bl - 0.10}] $pin_low [expr {$bl + 0.10}] [expr {2 * $height + 0.15}]
+r metal2 [expr {$bl - 0.10}] $pin_low [expr {$bl + 0.10}] [expr {6 * $height + 0.15}]
 
 # cut part and dummy column: bitlines tied to the VSS bus at the top
 set dummy_bl  [expr {$dummy_x + $width - 0.75}]
 set dummy_blb [expr {$dummy_x + $width - 1.25}]
-r metal2 [expr {$bl - 0.10}] [expr {4 * $height - 0.15}] [expr {$bl + 0.10}] [lindex $bus_high 1]
-r metal2 [expr {$blb - 0.10}] [expr {3 * $height - 0.15}] [expr {$blb + 0.10}] [lindex $bus_high 1]
+r metal2 [expr {$bl - 0.10}] [expr {8 * $height - 0.15}] [expr {$bl + 0.10}] [lindex $bus_high 1]
+r metal2 [expr {$blb - 0.10}] -0.15 [expr {$blb + 0.10}] [lindex $bus_high 1]
 foreach x [list $dummy_bl $dummy_blb] {
     r metal2 [expr {$x - 0.10}] -0.15 [expr {$x + 0.10}] [lindex $bus_high 1]
 }
 foreach x [list $bl $blb $dummy_bl $dummy_blb] {
     set y [expr {([lindex $bus_high 0] + [lindex $bus_high 1]) / 2}]
+    r via1 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
+}
+
+# pair shields up to the VSS bus
+for {set column 0} {$column < $columns} {incr column} {
+    set left [column_x $column]
+    set x [expr {$column % 2 ? $left + $width - $shield_x : $left + $shield_x}]
+    set y [expr {([lindex $bus_high 0] + [lindex $bus_high 1]) / 2}]
+    r metal2 [expr {$x - 0.10}] $top [expr {$x + 0.10}] [lindex $bus_high 1]
     r via1 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
 }
 
@@ -327,11 +351,11 @@ proc pin {name layer x1 y1 x2 y2} {
 for {set column 0} {$column < $columns} {incr column} {
     set left [column_x $column]
     if {$column % 2} {
-        set x_bl [expr {$left + $width - 0.75}]
-        set x_blb [expr {$left + $width - 1.25}]
+        set x_bl [expr {$left + $width - $bl_x}]
+        set x_blb [expr {$left + $width - $blb_x}]
     } else {
-        set x_bl [expr {$left + 0.75}]
-        set x_blb [expr {$left + 1.25}]
+        set x_bl [expr {$left + $bl_x}]
+        set x_blb [expr {$left + $blb_x}]
     }
     pin BL$column metal2 [expr {$x_bl - 0.10}] $pin_low [expr {$x_bl + 0.10}] 0
     pin BLB$column metal2 [expr {$x_blb - 0.10}] $pin_low [expr {$x_blb + 0.10}] 0
