@@ -28,18 +28,33 @@ Column 17               2.60        Dummy column
 ======================  ==========  =============================================
 
 The bitlines run on Metal2 and end in pins on the bottom edge, which faces the
-column periphery. Each word line is a pair of poly gates, one for each access
-device, strapped to a Metal3 line at the three strap columns. The WL pins sit
-on the left edge, which faces the decoder. The replica word line RWL and the
-replica bitline RBL run on Metal2 to pins on the bottom edge.
+column periphery. Each column has three Metal2 tracks, listed below from the
+VSS edge of the cell. The VSS line between the two bitlines runs the height of
+the array and reaches the VSS bus at the top through one Via1, because the
+true storage node holds the Metal1 track under it inside the cell.
+
+=======  ==============  ==========================================
+Track    Centre (um)     Net
+=======  ==============  ==========================================
+1        0.75            BL, over the BL contact
+2        1.25            VSS shield
+3        1.75            BLB, reached from its contact in Metal1
+=======  ==============  ==========================================
+
+Each word line is a pair of poly gates, one for each access device, strapped
+to a Metal3 line at the three strap columns. The WL pins sit on the left edge,
+which faces the decoder. The replica word line RWL and the replica bitline RBL
+run on Metal2 to pins on the bottom edge.
 
 The replica column sits inside the pattern, so its devices see the same
 neighbours as the data cells. Rows 0 and 1 of it are active replica cells,
-with their true node on VSS and their second bitline contact on VDDA. Row 2
-shares its bitline contact with row 1 and adds one off access device to RBL.
-The other rows, and the whole dummy column, are drawn as the cell but with the
-pull-up sources on the true node, which is tied to VSS, and with the word
-lines and bitlines on VSS. They draw no current from VDDA.
+with their true node on VSS and their second bitline contact on VDDA. RBL
+runs on track 1 up to the contact that rows 5 and 6 share, so rows 2 to 6 add
+five off access devices and the same shielded wire as a data bitline, with a
+VSS line on track 2. That load sets the bitline swing at the replica trip
+(section 4). The other rows, and the whole dummy column, are drawn as the cell
+but with the pull-up sources on the true node, which is tied to VSS, and with
+the word lines and bitlines on VSS. They draw no current from VDDA.
 
 A substrate tie sits on every VSS rail and an n-well tie on every VDDA rail,
 in each row, so the farthest N+ area is 1.6 um from a substrate tie against
@@ -65,24 +80,49 @@ same GDS in make check.
 =======================
 
 Extraction is capacitance only. The wire capacitance of the main nets, from
-``signoff extract signoff/sram_array.toml sram_array``, is given below. Device
-junctions are in the transistor models and not in these figures.
+the extraction of run bl1_array_run (``signoff run signoff/sram_array.toml``),
+is given below. Device junctions are in the transistor models and not in
+these figures.
 
-================  ==========  ==========================================
+================  ==========  ===================================================
 Net               Total (fF)  Of which
-================  ==========  ==========================================
-BL0               12.8        8.1 to BLB0, 2.4 to VSS, 1.2 to word lines
-BLB0              13.5        8.1 to BL0, 0.6 to VSS
-WL3               16.2        6.1 to VSS
-RWL               4.7         2.3 to VSS
-RBL               1.1         0.5 to VSS
-================  ==========  ==========================================
+================  ==========  ===================================================
+BL0               12.75       10.18 to VSS, 1.24 to word lines, 0.17 to BLB0
+BLB0              14.88       8.29 to VSS, 2.88 to cell nodes, 1.46 to BLB1
+WL3               16.62       6.55 to VSS, 3.71 to other word lines
+RWL               4.69        2.35 to VSS
+RBL               4.79        4.02 to VSS
+================  ==========  ===================================================
 
-The two lines of a column run 0.3 um apart on Metal2 over the whole array, so
-more than half of a bitline's wire capacitance is to its partner. In a read
-the falling line pulls the precharged partner down through it, which reduces
-the split. The split bench carries these loads as the column slice of
-spice/array_slice.sp, with the pair capacitance between the two lines.
+Before the shield the two lines of a column ran 0.3 um apart with nothing
+between them. In the same extraction of the layout of commit f821f48, BL0 had 12.84 fF, of which 8.05 fF was to BLB0 and 2.39 fF
+to VSS, and BLB0 had 13.46 fF, of which 0.56 fF was to VSS. In a read or a
+write the falling line pulled the floating high line down through that
+coupling. The shield takes the field lines between the two bitlines to VSS,
+so that 8.05 fF became 0.17 fF and the total of each line moved by less
+than 1.5 fF. Twisting the pair would not have helped, because a twist exchanges
+the neighbours of a pair and leaves BL and BLB side by side over the whole
+column.
+
+Neighbouring columns still couple, since the BLB tracks of two columns that
+share a VDDA edge are 1.5 um apart (1.46 fF) and the BL tracks across a VSS
+edge 1.3 um apart (1.69 fF).
+
+The split bench and the write-margin bench carry these loads through the
+column slice of spice/array_slice.sp, typed out by spice/make_array.py
+--slice. Every coupling but the one inside the pair is taken to VSS there.
+The slice values are listed below.
+
+==========================  ==========
+Load                        Value (fF)
+==========================  ==========
+BL to VSS                   12.6
+BLB to VSS                  14.7
+BL to BLB                   0.17
+Word line to VSS            16.6
+RWL to VSS                  4.7
+RBL to VSS                  4.8
+==========================  ==========
 
 4 Bitline swing at the replica trip
 ===================================
@@ -95,17 +135,22 @@ the middle of the detector's trip over the corners (replica timing, section
 5.8 fF, the charge that its schematic draws over the fall to the trip at typ
 (4.8 fF) and 1 fF of wire.
 
-The figures of runs arr_swing_typ, arr_swing_slow and arr_swing_fast
-(``signoff sim signoff/sram_array.toml array_swing --corner CORNER``,
-extracted array) are listed below against the project row of 100 to 300 mV.
+The figures of run bl1_array_run (extracted array) are listed below against
+the project row of 100 to 300 mV.
 
 =======  ===========  ==========================
 Corner   Swing (mV)   Trip after word line (ps)
 =======  ===========  ==========================
-typ      136.8        43.2
-slow     128.6        66.2
-fast     140.9        30.8
+typ      145.6        57.8
+slow     133.2        90.0
+fast     155.0        40.7
 =======  ===========  ==========================
 
-Without the detector's load the swing is only 13 to 23 mV, so RBL is set
-mostly by the detector's input and not by the cut replica column.
+With the shield and the old replica bitline over rows 0 to 2, the swing at
+slow fell from 128.6 to 88.3 mV (run bl1_swing_mid_slow), because the
+falling line no longer had a floating partner in series with its pair
+capacitance. A VSS line beside RBL gave 96.3 mV (run bl1_swing_rbl1_slow),
+RBL over rows 0 to 4 gave 115.2 mV (run bl1_swing_rbl2_slow), and RBL over
+rows 0 to 6 gives the figures above. The trip comes 24 ps later at slow than
+before the shield, and the split at SAE grows, since the high bitline no
+longer follows the low one.
