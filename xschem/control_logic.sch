@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {skewed, the fall of done_n fires SAE} 40 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNS1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {skewed, the fall of done_n fires SAE and raises WLEN_N} 40 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNS1 l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=DONE}
 C {lab_pin.sym} 20 -30 0 1 {name=l2 lab=done_n}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=VSS}
@@ -71,18 +71,18 @@ C {lab_pin.sym} 1620 270 0 1 {name=l42 lab=wlen}
 C {lab_pin.sym} 1620 330 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 1620 300 0 1 {name=l44 lab=VSS}
 T {WLEN rise into 12 um of gate, starts the word line with margin} 2040 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 300 0 0 {name=MPW4 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 300 0 0 {name=MPW4 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1980 300 0 0 {name=l45 lab=wlx}
 C {lab_pin.sym} 2020 270 0 1 {name=l46 lab=VDDP}
 C {lab_pin.sym} 2020 330 0 1 {name=l47 lab=wlen}
 C {lab_pin.sym} 2020 300 0 1 {name=l48 lab=VDDP}
-T {17 row_nor inputs and 40 um of wire, about 47 fF; the word line only starts later} 40 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MNW5 l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NAND2 with MNW6 into 17 row_nor inputs and 40 um of wire, about 47 fF} 40 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MNW5 l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 600 0 0 {name=l49 lab=wlen}
 C {lab_pin.sym} 20 570 0 1 {name=l50 lab=WLEN_N}
-C {lab_pin.sym} 20 630 0 1 {name=l51 lab=VSS}
+C {lab_pin.sym} 20 630 0 1 {name=l51 lab=wk}
 C {lab_pin.sym} 20 600 0 1 {name=l52 lab=VSS}
-T {ends the read word line on DONE} 440 530 0 0 0.2 0.2 {}
+T {holds WLEN_N once wlen has fallen} 440 530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=MPW5 l=0.13u w=7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 600 0 0 {name=l53 lab=wlen}
 C {lab_pin.sym} 420 570 0 1 {name=l54 lab=VDDP}
@@ -208,6 +208,18 @@ C {lab_pin.sym} 1180 1500 0 0 {name=l133 lab=pre}
 C {lab_pin.sym} 1220 1470 0 1 {name=l134 lab=VDDP}
 C {lab_pin.sym} 1220 1530 0 1 {name=l135 lab=PRE_N}
 C {lab_pin.sym} 1220 1500 0 1 {name=l136 lab=VDDP}
+T {foot of WLEN_N, opens on DONE with MPW6} 40 1730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=MNW6 l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 1800 0 0 {name=l137 lab=done_n}
+C {lab_pin.sym} 20 1770 0 1 {name=l138 lab=wk}
+C {lab_pin.sym} 20 1830 0 1 {name=l139 lab=VSS}
+C {lab_pin.sym} 20 1800 0 1 {name=l140 lab=VSS}
+T {DONE raises WLEN_N two stages early} 440 1730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1800 0 0 {name=MPW6 l=0.13u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 1800 0 0 {name=l141 lab=done_n}
+C {lab_pin.sym} 420 1770 0 1 {name=l142 lab=VDDP}
+C {lab_pin.sym} 420 1830 0 1 {name=l143 lab=WLEN_N}
+C {lab_pin.sym} 420 1800 0 1 {name=l144 lab=VDDP}
 C {ipin.sym} -300 0 0 0 {name=p1 lab=CLKP}
 C {ipin.sym} -300 40 0 0 {name=p2 lab=CLK_D}
 C {ipin.sym} -300 80 0 0 {name=p3 lab=CE_Q}
