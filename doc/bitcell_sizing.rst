@@ -125,3 +125,42 @@ all, and its SAE to Q at slow is 439 ps for a rising Q and 515 ps for a
 falling Q, against 572 and 561 ps for the latch of NAND gates (a scratch deck
 of the latch and one sense amplifier in build/dl7_scratch of a separate
 checkout, since removed, schematic, not a project bench).
+
+5 Write on the drawn column
+===========================
+
+benches/write_margin.sp writes a 1 into a cell holding 0 and then writes the
+0 back, through the precharge, write driver, sense amplifier and word-line
+driver of one column. The column is the drawn one: 16 cells on the bitlines,
+the wire loads of column 0 and word line 0 from the slice (array layout,
+section 3), and the other 15 cells of the row on precharged bitlines. The 15
+unselected cells of the column hold q low, so that their access devices leak
+the line that floats high in the write of a 1, and a write that upsets one of
+them counts as a failed write. The lowest level of the floating high side is
+printed with the written node as the word line falls.
+
+The figures of run bl4_wm (30 samples at each corner, schematic leaves with
+the extracted wire loads) are listed below.
+
+=======  ========  =================  =====================  ===============
+Corner   Failures  Written node (%)   High side lowest (mV)  Write time (ps)
+=======  ========  =================  =====================  ===============
+typ      0         97.39              1057                   110
+slow     0         97.52              954                    195
+fast     0         97.30              1141                   69
+sf       0         97.57              966                    148
+fs       0         97.31              939                    136
+=======  ========  =================  =====================  ===============
+
+Before the pair was shielded, the high side fell to 0.52 V at fs through the
+8.1 fF between the lines, and the written node to 94.4 %. It now stays above
+86 % of VDDA at every corner, so the write driver needs no keeper on the high
+side.
+
+The bench runs trapezoidal integration at reltol 2e-4 with steps up to 50 ps.
+Against gear at reltol 1e-4 with 5 ps steps over the same 30 samples (run
+bl4_wm_gear) the written node moved from 97.256 to 97.298 % at fast and from
+97.292 to 97.310 % at fs, the high side by 1.2 mV at most and the write time
+by 1.4 % at most. A corner of 30 samples takes about 33 CPU s of analysis and
+49 s in all, against 151 to 159 s of analysis with gear.
+

@@ -189,3 +189,38 @@ is below the limit. The same crossing gave 103.7 mV with the pull-down of
 0.4 um (run cross_snm30). At the five signed-off corners the row is met, with
 106.0 mV worst at fs. This crossing therefore stands open on the pending list.
 The other benches of the crossings were not run again on the changed design.
+
+5.1 Levers
+----------
+
+Each lever below was run at ff_hot_low over the same 30 samples (``signoff
+sim benches/crossings.toml snm --corner ff_hot_low --samples 30``, schematic
+bitcell), with the replica and dummy cells changed alike. The leakage column
+is pd_leakage from the leakage bench at fast, 85 C on the extracted array
+with the lever drawn, against 378.77 nA (array 256.56 nA) for the cell as it
+is (run bl5_leak_fast). The limit is 384 nA.
+
+==========================  ===============  ==========================  ====================
+Lever                       Worst SNM (mV)   pd_leakage, array (nA)      Runs
+==========================  ===============  ==========================  ====================
+None                        92.91            378.77, 256.56              bl2_snm_base,
+                                                                         bl5_leak_fast
+Access L 0.15 um            100.25           395.41, 273.19              bl2_snm_acc15,
+                                                                         bl2_leak_acc15
+Access L 0.16 um            103.50           not run                     bl2_snm_acc16
+Access L 0.17 um            106.76           not run                     bl2_snm_acc17
+Access L 0.18 um            110.07           not run                     bl2_snm_acc18
+Pull-up L 0.40 um           100.63           388.00, 265.78              bl2_snm_pu40,
+                                                                         bl2_leak_pu40
+Access 0.15, pull-up 0.40   107.87           not run                     bl2_snm_acc15_pu40
+==========================  ===============  ==========================  ====================
+
+Every lever that reaches 100 mV costs more than the 5 nA left under the
+leakage row. A longer access device is the dearer one, because the NMOS
+off-current of this kit rises with channel length, and in sleep the cells
+that store a 1 leak through the access device into a bitline near VSS. A
+single cell at ff, 1.32 V, 85 C with its bitlines at VSS drew 1.34, 1.53 and
+1.83 nA with access lengths of 0.13, 0.15 and 0.17 um (a scratch operating
+point, not a project bench). The crossing therefore stays open with the cell
+as it is.
+
