@@ -21,8 +21,8 @@ set strap_right  1.50
 
 # Metal2 tracks of a data cell: BL, the VSS shield, BLB
 set bl_x     0.75
-set shield_x 1.25
-set blb_x    1.75
+set shield_x 1.35
+set blb_x    2.00
 
 # poly word lines and the strap via stack, in cell coordinates
 set wl_low  {0.24 0.37}
