@@ -139,22 +139,22 @@ the line that floats high in the write of a 1, and a write that upsets one of
 them counts as a failed write. The lowest level of the floating high side is
 printed with the written node as the word line falls.
 
-The figures of run bl4_wm (30 samples at each corner, schematic leaves with
+The figures of run bl8_wm (30 samples at each corner, schematic leaves with
 the extracted wire loads) are listed below.
 
 =======  ========  =================  =====================  ===============
 Corner   Failures  Written node (%)   High side lowest (mV)  Write time (ps)
 =======  ========  =================  =====================  ===============
-typ      0         97.39              1057                   110
-slow     0         97.52              954                    195
-fast     0         97.30              1141                   69
-sf       0         97.57              966                    148
-fs       0         97.31              939                    136
+typ      0         97.39              1044                   111
+slow     0         97.52              944                    196
+fast     0         97.32              1127                   69
+sf       0         97.58              956                    149
+fs       0         97.31              928                    136
 =======  ========  =================  =====================  ===============
 
 Before the pair was shielded, the high side fell to 0.52 V at fs through the
 8.1 fF between the lines, and the written node to 94.4 %. It now stays above
-86 % of VDDA at every corner, so the write driver needs no keeper on the high
+85 % of VDDA at every corner, so the write driver needs no keeper on the high
 side. With the 15 unselected cells holding q high instead, the lowest high
 side moved by 0.3 mV at fs and the written node not at all at fs and fast
 (run bl4_wm_q1), since their access devices leak far too little in 1.5 ns to
