@@ -95,8 +95,8 @@ rwlin wl_src  wl_in 200
 .ic v(xrow15.q)=0 v(xrow15.qb)={vdda}
 
 .control
-* settings checked against gear at reltol 1e-4 with 5 ps steps at fast and
-* fs, 30 samples (bitcell and column sizing, section 5)
+* settings checked against gear at reltol 1e-4 with 5 ps steps at fs,
+* 30 samples (bitcell and column sizing, section 5)
 option method=trap reltol=2e-4
 save v(wl) v(bl) v(blb) v(xcell.q) v(xcell.qb) v(vdda) v(xcell1.q) v(xcell15.q)
 tran 5p 11n 0 50p uic

@@ -161,9 +161,10 @@ side moved by 0.3 mV at fs and the written node not at all at fs and fast
 matter.
 
 The bench runs trapezoidal integration at reltol 2e-4 with steps up to 50 ps.
-Against gear at reltol 1e-4 with 5 ps steps over the same 30 samples (run
-bl4_wm_gear) the written node moved from 97.256 to 97.298 % at fast and from
-97.292 to 97.310 % at fs, the high side by 1.2 mV at most and the write time
-by 1.4 % at most. A corner of 30 samples takes about 33 CPU s of analysis and
-49 s in all, against 151 to 159 s of analysis with gear.
-
+Against gear at reltol 1e-4 with 5 ps steps over the same 30 samples at fs,
+the corner of the lowest written node (run bl8_wm_gear), the written node
+moved from 97.295 to 97.313 %, the high side by 0.3 mV and the longest write
+time from 138.8 to 135.7 ps. The same check at fast and fs on the loads of
+the first shield gave 0.04 % at most (run bl4_wm_gear). A corner of 30
+samples takes 31 to 35 CPU s of analysis and 46 to 51 s in all (run bl8_wm),
+against 157 s of analysis with gear.
