@@ -157,7 +157,8 @@ Before the pair was shielded, the high side fell to 0.52 V at fs through the
 85 % of VDDA at every corner, so the write driver needs no keeper on the high
 side. With the 15 unselected cells holding q high instead, the lowest high
 side moved by 0.3 mV at fs and the written node not at all at fs and fast
-(run bl4_wm_q1), since their access devices leak far too little in 1.5 ns to
+(run bl4_wm_q1, on the loads of the first shield), since their access devices
+leak far too little in 1.5 ns to
 matter.
 
 The bench runs trapezoidal integration at reltol 2e-4 with steps up to 50 ps.
