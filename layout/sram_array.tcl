@@ -19,7 +19,9 @@ set strap_left   1.20
 set strap_middle 1.20
 set strap_right  1.50
 
-# Metal2 tracks of a data cell: BL, the VSS shield, BLB
+# Metal2 tracks of a data cell: BL, the VSS shield, BLB. The shield keeps
+# 0.4 um or more from each line, well over minimum space, because the
+# restore after a write draws every fF of bitline to VSS from VDDP.
 set bl_x     0.75
 set shield_x 1.35
 set blb_x    2.00
@@ -285,7 +287,8 @@ foreach row {0 1} {
 r metal2 [expr {$rwl_x - 0.10}] $pin_low [expr {$rwl_x + 0.10}] [expr {$height + 1.74}]
 
 # replica bitline over rows 0 to 6, ending at the contact shared with rows 5
-# and 6, beside a VSS line on the BLB track as in the data columns
+# and 6; the VSS line on the BLB track beside it loads RBL as the shield
+# loads a data bitline
 set bl [expr {$replica_x + 0.75}]
 set blb [expr {$replica_x + 1.25}]
 r metal2 [expr {$bl - 0.10}] $pin_low [expr {$bl + 0.10}] [expr {6 * $height + 0.15}]

@@ -14,6 +14,7 @@ the detector as early as before.
 
 Fix: RBL now runs over rows 0 to 6 beside a VSS line, as a data bitline does,
 so five more off access devices and 3.7 fF more wire slow the replica by the
-same kind of load. The swing is 133.2 mV at slow (run bl1_array_run), and the
-split at SAE is larger than before because the high bitline no longer
+same kind of load. The swing was 133.2 mV at slow (run bl1_array_run), and
+148.1 mV once the shield moved further from both lines (run bl8_array_run).
+The split at SAE is larger than before, because the high bitline no longer
 follows the low one.
