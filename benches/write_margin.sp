@@ -1,4 +1,4 @@
-* write_margin.sp  Write of both values into one cell of a drawn column
+* write_margin.sp  Writes of both values on the drawn column
 * ==============================================================================
 
 .include ../spice/array_slice.sp
