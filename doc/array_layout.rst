@@ -31,7 +31,7 @@ The bitlines run on Metal2 and end in pins on the bottom edge, which faces the
 column periphery. Each column has three Metal2 tracks, listed below from the
 VSS edge of the cell. The VSS line between the two bitlines runs the height of
 the array and reaches the VSS bus at the top through one Via1, because the
-true storage node holds the Metal1 track under it inside the cell.
+storage nodes hold the Metal1 tracks under it inside the cell.
 
 =======  ==============  ==========================================
 Track    Centre (um)     Net
