@@ -138,15 +138,26 @@ def toggles(reads):
     return lines + largest("q_toggles", names, "min")
 
 
+# Rows written in the power bench, alternating halves and odd and even rows, so
+# that the address moves as much as in a run from the low half to the high one.
+POWER_ROWS = [0, 9, 2, 11, 4, 13, 6, 15]
+
+
 def bench_power():
-    """Alternating writes and reads, every D bit and every Q bit changing each time, then idle cycles."""
+    """Alternating writes and reads, then idle cycles. Each row is written with
+    the inverse of its checkerboard word, and each read returns the row written
+    one access before, so a failed write shows as wrong bits. Consecutive rows
+    differ in parity, so every D bit changes on each write and every Q bit on
+    each read. The first read takes row 8, which still holds the opposite word,
+    and the last written row is read straight after the last read."""
     words = [checkerboard(row) for row in range(ROWS)]
-    pairs = ROWS // 2
     first = FIRST_ACCESS
+    pairs = len(POWER_ROWS)
     sequence = Sequence(first + 2 * pairs + 3)
-    for i in range(pairs):
-        sequence.access(first + 2 * i, i, True, words[i] ^ 0xFFFF)
-        sequence.read(first + 2 * i + 1, pairs + i, words[pairs + i])
+    sequence.read(first + 1, 8, words[8])
+    for i, row in enumerate(POWER_ROWS):
+        sequence.access(first + 2 * i, row, True, words[row] ^ 0xFFFF)
+        sequence.read(min(first + 2 * i + 3, first + 2 * pairs), row, words[row] ^ 0xFFFF)
     start, stop = first + 2, first + 2 * pairs
     idle = first + 2 * pairs + 1
     return [*sequence.sources(), *cell_ic(words), *sequence.checks(), *power(start, stop),

@@ -176,30 +176,105 @@ def bench_reset_asleep():
             f".param tstop={edge(8):g}n"]
 
 
+# Asleep, every input but CLK sits at a static level. A pin held high is fed by
+# its driver, which no supply source sees, so its current is added to the case.
+STATIC_PINS = ["ce", "we", *(f"a{i}" for i in range(4)), *(f"d{c}" for c in range(BITS)), "pd", "rst_n"]
+SLEEP_LEVELS = {"pd": 1, "rst_n": 1}
+LEAKAGE_CASES = [
+    # suffix, clock, level of A, CE, WE and D
+    ("", "clk", 0),
+    ("low", "clk_low", 0),
+    ("high", "clk_high", 1),
+]
+
+
+def high_pins(level):
+    return [pin for pin in STATIC_PINS if SLEEP_LEVELS.get(pin, level)]
+
+
+def leakage_macro(suffix, clock, level):
+    """One sleeping macro with its supplies, input drivers, pin sensors and Q loads."""
+    state = "high" if level else "low"
+    lines = [f"* macro xdut{suffix}: A, CE, WE and D {state}, PD and RST_N high",
+             f"vvdd{suffix} vdd_src{suffix} 0 {{vdd}}",
+             f"rvdd{suffix} vdd_src{suffix} vdd{suffix} 0.5",
+             f"vvdda{suffix} vdda_src{suffix} 0 {{vdda}}",
+             f"rvdda{suffix} vdda_src{suffix} vdda{suffix} 0.5"]
+    lines.append("* input drivers, each through a 0 V source that reads its pin current")
+    for pin in STATIC_PINS:
+        driven = "vdrv" if SLEEP_LEVELS.get(pin, level) else "0"
+        name = "rst" if pin == "rst_n" else pin
+        lines += [f"xb{name}{suffix} {pin}_drv{suffix} {driven} vdrv 0 sg13g2_buf_1",
+                  f"vpin_{pin}{suffix} {pin}_drv{suffix} {pin}{suffix} 0"]
+    pins = [f"{pin}{suffix}" for pin in STATIC_PINS[:22]]
+    outputs = [f"q{c}{suffix}" for c in range(BITS)]
+    lines += [f"xdut{suffix} {clock} " + " ".join(pins[:6]),
+              "+ " + " ".join(pins[6:]),
+              "+ " + " ".join(outputs),
+              f"+ pd{suffix} rst_n{suffix} ready{suffix} vdd{suffix} vdda{suffix} 0 sram16x16",
+              "* Q loads"]
+    for c in range(BITS):
+        lines += [f"xlq{c}{suffix} ql{c}{suffix} q{c}{suffix} vdrv 0 sg13g2_inv_1",
+                  f"xcq{c}{suffix} q{c}{suffix} 0 cparasitic c=10f"]
+    return lines
+
+
+def leakage_figures(window):
+    """Sleep current of each case, supplies and high pins, and the worse case."""
+    lines = ["* mean supply and pin currents over whole periods"]
+    saves = []
+    for suffix, _, level in LEAKAGE_CASES:
+        saves += [f"i(vvdd{suffix})", f"i(vvdda{suffix})"]
+        lines.append(f".meas tran i_supply{suffix} avg par('i(vvdd{suffix}) + i(vvdda{suffix})') {window}")
+        names = []
+        for pin in high_pins(level):
+            saves.append(f"i(vpin_{pin}{suffix})")
+            lines.append(f".meas tran i_{pin}{suffix} avg i(vpin_{pin}{suffix}) {window}")
+            names.append(f"i_{pin}{suffix}")
+        lines += sums(f"i_pins{suffix}", names)
+        lines += [f".meas tran pins{suffix}_na param='i_pins{suffix}*1e9'",
+                  f".meas tran total{suffix}_na param='-i_supply{suffix}*1e9 + pins{suffix}_na'"]
+    lines += [".meas tran leakage_low_na param='total_na'",
+              ".meas tran leakage_high_na param='totalhigh_na'",
+              ".meas tran leakage_na param='max(total_na, totalhigh_na)'",
+              ".meas tran leakage_clk_low_na param='-i_supplylow*1e9'",
+              ".meas tran clock_delta_na param='abs(i_supply - i_supplylow)*1e9'",
+              ".meas tran input_pin_na param='max(pins_na, pinshigh_na)'"]
+    return [".save " + " ".join(saves), *lines]
+
+
+def leakage_split(window, suffix, label):
+    """Array, header channel and the always-on rest of one macro."""
+    header = f"@n.xdut{suffix}.xpower.xheader.xm5.nsg13_lv_pmos[ids]"
+    return [f".save {header}",
+            f".meas tran i_array{suffix} avg i(vvdda{suffix}) {window}",
+            f".meas tran i_vdd{suffix} avg i(vvdd{suffix}) {window}",
+            f".meas tran i_header{suffix} avg {header} {window}",
+            f".meas tran array{label}_na param='-i_array{suffix}*1e9'",
+            f".meas tran header{label}_na param='abs(i_header{suffix})*1e9'",
+            f".meas tran always_on{label}_na param='-i_vdd{suffix}*1e9 - header{label}_na'"]
+
+
 def bench_leakage():
-    """Two macros asleep: one with CLK running, one with CLK held low."""
+    """Three macros asleep: inputs low with CLK running, the same with CLK held
+    low, and A, CE, WE and D high with CLK running."""
     lines = []
-    for prefix in ("xdut", "xdutlow"):
-        lines += [line.replace("xdut.", f"{prefix}.") for line in cell_ic(sleep_words())]
-        lines += sleep_ic(prefix)
+    for suffix, clock, level in LEAKAGE_CASES:
+        lines += leakage_macro(suffix, clock, level)
+        lines += [line.replace("xdut.", f"xdut{suffix}.") for line in cell_ic(sleep_words())]
+        lines += sleep_ic(f"xdut{suffix}")
     first, last = 2, 8
     window = f"from={edge(first):g}n to={edge(last):g}n"
-    lines += ["* mean supply currents over whole periods",
-              f".meas tran i_run avg par('i(vvdd) + i(vvdda)') {window}",
-              f".meas tran i_low avg par('i(vvddlow) + i(vvddalow)') {window}",
-              f".meas tran i_array avg i(vvdda) {window}",
-              f".meas tran i_vdd avg i(vvdd) {window}",
-              f".meas tran i_header avg @n.xdut.xpower.xheader.xm5.nsg13_lv_pmos[ids] {window}",
-              ".meas tran leakage_na param='-i_run*1e9'",
-              ".meas tran leakage_clk_low_na param='-i_low*1e9'",
-              ".meas tran array_na param='-i_array*1e9'",
-              ".meas tran header_na param='abs(i_header)*1e9'",
-              ".meas tran always_on_na param='-i_vdd*1e9 - header_na'",
-              ".meas tran clock_delta_na param='abs(i_run - i_low)*1e9'"]
-    # floating bitlines and the collapsed rail, which set the array's share
-    lines.append(".save v(xdut.vddp) " + " ".join(f"v(xdut.{line}{c})" for c in range(BITS) for line in ("bl", "blb")))
-    lines.append(f".meas tran vddp_asleep avg v(xdut.vddp) {window}")
-    lines.append(".meas tran vddp_asleep_mv param='vddp_asleep*1000'")
+    lines += leakage_figures(window)
+    lines += leakage_split(window, "", "")
+    lines += leakage_split(window, "high", "_high")
+
+    # collapsed rail in both cases, and the floating bitlines that set the array's share
+    lines += [".save v(xdut.vddp) v(xduthigh.vddp)",
+              f".meas tran vddp_low avg v(xdut.vddp) {window}",
+              f".meas tran vddp_high avg v(xduthigh.vddp) {window}",
+              ".meas tran vddp_asleep_mv param='max(vddp_low, vddp_high)*1000'"]
+    lines.append(".save " + " ".join(f"v(xdut.{line}{c})" for c in range(BITS) for line in ("bl", "blb")))
     names = []
     for c in range(BITS):
         for line in ("bl", "blb"):

@@ -36,8 +36,8 @@ xffa3 A_Q3 CLKP A3 VDDP VDDP VSS sg13g2_dfrbpq_1
 * In back-to-back writes the 16 latches flip in the low phase of the first
 * write. WEN_D holds them shut two delay cells longer, so that they flip after
 * the bitline restore and VDDP takes the two draws one after the other.
-* The latches are pass-gate latches of the project's own, whose D pin drives
-* the storage node, so no input stage switches when D moves in a read.
+* The latches are the project's own, with a clocked inverter at D, so that the
+* D pins reach only gates and cannot feed VDDP while it is off.
 xdlinv   WE_N   WE     VDDP VSS sg13g2_inv_1
 xdldly1  wen_d1 WEN    VDDP VSS sg13g2_dlygate4sd3_1
 xdldly2  WEN_D  wen_d1 VDDP VSS sg13g2_dlygate4sd3_1

@@ -4,7 +4,10 @@
 
 import os
 import re
+import subprocess
 import sys
+
+import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
@@ -94,3 +97,158 @@ def test_access_writes_back_to_back_with_every_bit_changing():
             assert change in times
     assert any(line.startswith(".meas tran back_to_back_errors param=") for line in lines)
     assert any(f"sq_{first + 4}_0 find v(q0)" in line for line in lines)
+
+
+# ------------------------------------------------------------------------------
+# Leakage bench: three sleeping macros and their pin currents
+# ------------------------------------------------------------------------------
+
+def macro_block(lines, suffix):
+    start = lines.index(next(line for line in lines if line.startswith(f"* macro xdut{suffix}:")))
+    end = next((i for i, line in enumerate(lines) if i > start and line.startswith("* macro ")), len(lines))
+    return lines[start:end]
+
+
+def test_leakage_drives_every_static_pin_through_a_sensor():
+    lines = sleep_stimulus.bench_leakage()
+    for suffix, level in (("", 0), ("low", 0), ("high", 1)):
+        block = macro_block(lines, suffix)
+        for pin in sleep_stimulus.STATIC_PINS:
+            driven = "vdrv" if level or pin in ("pd", "rst_n") else "0"
+            assert any(line.endswith(f" {pin}_drv{suffix} {driven} vdrv 0 sg13g2_buf_1") for line in block), pin
+            assert f"vpin_{pin}{suffix} {pin}_drv{suffix} {pin}{suffix} 0" in block
+    high = " ".join(macro_block(lines, "high"))
+    assert "xduthigh clk_high cehigh wehigh a0high" in high
+    assert "+ pdhigh rst_nhigh readyhigh vddhigh vddahigh 0 sram16x16" in high
+    assert sum(line.startswith(".ic v(xduthigh.xarray.") for line in lines) == 256
+    assert any(line.startswith(".ic v(xduthigh.sleep)={vdd}") for line in lines)
+
+
+def test_leakage_counts_only_the_pins_held_high():
+    assert sleep_stimulus.high_pins(0) == ["pd", "rst_n"]
+    assert len(sleep_stimulus.high_pins(1)) == 24
+    lines = sleep_stimulus.bench_leakage()
+    measured = [line.split()[2] for line in lines if line.startswith(".meas tran i_") and " avg i(vpin_" in line]
+    assert "i_pd" in measured and "i_d0" not in measured and "i_d15high" in measured
+    assert len(measured) == 2 + 2 + 24
+
+
+def run_ngspice(tmp_path, lines):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path)
+    values = {}
+    for match in re.finditer(r"^(\w+)\s*=\s*([-+\d.eE]+)", result.stdout, re.M):
+        values[match.group(1)] = float(match.group(2))
+    return values
+
+
+def leakage_toy(supply_na, pin_na, vddp, leave_out=None):
+    """Sources named as in the bench, each drawing a set current: the supplies of
+    each case, and each pin held high in it. Supply currents flow out of the
+    source, pin currents into the macro."""
+    lines = ["* leakage measures on set currents",
+             ".subckt rail in",
+             "r1 in vddp 1k",
+             "r2 vddp 0 1k",
+             ".ends"]
+    for suffix, _, level in sleep_stimulus.LEAKAGE_CASES:
+        for supply in ("vvdd", "vvdda"):
+            lines += [f"{supply}{suffix} {supply}{suffix}_p 0 0",
+                      f"i{supply}{suffix} {supply}{suffix}_p 0 {supply_na[suffix] / 2}n"]
+        for pin in sleep_stimulus.high_pins(level):
+            if pin + suffix == leave_out:
+                continue
+            lines += [f"vdrive_{pin}{suffix} {pin}_drv{suffix} 0 1",
+                      f"vpin_{pin}{suffix} {pin}_drv{suffix} {pin}{suffix} 0",
+                      f"i_{pin}{suffix} {pin}{suffix} 0 {pin_na[suffix]}n"]
+    for suffix in ("", "high"):
+        lines += [f"vrail{suffix} rail{suffix} 0 {2 * vddp[suffix]}", f"xdut{suffix} rail{suffix} rail"]
+    window = "from=25n to=85n"
+    lines += sleep_stimulus.leakage_figures(window)
+    lines += [f".meas tran vddp_low avg v(xdut.vddp) {window}",
+              f".meas tran vddp_high avg v(xduthigh.vddp) {window}",
+              ".meas tran vddp_asleep_mv param='max(vddp_low, vddp_high)*1000'",
+              ".tran 1n 85n", ".end"]
+    return lines
+
+
+def test_leakage_known_answer_with_either_case_worse(tmp_path):
+    supply = {"": 300.0, "low": 298.0, "high": 250.0}
+    values = run_ngspice(tmp_path, leakage_toy(supply, {"": 1.0, "low": 1.0, "high": 5.0},
+                                               {"": 0.004, "high": 1.05}))
+    # pins high: 2 in the low case, 24 in the high case
+    assert values["leakage_low_na"] == pytest.approx(302.0, abs=0.01)
+    assert values["leakage_high_na"] == pytest.approx(250.0 + 24 * 5.0, abs=0.01)
+    assert values["leakage_na"] == pytest.approx(370.0, abs=0.01)
+    assert values["input_pin_na"] == pytest.approx(120.0, abs=0.01)
+    assert values["clock_delta_na"] == pytest.approx(2.0, abs=0.01)
+    assert values["vddp_asleep_mv"] == pytest.approx(1050.0, rel=1e-4)
+
+    values = run_ngspice(tmp_path, leakage_toy({"": 380.0, "low": 378.0, "high": 250.0},
+                                               {"": 3.0, "low": 0.0, "high": 0.1},
+                                               {"": 0.2, "high": 0.004}))
+    assert values["leakage_na"] == pytest.approx(386.0, abs=0.01)
+    assert values["input_pin_na"] == pytest.approx(6.0, abs=0.01)
+    assert values["vddp_asleep_mv"] == pytest.approx(200.0, rel=1e-4)
+
+
+def test_leakage_without_a_pin_sensor_gives_no_figure(tmp_path):
+    lines = leakage_toy({"": 300.0, "low": 300.0, "high": 300.0}, {"": 1.0, "low": 1.0, "high": 1.0},
+                        {"": 0.004, "high": 0.004}, leave_out="d3high")
+    values = run_ngspice(tmp_path, lines)
+    assert "leakage_low_na" in values
+    assert "leakage_na" not in values and "input_pin_na" not in values
+
+
+# ------------------------------------------------------------------------------
+# Power bench: reads return the words written
+# ------------------------------------------------------------------------------
+
+def power_accesses():
+    """Each access of the power bench as (edge, write, row, word), from its sources and checks."""
+    sequence_lines = awake_stimulus.bench_power()
+    reads = {}
+    for line in sequence_lines:
+        match = re.match(r"\.meas tran eq_(\d+)_(\d+) param='abs\(sq_\d+_\d+ - (\d)\*vdd\)", line)
+        if match:
+            k, c, bit = map(int, match.groups())
+            reads[k] = reads.get(k, 0) | (bit << c)
+    return reads
+
+
+def test_power_reads_back_the_words_written():
+    first = stimulus.FIRST_ACCESS
+    rows = awake_stimulus.POWER_ROWS
+    reads = power_accesses()
+    assert sorted(reads) == [first + 1 + 2 * i for i in range(len(rows))] + [first + 2 * len(rows)]
+    written = [stimulus.checkerboard(row) ^ 0xFFFF for row in rows]
+    # every read after the first returns a written word, which differs from the stored one in every bit
+    assert [reads[k] for k in sorted(reads)][1:] == written
+    assert all(word ^ stimulus.checkerboard(row) == 0xFFFF for row, word in zip(rows, written))
+    words = [reads[k] for k in sorted(reads)]
+    assert all(a ^ b == 0xFFFF for a, b in zip(words, words[1:]))
+    assert all(a ^ b == 0xFFFF for a, b in zip(written, written[1:]))
+    assert len(set(rows)) == len(rows) and 8 not in rows
+
+
+def level_at(line, at):
+    """Level of a PWL source line at a time in ns, 1 for {vdd}."""
+    points = re.findall(r"([\d.]+)n (\{vdd\}|0)", line)
+    level = None
+    for time, value in points:
+        if float(time) <= at:
+            level = int(value != "0")
+    return level
+
+
+def test_power_writes_change_every_data_pin_and_total_wrong_bits():
+    lines = awake_stimulus.bench_power()
+    first = stimulus.FIRST_ACCESS
+    sources = {c: next(line for line in lines if line.startswith(f"vd{c}_in ")) for c in range(16)}
+    writes = [stimulus.edge(first + 2 * i) for i in range(len(awake_stimulus.POWER_ROWS))]
+    words = [sum(level_at(sources[c], at) << c for c in range(16)) for at in writes]
+    assert words[0] == stimulus.checkerboard(awake_stimulus.POWER_ROWS[0]) ^ 0xFFFF
+    assert all(a ^ b == 0xFFFF for a, b in zip(words, words[1:]))
+    assert any(line.startswith(".meas tran errors param=") for line in lines)
+    assert ".meas tran ivdd avg i(vvdd) from=35n to=175n" in lines
