@@ -47,10 +47,20 @@ def sleep_ic(prefix="xdut"):
     return lines
 
 
-def asleep(sequence, wake_edge):
-    """PD high from the start, falling 0.2 ns after edge wake_edge - 1; no reset."""
+# The wake bench's PD source starts to fall this long before the CLK source's
+# 50 % point, inside the clock gate's window. That edge refuses the request and
+# the next one wakes the macro, which gives the longest wake-up.
+WAKE_LEAD_NS = 0.4
+
+
+def asleep(sequence, wake_edge, lead=None):
+    """PD high from the start and no reset. PD falls 0.2 ns after edge
+    wake_edge - 1, or LEAD ns before it, and edge wake_edge wakes the macro."""
     sequence.rst_n = [(0.0, 1)]
-    fall = edge(wake_edge - 1) + 0.2
+    if lead is None:
+        fall = edge(wake_edge - 1) + 0.2
+    else:
+        fall = edge(wake_edge - 1) - lead
     sequence.pd_points = [(0.0, 1), (fall, 1), (fall + EDGE_NS, 0)]
 
 
@@ -111,12 +121,15 @@ def sleep_words():
 
 def bench_wake():
     sequence = Sequence(7)
-    asleep(sequence, 3)
+    asleep(sequence, 3, WAKE_LEAD_NS)
     for k in range(3, 6):
         sequence.access(k, 5, False)
     sequence.reads.append((5, 5, 0xFFFF))
+    lead = ["* PD fall before the refusing edge, at the pins",
+            f".meas tran t_refusing_edge when v(clk)='vdd/2' rise=1 from={edge(2) - 1:g}n",
+            ".meas tran pd_lead_ns param='(t_refusing_edge - t_request)*1e9'"]
     return [*sequence.sources(), *sleep_ic(), *cell_ic(sleep_words()), *sequence.checks(),
-            *wake_figures(5, 0xFFFF), f".param tstop={edge(6) + 1:g}n"]
+            *wake_figures(5, 0xFFFF), *lead, f".param tstop={edge(6) + 1:g}n"]
 
 
 def bench_retention():

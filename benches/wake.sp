@@ -1,4 +1,4 @@
-* wake  Wake-up from a settled sleep, PD falling just after an edge, all-ones word read
+* wake  Wake-up from a settled sleep, PD falling in the gate window before an edge, all-ones word read
 
 * Integration settings of this bench, checked against gear at reltol 1e-4
 * At reltol 3e-4 the fast corner stopped at the header turn-on with the

@@ -167,6 +167,54 @@ grows with the logarithm of the imbalance, so a first GCLK pulse shorter than th
 0.17 ns minimum pulse width of the kit flip-flop at slow has a negligible
 probability for one wake-up. That balanced case was not simulated.
 
+The longest wake-up comes from a PD fall just inside the window, which the
+edge after it refuses, so that the next edge is edge m. The wake bench places
+its PD fall there. The place was found on the whole macro (``signoff sim
+signoff/sram16x16.toml wake --corner CORNER``, extracted array, schematic
+periphery) by moving the start of the PD source's fall before the 50 % point
+of the CLK source. The offset at the pins is about 0.06 ns shorter. At typical
+the next edge woke the macro up to 0.65 ns and that edge from 0.70 ns. At fast
+the boundary lies between 0.45 and 0.65 ns, so a typical-corner placement
+would wake the fast macro on the edge before the one that the bench reads.
+The runs are listed below.
+
+======== ============== ==================== ========================== ==================
+Corner   Lead (ns)      PD before edge at    Edge m, wake-up            Run
+                        the pins (ns)
+======== ============== ==================== ========================== ==================
+typ      0.45           about 0.39           next edge, 31.680 ns       in_wlead045
+typ      0.65           about 0.59           next edge, 31.880 ns       in_wlead065
+typ      0.70           about 0.64           that edge                  in_wlead070
+typ      0.75           about 0.69           that edge                  in_wlead075
+typ      0.85           about 0.79           that edge                  in_wlead085
+fast     0.30           0.247                next edge, 31.092 ns       in_wlead030_fast
+fast     0.45           0.397                next edge, 31.242 ns       in_wlead045_fast
+fast     0.65           0.599                that edge                  in_wlead065_fast
+======== ============== ==================== ========================== ==================
+
+The bench uses a lead of 0.40 ns, which keeps about 80 ps from the fast
+boundary, so every corner wakes on the next edge. A run that woke on the
+refusing edge would show no rising Q after the read edge, and its wake-up
+measure would fail rather than report a short time. The wake-up figures at
+this placement are given below (run in_wake_all, 0 wrong bits at every
+corner).
+
+======== ===================== ================
+Corner   PD before edge at     Wake-up (ns)
+         the pins (ns)
+======== ===================== ================
+typ      0.344                 31.630
+slow     0.341                 32.428
+fast     0.348                 31.192
+sf       0.347                 31.972
+fs       0.339                 32.012
+======== ===================== ================
+
+A PD fall anywhere in the window adds at most the rest of the window, so the
+wake-up is bounded by the gate window plus three clock periods plus the read
+access time, 0.96 + 30 + 2.24 = 33.2 ns at slow and 0.43 + 30 + 0.92 = 31.4 ns
+at fast, with the window and access figures of the pin timing note.
+
 6 Leakage
 =========
 

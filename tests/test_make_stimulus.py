@@ -252,3 +252,18 @@ def test_power_writes_change_every_data_pin_and_total_wrong_bits():
     assert all(a ^ b == 0xFFFF for a, b in zip(words, words[1:]))
     assert any(line.startswith(".meas tran errors param=") for line in lines)
     assert ".meas tran ivdd avg i(vvdd) from=35n to=175n" in lines
+
+
+# ------------------------------------------------------------------------------
+# Wake bench: PD falls inside the gate window
+# ------------------------------------------------------------------------------
+
+def test_wake_request_falls_before_the_refusing_edge():
+    lines = sleep_stimulus.bench_wake()
+    pd = next(line for line in lines if line.startswith("vpd_in "))
+    fall = stimulus.edge(2) - sleep_stimulus.WAKE_LEAD_NS
+    assert f"{fall:g}n {{vdd}} {fall + stimulus.EDGE_NS:g}n 0" in pd
+    assert 0 < sleep_stimulus.WAKE_LEAD_NS < 0.5
+    retention = next(line for line in sleep_stimulus.bench_retention() if line.startswith("vpd_in "))
+    after = stimulus.edge(1) + 0.2
+    assert f"{after:g}n {{vdd}}" in retention
