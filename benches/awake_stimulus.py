@@ -149,17 +149,18 @@ def bench_power():
     one access before, so a failed write shows as wrong bits. Consecutive rows
     differ in parity, so every D bit changes on each write and every Q bit on
     each read. The first read takes row 8, which still holds the opposite word,
-    and the last written row is read straight after the last read."""
+    and the last written row is read straight after the last read. The idle
+    cycle comes one cycle later, so that no input changes in it."""
     words = [checkerboard(row) for row in range(ROWS)]
     first = FIRST_ACCESS
     pairs = len(POWER_ROWS)
-    sequence = Sequence(first + 2 * pairs + 3)
+    sequence = Sequence(first + 2 * pairs + 4)
     sequence.read(first + 1, 8, words[8])
     for i, row in enumerate(POWER_ROWS):
         sequence.access(first + 2 * i, row, True, words[row] ^ 0xFFFF)
         sequence.read(min(first + 2 * i + 3, first + 2 * pairs), row, words[row] ^ 0xFFFF)
     start, stop = first + 2, first + 2 * pairs
-    idle = first + 2 * pairs + 1
+    idle = first + 2 * pairs + 2
     return [*sequence.sources(), *cell_ic(words), *sequence.checks(), *power(start, stop),
             *cycle_energy("read", range(start + 1, stop, 2)), *cycle_energy("write", range(start, stop, 2)),
             *cycle_energy("idle", [idle]), *toggles(sequence.reads),

@@ -23,19 +23,19 @@ C {lab_pin.sym} 20 -70 0 1 {name=l5 lab=x}
 C {lab_pin.sym} -20 -100 0 0 {name=l6 lab=EN_N}
 C {lab_pin.sym} 20 -130 0 1 {name=l7 lab=in_p}
 C {lab_pin.sym} 20 -100 0 1 {name=l8 lab=VDD}
-T {as M3, next to x so that D moving while shut never reaches x} 60 -110 0 0 0.15 0.15 {}
+T {width of M3, and next to x so that D moving while shut never reaches x} 60 -110 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 70 0 1 {name=l9 lab=x}
 C {lab_pin.sym} -20 100 0 0 {name=l10 lab=EN}
 C {lab_pin.sym} 20 130 0 1 {name=l11 lab=in_n}
 C {lab_pin.sym} 20 100 0 1 {name=l12 lab=VSS}
-T {as M1, next to x for the same reason} 60 90 0 0 0.15 0.15 {}
+T {width of M1, and next to x for the same reason} 60 90 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l13 lab=in_n}
 C {lab_pin.sym} -20 200 0 0 {name=l14 lab=D}
 C {lab_pin.sym} 20 230 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 20 200 0 1 {name=l16 lab=VSS}
-T {width of the former pass gate, so the D pin load and the setup stay near} 60 190 0 0 0.15 0.15 {}
+T {width of the former pass gate, so the D pin load and setup stay close} 60 190 0 0 0.15 0.15 {}
 T {output} 540 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -100 0 0 {name=M6 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -70 0 1 {name=l17 lab=Q}
@@ -48,7 +48,7 @@ C {lab_pin.sym} 620 70 0 1 {name=l21 lab=Q}
 C {lab_pin.sym} 580 100 0 0 {name=l22 lab=x}
 C {lab_pin.sym} 620 130 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 620 100 0 1 {name=l24 lab=VSS}
-T {as before, two thirds of M6} 660 90 0 0 0.15 0.15 {}
+T {two thirds of M6, so Q falls about as fast as it rises} 660 90 0 0 0.15 0.15 {}
 T {keeper, a clocked inverter from Q back to x} 840 -300 0 0 0.2 0.2 {}
 T {It is off while the input stage drives x, so it never fights D, and Q closes the loop, so no storage inverter is needed.} 840 -270 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -200 0 0 {name=M7 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

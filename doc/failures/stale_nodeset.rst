@@ -20,3 +20,9 @@ sequencer note were made with the 16 stale lines of leakage.inc and the 8 of
 asleep.inc and awake.inc removed, so their operating points start without
 guesses for the sequencer's gates. The leakage run then took 286 CPU seconds
 against 173 s with full guesses.
+
+The same stop comes from a node that is gone inside an instance that stays.
+When the data latch lost its storage inverter, every bench that includes the
+awake, asleep or leakage guesses stopped on ``v(xdut.xlatd0.y)`` (runs
+in_pow_new and in_leak_new, first attempt). Those three files were cut to
+their header lines, and the runs that followed started without guesses.
