@@ -737,3 +737,42 @@ against 0.05 pJ. The WEN line carries 1.2 um more gate a column and draws
 0.208 pJ a write. The output latches with their Q drivers draw 0.532 pJ a
 read, and the read grew by 0.04 pJ, which no run split further. The aim of
 200 uW is not reached.
+
+
+10 Clocked-inverter data latches and the read-back sequence
+===========================================================
+
+The pass-gate data latches of section 8 let a D pin held high asleep feed the
+collapsed VDDP through the junction of the pass PMOS (failure note on data
+pins that fed the periphery rail). Each latch now takes D through a clocked
+inverter of 0.3 and 0.45 um devices in series with their clock devices, and
+drives D_Q from the storage node through the output inverter of section 8.
+The keeper is a clocked inverter from D_Q back to the storage node, so the
+latch keeps ten devices and needs no storage inverter. The D pin sees two
+gates, as wide as the former pass gate. While the latch is shut a moving D
+switches only the inner node of each stack.
+
+The power bench no longer reads rows that it never wrote. It writes rows 0, 9,
+2, 11, 4, 13, 6 and 15 with the inverse of their checkerboard words and reads
+each one in the access after the next write, so every read in the power
+window returns a written word. Consecutive rows differ in parity, so every D
+bit changes on each write and every Q bit on each read, and the rows alternate
+between the two halves, so the address moves about as much as before. Its
+figures at typ are given below (extracted array, schematic periphery).
+
+=============================== =========== ======= ====== ====== ====== ==============
+Bench and latch                 Power (uW)  Wrong   Read   Write  Idle   Run
+                                            bits    (pJ)   (pJ)   (pJ)
+=============================== =========== ======= ====== ====== ====== ==============
+Former sequence, pass gate      224.8       n/a     2.54   1.96   0.34   pwr_power
+Read-back, pass gate            226.042     0       2.59   1.92   0.62   in_pow_old
+Read-back, clocked inverter     226.412     0       2.59   1.92   0.34   in_pow_new2
+=============================== =========== ======= ====== ====== ====== ==============
+
+The read-back sequence costs 1.2 uW, which no run split further, and the
+clocked-inverter latch 0.4 uW. In run in_pow_old the idle cycle followed the
+last read straight away and took the address and CE flip-flops' change, so the
+idle cycle now comes one cycle later. Every run reads 16 Q toggles on every
+read. The bench's trapezoidal setting at reltol 5e-4 reads 1.12 % more power
+than gear at reltol 1e-4 (223.894 uW, 0 wrong bits, 588 CPU s, a copy of run
+in_pow_new's deck in build/in_gear/power_typ), on the pessimistic side.
