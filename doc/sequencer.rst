@@ -210,6 +210,11 @@ sf       0.347                 31.972
 fs       0.339                 32.012
 ======== ===================== ================
 
+At slow, the corner of the longest wake-up, gear at reltol 1e-4 gives
+32.419 ns and 23.63 mV at the request against 32.428 ns and 23.63 mV at the
+bench's 2e-4 (a copy of run in_wake_all's deck in build/in_gear/wake_slow,
+117 CPU s), so the bench keeps its setting.
+
 A PD fall anywhere in the window adds at most the rest of the window, so the
 wake-up is bounded by the gate window plus three clock periods plus the read
 access time, 0.96 + 30 + 2.24 = 33.2 ns at slow and 0.43 + 30 + 0.92 = 31.4 ns
