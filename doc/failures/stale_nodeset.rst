@@ -24,5 +24,8 @@ against 173 s with full guesses.
 The same stop comes from a node that is gone inside an instance that stays.
 When the data latch lost its storage inverter, every bench that includes the
 awake, asleep or leakage guesses stopped on ``v(xdut.xlatd0.y)`` (runs
-in_pow_new and in_leak_new, first attempt). Those three files were cut to
-their header lines, and the runs that followed started without guesses.
+in_pow_new and in_leak_new, first attempt). The asleep and leakage files
+were cut to their header lines, and the sleep benches that followed started
+without guesses. The awake file was cut too at first, but the checkerboard at
+sf then stopped (failure note on the unguided checkerboard at sf), so it keeps
+its guesses with the 64 lines of the latch nodes removed.
