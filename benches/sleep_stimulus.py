@@ -190,7 +190,9 @@ def bench_reset_asleep():
 
 
 # Asleep, every input but CLK sits at a static level. A pin held high is fed by
-# its driver, which no supply source sees, so its current is added to the case.
+# its bench driver rather than the macro's supplies, so its current is added to
+# its case. CLK is left out, because its driver only charges and discharges
+# gates in each period.
 STATIC_PINS = ["ce", "we", *(f"a{i}" for i in range(4)), *(f"d{c}" for c in range(BITS)), "pd", "rst_n"]
 SLEEP_LEVELS = {"pd": 1, "rst_n": 1}
 LEAKAGE_CASES = [
