@@ -127,6 +127,13 @@ xwd15  BL15  BLB15 D15   WEN   VDDP  VSS         write_driver
 xsa15  BL15  BLB15 SAE WEN sn15  snb15 VDDP  VSS VDD sense_amp
 xdl15  sn15  snb15 SAE   CLAMP Q15   VDDP  VSS   dout_latch
 xqc15  Q15   SLEEP VSS                           q_clamp
+
+* periphery rail decoupling
+* A MIM capacitor of 40 by 30 um, about 1.8 pF, to be drawn over the column
+* strip, which is 44 um wide. It feeds the bitline restore after a write,
+* which took VDDP 5.06 % down at fast with the header alone (run
+* mg_access_fast), and it leaks nothing asleep.
+xdecap VDDP VSS cap_cmim w=40u l=30u
 .ends column_io
 
 * ------------------------------------------------------------------------------
