@@ -32,12 +32,13 @@ xc_pair  bl  blb cparasitic c=8.1f
 * Amplifier and output latch
 * ------------------------------------------------------------------------------
 * SAE rises in 80 ps, as in the split bench at sf, through the resistance of
-* its driver, and carries the gates of the other 15 columns. Each run starts
+* its driver, and carries the gates and wire of the other 15 columns, as the
+* split bench's SAE load scaled from 14 columns to 15. Each run starts
 * from the operating point, so the sense nodes have settled to the bitlines
 * when SAE rises at 0.1 ns.
 vsae     sae_source 0 pwl(0 0 0.1n 0 0.18n {vdd})
 rsae     sae_source sae 100
-xc_sae   sae 0 cparasitic c=88f
+xc_sae   sae 0 cparasitic c=97f
 xsa      bl blb sae wen sn snb vddp 0 vdd sense_amp
 xdl      sn snb sae clamp q vddp 0 dout_latch
 xc_q     q 0 cparasitic c=10f

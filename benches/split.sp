@@ -138,14 +138,14 @@ xarray_wires bl0 bl1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 blb0 blb1 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 wl3 0 0 0 0 0 0 0 0 0 0 0 0 rwl rbl vdda 0 sram_array_wires
 
 * column wires of SAE, WEN, PRE_N and the gates of the other 14 columns;
-* SAE: 4.95 um of gate a column (sense amplifier 3.75 um, output latch 1.2 um),
-* 125 fF scaled from 5.8 um; WEN: 5.4 um a column (two 1.5 um write devices,
-* 2.4 um of sense amplifier isolation), 105 fF scaled from 3.8 um
+* SAE: 3.75 um of gate a column (sense amplifier 2.55 um, output latch 1.2 um),
+* 125 fF scaled from 5.8 um; WEN: 4.2 um a column (two 1.5 um write devices,
+* 1.2 um of sense amplifier isolation), 105 fF scaled from 3.8 um
 xc_sae    sae   0 cparasitic c=10f
 xc_wen    wen   0 cparasitic c=10f
 xc_pre    pre_n 0 cparasitic c=10f
-xc_saecol sae   0 cparasitic c=107f
-xc_wencol wen   0 cparasitic c=149f
+xc_saecol sae   0 cparasitic c=81f
+xc_wencol wen   0 cparasitic c=116f
 xc_precol pre_n 0 cparasitic c=25f
 
 * ==============================================================================

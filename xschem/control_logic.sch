@@ -22,8 +22,8 @@ C {lab_pin.sym} 780 0 0 0 {name=l9 lab=done_n}
 C {lab_pin.sym} 820 -30 0 1 {name=l10 lab=SAE}
 C {lab_pin.sym} 820 30 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 820 0 0 1 {name=l12 lab=VSS}
-T {16 sense amplifiers and latches, about 120 fF; 5 um, since a slower SAE lets the sense nodes catch up with the bitlines} 1240 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MPS2 l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {16 sense amplifiers and latches, about 90 fF} 1240 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MPS2 l=0.13u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 0 0 0 {name=l13 lab=done_n}
 C {lab_pin.sym} 1220 -30 0 1 {name=l14 lab=VDDP}
 C {lab_pin.sym} 1220 30 0 1 {name=l15 lab=SAE}

@@ -5,14 +5,14 @@ V {}
 S {}
 E {}
 T {sense_amp.sch  Latch sense amplifier, PMOS isolated} -400 -400 0 0 0.3 0.3 {}
-T {isolation, on while SAE low; 1.2 um so that the sense nodes follow the bitlines, 0.6 um left 84 mV at the inputs at sf} -60 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {isolation, on while SAE low, narrow because it loads SAE in every read} -60 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=SAE}
 C {lab_pin.sym} 20 -30 0 1 {name=l2 lab=iso}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=SN}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
 T {isolation, matches M1} 240 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=M2 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=M2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 0 0 0 {name=l5 lab=SAE}
 C {lab_pin.sym} 320 -30 0 1 {name=l6 lab=isob}
 C {lab_pin.sym} 320 30 0 1 {name=l7 lab=SNB}
@@ -55,14 +55,14 @@ C {opin.sym} -600 -180 0 0 {name=p4 lab=SN}
 C {opin.sym} -600 -140 0 0 {name=p5 lab=SNB}
 C {iopin.sym} -600 -100 0 0 {name=p6 lab=VDDP}
 C {iopin.sym} -600 -60 0 0 {name=p7 lab=VSS}
-T {write isolation, off while WEN is high so the sense nodes and the latch inputs stay high through a write; as wide as M1, in series with it} -60 1250 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=M8 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {write isolation, off while WEN is high so the sense nodes and the latch inputs stay high through a write; narrow because it loads WEN} -60 1250 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=M8 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 1200 0 0 {name=l91 lab=WEN}
 C {lab_pin.sym} 20 1170 0 1 {name=l92 lab=BL}
 C {lab_pin.sym} 20 1230 0 1 {name=l93 lab=iso}
 C {lab_pin.sym} 20 1200 0 1 {name=l94 lab=VDD}
 T {matches M8} 240 1250 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 1200 0 0 {name=M9 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1200 0 0 {name=M9 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 1200 0 0 {name=l95 lab=WEN}
 C {lab_pin.sym} 320 1170 0 1 {name=l96 lab=BLB}
 C {lab_pin.sym} 320 1230 0 1 {name=l97 lab=isob}

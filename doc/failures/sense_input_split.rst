@@ -29,11 +29,16 @@ foot and 5 um driver, WEN isolation 0.6 um    me_split_wen06        101.9 mV    
 
 The wider isolation devices halve the resistance to the sense nodes, the
 foot precharge keeps the pair off until SAE, and the smaller SAE driver lets
-the sense nodes catch up with the bitlines before the isolation opens. All
-three are kept. The SAE isolation and the WEN isolation are in series, so
-both are widened. The sense amplifier now draws more in each access, and the
-power bench reads 234.5 uW at typ against 224.8 uW before (run me_power_typ,
-extracted array). The later and slower SAE also lengthens the read access at
-slow from 2.205 to 2.345 ns and at typ from 1.369 to 1.454 ns (runs
-me_access_slow and me_access_typ against the CI run of commit f712399). A 4 um SAE driver once resolved late at slow (the failure
-note on the sense amplifier shrink), so 5 um is the smallest taken.
+the sense nodes catch up with the bitlines before the isolation opens. Taken
+together they cost 9.7 uW at typ (234.5 against 224.8 uW, run me_power_typ)
+and 85 to 140 ps of read access (1.454 ns at typ and 2.345 ns at slow, runs
+me_access_typ and me_access_slow, against 1.369 and 2.205 ns in the CI run of
+commit f712399).
+
+The pair was then shielded in the array and the word line ended sooner from
+DONE (array layout note). On that array the split at the inputs grew to
+203.5 mV at sf with the three levers (run mg_split), so the isolation devices
+and the SAE driver went back to 0.6 um and 10 um, which gives a worst input
+split of 175.5 mV over sf and slow (run mg_split_v1, 30 samples each). Only
+the foot precharge is kept, because it also removes the path between SN and
+SNB before SAE.
