@@ -95,6 +95,7 @@ module sram16x16 #(
   logic gated_clock;
   logic sequencer_clock;
   wire  sequencer_pd;
+  wire  sequencer_rst_n;
 
   wire vdd_ok  = VDD >= VDD_MIN_V && VDD <= VDD_MAX_V;
   wire vdda_ok = VDDA >= RETAIN_V;
@@ -132,7 +133,7 @@ module sram16x16 #(
   sequencer power_sequencer (
     .clk   (sequencer_clock),
     .pd    (sequencer_pd),
-    .rst_n (RST_N),
+    .rst_n (sequencer_rst_n),
     .sleep (sleep),
     .clamp (clamp),
     .ready (ready)
@@ -200,45 +201,52 @@ module sram16x16 #(
 
   always @(sleep) if (sleep === 1'b1) pd_blocked = 1'b0;
 
-  // RST_N at x, a release inside recovery or removal, or a pulse shorter than
-  // its minimum leaves the state unknown. The RTL would take the else branch
-  // of its reset on an x, so the state is forced to x here instead.
+  // The sequencer sees a release of RST_N PD_HOLD_NS late, as it sees the
+  // clock, so a release after the removal time never lets it step on that
+  // edge. The assertion stays asynchronous.
   real clk_rise_ns = -1.0e9;
   real rst_fall_ns = -1.0e9;
   real rst_rise_ns = -1.0e9;
-  bit  rst_unknown = 1'b0;
+  bit  rst_released = 1'b1;
+
+  assign sequencer_rst_n = RST_N === 1'b1 && !rst_released ? 1'b0 : RST_N;
+
+  // RST_N at x, a release inside recovery or removal, or a pulse shorter than
+  // its minimum leaves the state unknown until RST_N is asserted again. The
+  // state bits are forced, because the RTL would take the else branch of its
+  // reset on an x and the kit cells would keep their own state.
+  bit state_unknown = 1'b0;
 
   task automatic unknown_state;
+    state_unknown = 1'b1;
     force power_sequencer.sleep   = 1'bx;
     force power_sequencer.clamp_n = 1'bx;
     force power_sequencer.grant   = 1'bx;
-    #0.001;
-    if (!rst_unknown) begin
-      release power_sequencer.sleep;
-      release power_sequencer.clamp_n;
-      release power_sequencer.grant;
-    end
   endtask
 
   always @(RST_N) begin
-    if (RST_N === 1'b0) begin
-      rst_fall_ns = $realtime;
-      if (rst_unknown) begin
-        rst_unknown = 1'b0;
+    if (RST_N === 1'b1) begin
+      rst_rise_ns = $realtime;
+      fork
+        begin
+          #(PD_HOLD_NS);
+          if (RST_N === 1'b1 && $realtime - rst_rise_ns >= PD_HOLD_NS - 1.0e-6) rst_released = 1'b1;
+        end
+      join_none
+      if ($realtime - clk_rise_ns < REMOVAL_RST_NS || $realtime - rst_fall_ns < PULSE_RST_NS) unknown_state();
+    end
+    else if (RST_N === 1'b0) begin
+      rst_released = 1'b0;
+      rst_fall_ns  = $realtime;
+      if (state_unknown) begin
+        state_unknown = 1'b0;
         release power_sequencer.sleep;
         release power_sequencer.clamp_n;
         release power_sequencer.grant;
       end
     end
-    else if (RST_N === 1'b1) begin
-      rst_rise_ns = $realtime;
-      if (rst_unknown || $realtime - clk_rise_ns < REMOVAL_RST_NS || $realtime - rst_fall_ns < PULSE_RST_NS) begin
-        rst_unknown = 1'b0;
-        unknown_state();
-      end
-    end
     else begin
-      rst_unknown = 1'b1;
+      rst_released = 1'b0;
       unknown_state();
     end
   end
@@ -247,8 +255,6 @@ module sram16x16 #(
     clk_rise_ns = $realtime;
     if (RST_N === 1'b1 && $realtime - rst_rise_ns < RECOVERY_RST_NS) #(PD_HOLD_NS + 0.001) unknown_state();
   end
-
-  always @(posedge sequencer_clock) if (rst_unknown) #0.001 unknown_state();
 
   // ---------------------------------------------------------------------------
   // Input flip-flops
@@ -266,6 +272,7 @@ module sram16x16 #(
   logic [3:0]  a_taken;
   logic [15:0] d_taken;
   logic        pulse_short;
+  bit          in_hold = 1'b0;
 
   // a change inside the hold window spoils what the edge took
   always @(CE) begin ce_change_ns = $realtime; if ($realtime - edge_ns < HOLD_NS) ce_taken = 1'bx;  end
@@ -277,10 +284,14 @@ module sram16x16 #(
     return $realtime - change_ns < SETUP_NS;
   endfunction
 
-  // A high phase shorter than its minimum spoils the access that it carries.
+  // A high phase shorter than its minimum spoils the access that it carries,
+  // here if the hold window has passed and at its end otherwise.
   always @(negedge CLK) begin
     clk_fall_ns = $realtime;
-    if (CLK === 1'b0 && $realtime - edge_ns < CLK_HIGH_MIN_NS) pulse_short = 1'b1;
+    if (CLK === 1'b0 && $realtime - edge_ns < CLK_HIGH_MIN_NS) begin
+      pulse_short = 1'b1;
+      if (!in_hold) spoil_access();
+    end
   end
 
   // ---------------------------------------------------------------------------
@@ -291,19 +302,31 @@ module sram16x16 #(
     logic        periphery_ok;
     logic [15:0] read_word;
     logic        selected;
+    logic        ready_taken;
+    logic        clamp_taken;
+    logic        clock_known;
 
     edge_ns     = $realtime;
+    in_hold     = 1'b1;
     pulse_short = CLK !== 1'b1 || $realtime - clk_fall_ns < CLK_LOW_MIN_NS;
+    ready_taken = ready;
+    clamp_taken = clamp;
+    clock_known = CLK === 1'b1;
 
-    // CE is taken with READY, and CE and WE are held in reset while CLAMP is high
     ce_taken = inside_setup(ce_change_ns) ? 1'bx : CE;
     we_taken = inside_setup(we_change_ns) ? 1'bx : WE;
     a_taken  = inside_setup(a_change_ns)  ? 4'bx : A;
     d_taken  = inside_setup(d_change_ns)  ? 16'bx : D;
-    ce_taken = ce_taken & ready & !clamp;
-    if (CLK !== 1'b1 && ce_taken !== 1'b0) ce_taken = 1'bx;
 
+    // CE is taken with READY, and CE and WE are held in reset while CLAMP is
+    // high. Both act after the window rules, so a refused access never
+    // reaches the array whatever its inputs do inside the windows.
     #(HOLD_NS);
+    in_hold  = 1'b0;
+    ce_taken = ce_taken & ready_taken;
+    if (!clock_known && ce_taken !== 1'b0) ce_taken = 1'bx;
+    ce_taken = ce_taken & !clamp_taken;
+
     if (ce_taken !== 1'b0) begin
       periphery_ok = sleep === 1'b0 && vddp_at(edge_ns) >= 0.95 * VDD && !pulse_short;
 
@@ -334,12 +357,13 @@ module sram16x16 #(
   end
 
   // A short high phase found at the falling edge spoils the word and Q.
-  always @(posedge pulse_short)
-    if (CLK === 1'b0 && ce_taken !== 1'b0) begin
+  task automatic spoil_access;
+    if (ce_taken !== 1'b0) begin
       for (int row = 0; row < 16; row++)
         if (row_match(a_taken, row) !== 1'b0 && we_taken !== 1'b0) words[row] = 16'bx;
       if (we_taken !== 1'b1) q_latch <= #(edge_ns + T_ACC_NS - $realtime > 0.0 ? edge_ns + T_ACC_NS - $realtime : 0.0) 16'bx;
     end
+  endtask
 
   // ---------------------------------------------------------------------------
   // Q
