@@ -57,7 +57,7 @@ def levels_netlist(out):
     $SIGNOFF_NETLIST. The top level is also given as periphery_block, the
     macro without its power control, for the block runs."""
     text = []
-    for name in ("column_io", "row_decoder", "timing_control", "power_control", "sram16x16"):
+    for name in ("column_io", "row_decoder", "timing_control", "power_control", "input_registers", "sram16x16"):
         path = ROOT / "spice" / f"{name}.sp"
         for line in path.read_text().splitlines():
             include = re.match(r"\s*\.include\s+(\S+)", line, re.I)

@@ -88,55 +88,26 @@ xcclk CLKP VSS cparasitic c=8f
 .ends pin_loads
 
 * ------------------------------------------------------------------------------
-* Input path: clock buffer, input flip-flops, data latches and their loads
+* Input path: the macro's input registers with the loads of their outputs
 * ------------------------------------------------------------------------------
 
-* The flip-flop outputs drive the timing control and the row decoder as in the
-* macro. The data latches drive only their wire, since the write drivers
-* load Q of a latch and not its clock or data.
+* The flip-flops drive the timing control and the row decoder, and the data
+* latches the 16 columns, as in the macro. The columns also load WEN, PRE_N,
+* SAE, CLAMP and SLEEP. No array is attached, so RBL stays precharged, SAE
+* never rises and the bitlines carry only the column periphery.
 .subckt input_path CLK CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
-+ READY CLAMP CE_Q WE_Q A_Q0 A_Q1 A_Q2 A_Q3 D_Q0 D_Q1 D_Q2 D_Q3 DCLK CLKP VDDP VSS
++ READY CLAMP SLEEP CE_Q WE_Q A_Q0 A_Q1 A_Q2 A_Q3 D_Q0 D_Q1 D_Q2 D_Q3 CLKP VDDP VDD VSS
+xregs CLK CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
++ READY CLAMP WEN CLKP CE_Q WE_Q A_Q0 A_Q1 A_Q2 A_Q3 D_Q0 D_Q1 D_Q2 D_Q3 D_Q4 D_Q5 D_Q6 D_Q7 D_Q8 D_Q9 D_Q10 D_Q11 D_Q12 D_Q13 D_Q14 D_Q15 VDDP VSS input_registers
 
-* periphery clock
-xclkbuf CLKP CLK VDDP VSS sg13g2_buf_2
-
-* access enable, taken only while READY
-xceand CE_READY CE READY VDDP VSS sg13g2_and2_1
-xclampn CLAMP_N CLAMP VDDP VSS sg13g2_inv_1
-
-* input flip-flops
-xffce CE_Q CLKP CE_READY CLAMP_N VDDP VSS sg13g2_dfrbpq_1
-xffwe WE_Q CLKP WE CLAMP_N VDDP VSS sg13g2_dfrbpq_1
-xffa0 A_Q0 CLKP A0 VDDP VDDP VSS sg13g2_dfrbpq_1
-xffa1 A_Q1 CLKP A1 VDDP VDDP VSS sg13g2_dfrbpq_1
-xffa2 A_Q2 CLKP A2 VDDP VDDP VSS sg13g2_dfrbpq_1
-xffa3 A_Q3 CLKP A3 VDDP VDDP VSS sg13g2_dfrbpq_1
-xdlinv   WE_N   WE     VDDP VSS sg13g2_inv_1
-xdldly1  wen_d1 WEN    VDDP VSS sg13g2_dlygate4sd3_1
-xdldly2  WEN_D  wen_d1 VDDP VSS sg13g2_dlygate4sd3_1
-xdlgate  DCLK   CLKP   WEN  WE_N WEN_D VDDP VSS sg13g2_nor4_2
-xdlgaten DCLK_N DCLK   VDDP VSS sg13g2_inv_2
-xlatd0 D_Q0 D0 DCLK DCLK_N VDDP VSS data_latch
-xlatd1 D_Q1 D1 DCLK DCLK_N VDDP VSS data_latch
-xlatd2 D_Q2 D2 DCLK DCLK_N VDDP VSS data_latch
-xlatd3 D_Q3 D3 DCLK DCLK_N VDDP VSS data_latch
-xlatd4 D_Q4 D4 DCLK DCLK_N VDDP VSS data_latch
-xlatd5 D_Q5 D5 DCLK DCLK_N VDDP VSS data_latch
-xlatd6 D_Q6 D6 DCLK DCLK_N VDDP VSS data_latch
-xlatd7 D_Q7 D7 DCLK DCLK_N VDDP VSS data_latch
-xlatd8 D_Q8 D8 DCLK DCLK_N VDDP VSS data_latch
-xlatd9 D_Q9 D9 DCLK DCLK_N VDDP VSS data_latch
-xlatd10 D_Q10 D10 DCLK DCLK_N VDDP VSS data_latch
-xlatd11 D_Q11 D11 DCLK DCLK_N VDDP VSS data_latch
-xlatd12 D_Q12 D12 DCLK DCLK_N VDDP VSS data_latch
-xlatd13 D_Q13 D13 DCLK DCLK_N VDDP VSS data_latch
-xlatd14 D_Q14 D14 DCLK DCLK_N VDDP VSS data_latch
-xlatd15 D_Q15 D15 DCLK DCLK_N VDDP VSS data_latch
-
-* control and decoder as loads; RBL stays precharged, since no array is attached
 xtiming CLKP CE_Q WE_Q RBL RWL PRE_N WLEN_N SAE WEN CLAMP VDDP VSS timing_control
 xtiming_wires CLKP CE_Q WE_Q RBL RWL PRE_N WLEN_N SAE WEN CLAMP VDDP VSS timing_control_wires
 xrows A_Q0 A_Q1 A_Q2 A_Q3 WLEN_N CLAMP WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDDP VSS row_decoder
 xrows_wires A_Q0 A_Q1 A_Q2 A_Q3 WLEN_N CLAMP WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDDP VSS row_decoder_wires
-xtop_wires CLKP DCLK DCLK_N CE_Q WE_Q A_Q0 A_Q1 A_Q2 A_Q3 D_Q0 D_Q1 D_Q2 D_Q3 D_Q4 D_Q5 D_Q6 D_Q7 D_Q8 D_Q9 D_Q10 D_Q11 D_Q12 D_Q13 D_Q14 D_Q15 VSS sram16x16_wires
+xcolumns BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
++ BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
++ D_Q0 D_Q1 D_Q2 D_Q3 D_Q4 D_Q5 D_Q6 D_Q7 D_Q8 D_Q9 D_Q10 D_Q11 D_Q12 D_Q13 D_Q14 D_Q15
++ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 PRE_N WEN SAE CLAMP SLEEP VDDP VSS VDD column_io
+xcolumns_wires D_Q0 D_Q1 D_Q2 D_Q3 D_Q4 D_Q5 D_Q6 D_Q7 D_Q8 D_Q9 D_Q10 D_Q11 D_Q12 D_Q13 D_Q14 D_Q15
++ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 PRE_N WEN SAE CLAMP SLEEP VSS column_io_wires
 .ends input_path

@@ -313,19 +313,18 @@ def input_deck(header, events, tstop, waves_name, options=""):
     for pin in INPUT_PINS:
         lines.append(pwl(f"{pin}_in", f"{pin}_in", events.get(pin, [(0.0, 0)])))
         lines.append(f"xb{pin} {pin} {pin}_in vdrv 0 sg13g2_buf_1")
-    # the power control drives CLAMP, READY and VDDP of the input path; its
-    # other loads are left out here, since they do not move the input path
+    # the power control drives CLAMP, SLEEP, READY and VDDP of the input path
     lines += [
         "xpower clk pd rst_n sleep clamp ready vdd vddp 0 power_control",
         "xpower_wires sleep clamp ready 0 power_control_wires",
         options,
         "xin clk ce we a0 a1 a2 a3 " + " ".join(f"d{bit}" for bit in range(16))
-        + " ready clamp ce_q we_q a_q0 a_q1 a_q2 a_q3 d_q0 d_q1 d_q2 d_q3 dclk clkp vddp 0 input_path",
+        + " ready clamp sleep ce_q we_q a_q0 a_q1 a_q2 a_q3 d_q0 d_q1 d_q2 d_q3 clkp vddp vdd 0 input_path",
         f".tran 0.01n {tstop:.3f}n 0 0.05n",
         ".control",
         *WAVE_RUN,
-        f"wrdata {waves_name} v(clk) v(ce) v(we) v(a0) v(d0) v(ce_q) v(we_q) v(a_q0) v(d_q0) v(d_q2) v(dclk)"
-        " v(clkp) v(ready) v(clamp)",
+        f"wrdata {waves_name} v(clk) v(ce) v(we) v(a0) v(d0) v(ce_q) v(we_q) v(a_q0) v(d_q0) v(d_q2)"
+        " v(xin.xregs.dclk) v(clkp) v(ready) v(clamp)",
         ".endc",
         ".end",
     ]
@@ -1076,10 +1075,8 @@ def collect(results, period_ns=PERIOD, duty_phases=False):
     tcl = {}
     for corner in ("slow", "fast"):
         tcl[f"clock_latency_{corner}_ns"] = round_up(corner_value(results, corner, "clock_latency"), 0.001)
-        tcl[f"pd_hold_{corner}_ns"] = round_up(corner_value(results, corner, "pd_hold") + GUARD_NS)
-        tcl[f"rst_removal_{corner}_ns"] = round_up(corner_value(results, corner, "rst_removal") + GUARD_NS)
-    tcl["pd_setup_slow_ns"] = round_up(corner_value(results, "slow", "pd_setup") + GUARD_NS)
-    tcl["rst_recovery_slow_ns"] = round_up(corner_value(results, "slow", "rst_recovery") + GUARD_NS)
+        for figure in ("pd_setup", "pd_hold", "rst_recovery", "rst_removal"):
+            tcl[f"{figure}_{corner}_ns"] = round_up(corner_value(results, corner, figure) + GUARD_NS)
     return values, tcl
 
 
