@@ -205,6 +205,29 @@ def probed_power_control(lines):
     return body, supplies
 
 
+def inlined(lines, subckt, words):
+    """Body of a subcircuit in place of its instance, whose nets must carry
+    the port names one by one."""
+    start, end = find_subckt(lines, subckt)
+    ports = lines[start].split()[2:]
+    if [word.upper() for word in words[1:-1]] != [port.upper() for port in ports]:
+        raise BreakdownError(f"{words[0]} does not connect {subckt} to nets of its port names")
+    return lines[start + 1:end]
+
+
+def top_body(lines, start, end):
+    """Lines of sram16x16 with its input registers written out, so that each
+    of their groups is probed as at the top level."""
+    body = []
+    for line in lines[start + 1:end]:
+        words = line.split()
+        if words and words[-1].lower() == "input_registers":
+            body += inlined(lines, "input_registers", words)
+        else:
+            body.append(line)
+    return body
+
+
 def probed_top(lines, column_supplies, power_supplies):
     start, end = find_subckt(lines, "sram16x16")
     body = [lines[start], "", "* supply probes"]
@@ -239,7 +262,7 @@ def probed_top(lines, column_supplies, power_supplies):
     body.append("")
 
     seen = set()
-    for line in lines[start + 1:end]:
+    for line in top_body(lines, start, end):
         words = line.split()
         if not words or words[0].startswith("*"):
             body.append(line)
