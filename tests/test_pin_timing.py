@@ -242,7 +242,8 @@ def test_collect_takes_worst(tmp_path, slow_scale, fast_scale):
     assert tcl["pd_hold_slow_ns"] == pytest.approx(0.25 * slow_scale + pt.GUARD_NS)
     assert tcl["pd_hold_fast_ns"] == pytest.approx(0.25 * fast_scale + pt.GUARD_NS)
     assert tcl["clock_latency_slow_ns"] == pytest.approx(0.164 * slow_scale)
-    assert tcl["pd_setup_slow_ns"] == pytest.approx(0.02 * slow_scale + pt.GUARD_NS)
+    assert tcl["pd_setup_slow_ns"] == pytest.approx(0.02 * slow_scale + 0.06)
+    assert values["SETUP_PD_NS"] == pytest.approx(0.04 + 0.06)
     assert tcl["rst_recovery_fast_ns"] == pytest.approx(0.12 * fast_scale + pt.GUARD_NS)
 
 
