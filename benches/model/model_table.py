@@ -3,7 +3,7 @@
 # model_table.py  Tables of the model document from model bench runs
 # ==============================================================================
 """Print the figures and parameter tables of the model document, section 6,
-from the command logs of model bench runs, one run folder per corner."""
+from the command logs of model bench runs."""
 
 import argparse
 import re
@@ -60,19 +60,22 @@ def parse_figures(text):
 
 
 def read_run(folder):
-    """Corner and figures of one model bench run folder (build/signoff/NAME)."""
+    """Corners and figures of one model bench run folder (build/signoff/NAME)."""
     logs = sorted(Path(folder).glob("spec/model/*/command.log"))
-    if len(logs) != 1:
-        raise TableError(f"{folder}: {len(logs)} model bench logs, one expected")
-    corner = logs[0].parent.name
-    if corner not in CORNERS:
-        raise TableError(f"{folder}: unknown corner {corner}")
-    figures = parse_figures(logs[0].read_text())
-    needed = list(SUMMARY) + [name for _, name, _, _ in PARAMETER_ROWS]
-    missing = [name for name in needed if name not in figures]
-    if missing:
-        raise TableError(f"{folder}: no figure for {', '.join(missing)}, so the run did not finish")
-    return corner, figures
+    if not logs:
+        raise TableError(f"{folder}: no model bench log")
+    found = []
+    for log in logs:
+        corner = log.parent.name
+        if corner not in CORNERS:
+            raise TableError(f"{folder}: unknown corner {corner}")
+        figures = parse_figures(log.read_text())
+        needed = list(SUMMARY) + [name for _, name, _, _ in PARAMETER_ROWS]
+        missing = [name for name in needed if name not in figures]
+        if missing:
+            raise TableError(f"{folder}, {corner}: no figure for {', '.join(missing)}, so the run did not finish")
+        found.append((corner, figures))
+    return found
 
 
 # ------------------------------------------------------------------------------
@@ -105,8 +108,7 @@ def parameter_table(runs):
 def tables(folders):
     runs = []
     for folder in folders:
-        corner, figures = read_run(folder)
-        runs.append((corner, Path(folder).name, figures))
+        runs += [(corner, Path(folder).name, figures) for corner, figures in read_run(folder)]
     corners = [corner for corner, _, _ in runs]
     if len(set(corners)) != len(corners):
         raise TableError("two runs of one corner")
@@ -116,7 +118,7 @@ def tables(folders):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("runs", nargs="+", help="run folders, build/signoff/NAME, one per corner")
+    parser.add_argument("runs", nargs="+", help="run folders, build/signoff/NAME")
     options = parser.parse_args(argv)
     try:
         sys.stdout.write(tables(options.runs))
