@@ -89,7 +89,10 @@ sequencer is the instance ``power_sequencer``.
 
 An access starts on a rising edge of CLK when CE is high, READY is high and
 CLAMP is low, as the CE flip-flop of the macro takes CE with READY and is
-held in reset by CLAMP. A write stores D in word A at the end of the hold
+held in reset by CLAMP. READY and CLAMP are taken at the edge and applied at
+the end of the hold window, after the window rules of section 4, so an access
+that they refuse never reaches the array or Q, whatever CE, WE, A and D do
+inside their windows. A write stores D in word A at the end of the hold
 window. A read puts word A on Q at t_acc after the edge, and Q holds through
 writes and idle cycles until the next read. CLAMP resets Q to zero, so Q is
 low through power-down and after the wake-up until the first read.
@@ -97,7 +100,10 @@ low through power-down and after the wake-up until the first read.
 PD reaches the sequencer through the clock gate. The gate's enable is a latch
 that is open while CLK is low and follows the inverse of SLEEP and PD, so the
 sequencer sees no clock edge while asleep. The sequencer samples PD at the end
-of the PD hold window. When SLEEP falls, the header ramp starts; an access
+of the PD hold window. It sees a release of RST_N by the same delay, so an edge
+acts on a release only if the release comes before it, and a release after
+the removal time waits for the next edge. The assertion of RST_N reaches the
+sequencer at once. When SLEEP falls, the header ramp starts; an access
 accepted before VDDP is within 5 % of VDD is treated as in section 4.
 
 4 Unknown values
@@ -118,10 +124,11 @@ window while awake
 PD falls inside GATE_WINDOW_NS before   The gate opens on that edge or on the
 an edge while asleep                    next, chosen by a seeded draw, as the
                                         transistors may do either
-RST_N at x, released inside recovery    The sequencer state is x. The RTL would
-or removal, or a pulse shorter than     take the else branch of its reset on an
-its minimum                             x, so the model forces its three state
-                                        bits to x
+RST_N at x, released inside recovery    The sequencer state is x until RST_N is
+or removal, or a pulse shorter than     asserted again
+its minimum
+Access refused by READY or CLAMP at     No row and no Q bit changes, whatever
+the edge                                CE, WE, A and D do inside their windows
 CLK high or low phase shorter than its  That cycle's word and Q are x
 minimum
 V_split below 48 mV, the sense offset   Every read returns x
@@ -133,12 +140,94 @@ Access before VDDP is within 5 %        The selected row and, for a read, Q
 VDD outside 1.08 to 1.32 V              Q and READY are x
 ======================================= ========================================
 
-For the RTL view the forced state bits are variables, so they keep the x
-until the sequencer assigns them again. With the synthesised netlist in the
-place of the RTL, the same nets are driven by the kit's cell models, which
-keep their own state once the force is released, so an x on RST_N reaches
-them only through their own reset input. Negative setup or hold figures are
-taken as zero.
+The RTL would take the else branch of its reset on an x, and the kit cells
+of the synthesised netlist keep a state of their own, so the model forces the
+three state bits to x and releases them only when RST_N falls to 0. Both
+views of the sequencer then give the same x. Negative setup or hold figures
+are taken as zero.
+
+4.1 Directed cases
+------------------
+
+Every rule above is exercised by one or more directed cases in
+benches/model/cases_tb.sv, run by benches/model/model_cases.py (bench
+``model_cases`` in signoff/sram16x16.toml, row model_cases, at most 0 failed
+cases). Each case is its own Icarus run from a reset and a written array
+(rows 0 to 15 hold distinct words), at 100 MHz with the typical parameters,
+and each runs once with the RTL and once with the synthesised sequencer. The
+windows are taken from model/pin_timing.svh, so "inside" is half a window and
+"outside" 50 ps beyond it. Two cases need a rule that the typical parameters
+never reach, so they run on a copy of the typical file with one parameter
+changed: I_CELL_UA at 1 uA (split_low) and T_VDDP_NS at 40 ns (vddp_slow).
+A run that prints no verdict, or a verdict whose count does not match its
+failure lines, stops the bench.
+
+The cases are listed below with the result of the model before this change
+(run mc_old, the same bench with ``--model`` on the previous model) and after
+it (run mc_new).
+
+=================== ======================================================= ============== ======
+Case                Stimulus and expected result                            Before         After
+=================== ======================================================= ============== ======
+setup_address       A changes inside setup of a write, both rows that A     pass           pass
+                    may select are x where D differs, no wrong known bit
+hold_data           D changes inside hold of a write, the row is x where    pass           pass
+                    the two words differ
+setup_enable_read   CE rises inside setup of a read, Q is x where the       pass           pass
+                    two words differ, the array is kept
+hold_write_enable   WE rises inside hold of a read, the row is x where D    pass           pass
+                    differs
+outside_windows     A and D change 50 ps outside setup and hold, the write  pass           pass
+                    and the read after it are clean
+pd_setup, pd_hold   PD rises inside its setup or hold while ACTIVE, READY   pass           pass
+                    is x
+pd_outside          PD rises and falls 50 ps outside its windows, DRAIN,    pass           pass
+                    WAKE and ACTIVE follow cleanly
+gate_window         PD falls asleep at half the gate window, six times;     pass           pass
+                    each wake on that edge or the next, array kept
+recovery, removal   RST_N released inside recovery or removal, state x      synthesised    pass
+                                                                            fails
+removal_outside     RST_N released 20 ps after the removal time, that edge  both fail      pass
+                    does not act and the next one acts as edge m+1
+recovery_outside    RST_N released 50 ps before the recovery time, the      pass           pass
+                    edge acts as edge m+1
+reset_pulse_short   RST_N low for half its shortest pulse, state x          synthesised    pass
+                                                                            fails
+reset_unknown       RST_N at x, state x until a clean reset, which clears   pass           pass
+                    it, and a read after it is right
+reset_in_read       RST_N falls 0.3 ns after the edge of a read, Q is 0     pass           pass
+                    and stays 0, the array is kept
+short_high_write    High phase between the hold window and the shortest     pass           pass
+                    high phase on a write, the row is x
+short_high_read     High phase inside the hold window on a read, Q is x     pass           pass
+short_high_twice    Two short high phases in a row, both rows are x         pass           pass
+short_low_read      Low phase at half the shortest before a read, Q is x    pass           pass
+asleep_hold         Asleep, CE raised and A changed 0.1 ns after an edge,   both fail      pass
+                    nothing changes
+asleep_setup        Asleep, CE, WE and A inside setup, D inside hold,       pass           pass
+                    nothing changes
+drain_hold          In DRAIN (READY low), CE raised inside hold of a        both fail      pass
+                    write, the array is kept
+wake_hold           In WAKE (CLAMP high), CE and A changed inside hold,     both fail      pass
+                    the array is kept
+vdd_low             VDD at 1.0 V, Q and READY are x                         pass           pass
+vdda_low            VDDA at 0.7 V for 1 ns, every word is x                 pass           pass
+split_low           Split below the sense offset, a read gives x            pass           pass
+vddp_slow           First access of a wake before VDDP is within 5 %, the   pass           pass
+                    row is x
+=================== ======================================================= ============== ======
+
+Before the change 11 of the 56 runs failed. Four cases failed in both views.
+With CE raised inside the hold window while READY was low or CLAMP high, the
+refusal acted at the edge and the hold rule then made CE x, so the access
+wrote x into every row that the address could select (every row once A was x
+as well). A release of RST_N 20 ps after the removal time let the sequencer
+step on that edge, because its clock was delayed by the PD hold time and
+RST_N was not. Three cases failed with the synthesised sequencer alone, since
+the forced x was released after 1 ps and the kit cells went on from their own
+state. In the gate-window case the seeded draw woke the sequencer on the
+first edge once and on the second edge five times, in both views. The bench
+took 1.3 CPU s in Icarus (run mc_new).
 
 5 Parameters and their block runs
 =================================
@@ -198,59 +287,63 @@ The model always runs on the fresh parameters. The transistor figure is one
 read of row 15 after the opposite word on the whole macro with the extracted
 array, three periods long, from CLK at 50 % to the slowest Q bit at 50 %.
 
-The runs below were made outside CI with ``signoff sim signoff/sram16x16.toml
-model --corner C -j 1 --out build/signoff/mdl_C``, the commands of ``make
-model-params``, on the extracted array with schematic leaves. The model ran in
-Icarus on the parameters of the same run. The CPU seconds are those of every
-ngspice process of the run, on a machine shared with other runs. The fs run
-already had the detector sweep in a deck of its own, which took its replica
-runs from about 32 to 6 CPU s.
+The tables of this section are written by benches/model/model_table.py from
+the command logs of one run of the bench at all five corners, ``signoff sim
+signoff/sram16x16.toml model --corner typ,slow,fast,sf,fs -j 2 --out
+build/signoff/mv_all`` (``python3 benches/model/model_table.py
+build/signoff/mv_all``), on the extracted array with schematic leaves and the
+input registers as one subcircuit. The model ran in Icarus on the parameters
+of the same run. The CPU seconds are those of every ngspice process of the
+run, on a machine shared with other runs.
 
-======= ============ ================= ========= ========= ======== ===========
-Corner  Model (ns)   Transistors (ns)  Error (%) Stale (%) CPU (s)  Run
-======= ============ ================= ========= ========= ======== ===========
-typ     1.260        1.276             1.28      0.00      207      mdl_typ
-slow    2.027        2.063             1.74      0.43      208      mdl_slow
-fast    0.833        0.842             1.10      2.54      244      mdl_fast
-sf      1.573        1.578             0.30      0.03      236      mdl_sf
-fs      1.645        1.663             1.06      0.00      152      mdl_fs
-======= ============ ================= ========= ========= ======== ===========
+====== ========== ================ ========= ========= ======= ======
+Corner Model (ns) Transistors (ns) Error (%) Stale (%) CPU (s) Run
+====== ========== ================ ========= ========= ======= ======
+typ    1.367      1.370            0.23      0.00      108     mv_all
+slow   2.199      2.218            0.84      0.00      104     mv_all
+fast   0.900      0.892            0.95      0.00      111     mv_all
+sf     1.687      1.686            0.05      0.00      106     mv_all
+fs     1.803      1.784            1.04      0.00      107     mv_all
+====== ========== ================ ========= ========= ======= ======
 
-The model is fast by 0.3 to 1.7 %, against the limit of 10 % and the goal of
-5 %. The stale share compares each run with the parameter file committed
-before it, as a share of the fresh value (the bench now takes the larger of
-the two values); the committed files are now those of these runs. The whole-macro
-read takes 47 to 80 CPU s of each run and the block runs the rest, about 17.5
-CPU minutes for the five corners, above the 12 minutes that the CI budget
-gives the model. With the detector deck of the fs run, the typ run on the
-copy of the tree in section 9 took 163 CPU s, so the five corners come to
-about 14 CPU minutes.
+The model reads 0.23 and 0.84 % early at typ and slow and 0.05 to 1.04 %
+late at fast, sf and fs, against the limit of 10 % and the goal of 5 %. The stale share is 0.00 % at every
+corner, so the committed parameter files (those of commit 21425b3) still
+match the netlists to the printed digits; the row model_params_stale holds
+it to 1 % at every corner. The whole-macro read takes 35 to 37 CPU s of each
+run and the block runs the rest, about 9 CPU minutes for the five corners.
+A change of any netlist that the block runs hold calls for ``make
+model-params``, which reruns each corner and copies its file into
+model/params.
 
 .. image:: model_access.png
 
-The parameters of each run are listed below.
+The plot is drawn by tools/model_plot.py from the same run. The parameters
+of each corner are listed below.
 
-========= ======= ======= ======= ======= =======
-Parameter typ     slow    fast    sf      fs
-========= ======= ======= ======= ======= =======
-t_wl      0.650   1.030   0.437   0.804   0.845
-t_rwl     0.075   0.115   0.047   0.081   0.102
-C_rbl     6.18    6.07    6.32    6.09    6.12
-V_pre     1.20    1.08    1.32    1.08    1.08
-V_trip    0.659   0.588   0.732   0.617   0.564
-I_rep     156.7   87.1    252.8   107.6   129.0
-I_cell    60.8    33.1    99.0    39.8    48.6
-C_bl      40.3    38.5    41.9    40.0    39.1
-t_sae     0.137   0.213   0.091   0.162   0.178
-t_q0      0.395   0.664   0.254   0.516   0.531
-tau_sa    0.0131  0.0194  0.0087  0.0153  0.0123
-t_vddp    4.92    7.61    3.27    5.20    6.68
-t_rbl     0.059   0.092   0.039   0.067   0.076
-V_split   0.296   0.262   0.307   0.228   0.316
-t_q       0.414   0.692   0.267   0.540   0.546
-========= ======= ======= ======= ======= =======
+========= ====== ====== ====== ====== ======
+Parameter typ    slow   fast   sf     fs
+========= ====== ====== ====== ====== ======
+t_wl      0.788  1.253  0.530  0.959  1.043
+t_rwl     0.098  0.130  0.064  0.110  0.140
+C_rbl     6.18   6.07   6.32   6.09   6.12
+V_pre     1.20   1.08   1.32   1.08   1.08
+V_trip    0.659  0.588  0.732  0.617  0.564
+I_rep     156.7  87.1   252.8  107.6  129.0
+I_cell    58.5   31.7   95.3   38.0   46.6
+C_bl      35.5   34.5   36.4   35.4   34.8
+t_sae     0.126  0.198  0.084  0.149  0.165
+t_q0      0.368  0.628  0.226  0.475  0.501
+tau_sa    0.0109 0.0151 0.0094 0.0152 0.0001
+t_vddp    5.92   9.28   3.92   6.34   7.69
+t_rbl     0.070  0.099  0.047  0.081  0.094
+V_split   0.323  0.273  0.342  0.247  0.348
+t_q       0.382  0.649  0.239  0.498  0.501
+========= ====== ====== ====== ====== ======
 
-The last three rows are computed by the model.
+The last three rows are computed by the model. At fs the sense run gives the
+same SAE to Q at both splits (0.501 ns at 208 and at 486 mV), so tau_sa is
+close to 0 there.
 
 7 Integration settings
 ======================
@@ -274,7 +367,9 @@ Error                       1.2 %                1.3 %
 
 Of the parameters only t_rwl moved by more than 3 % (0.066 against 0.075 ns),
 since the front run's largest step of 0.1 ns coarsens the RWL edge; it enters
-t_rbl at half its value.
+t_rbl at half its value. This check ran on the netlists before the parameter
+files of commit 21425b3 (model access 1.260 ns at typ, against 1.367 ns in
+run mv_all) and has not been repeated since.
 
 8 What the model does not carry
 ===============================
@@ -290,29 +385,29 @@ replica tripped 42 ps after RWL at 50 %, against 59 ps in the model, and
 trip to SAE took 158 ps against 137 ps in the sense run, so the two errors
 partly cancel. The main bitline had moved 27 mV at the trip in that read.
 
-Three limits of the unknown-value rules were found with the logic bench and
-are not covered by any of its cases. With the synthesised sequencer in place
-of the RTL, the state forced to X by a bad RST_N is released back to the kit
-cell models' own state after 1 ps. The sequencer's clock is delayed by the PD
-hold time and RST_N is not, so a release between the RST_N removal time and
-the PD hold time after an edge lets the sequencer step on that edge. A read
-result due after CLAMP has risen, for RST_N falling within the access time,
-is dropped, since the output latches are held in reset, but no bench case
-asserts RST_N inside a read.
+The directed cases of section 4.1 cover every rule of section 4 with both
+views of the sequencer. No case asserts RST_N inside a write. The model
+completes such a write at the end of the hold window, while in the macro
+CLAMP resets the CE and WE flip-flops and ends the word line early, so the
+row may hold a mix of old and new bits.
 
 9 Planted fault
 ===============
 
 The project row model_access_typ holds the model's access at typical to
-1.5 ns, the access goal of the read budget for the worst corner
-(architecture, section 5.1), which the typical corner must therefore meet
-too. Its planted fault, tests/faults/sae_driver_length.patch, types the
+1.5 ns. That figure is the goal that the read budget (architecture, section
+5.1) sets for the worst corner, and the slow corner misses it: the whole
+macro reads in 2.20 ns at slow on transistors (section 6), inside the
+budget's total of 2.30 ns and the specification's 4 ns. The goal is
+therefore judged at typical only, where the design meets it, so that a
+slower block still shows up as a miss. Its planted fault, tests/faults/sae_driver_length.patch, types the
 channel of the SAE driver's pull-up in control_logic as 1.3 um instead of
 0.13 um. SAE then rises several times slower into the 16 sense amplifiers,
 and the model's sense run carries that into t_sae.
 
-The row was run at typ on two copies of the tree in build/, one with the
-patch applied and control_logic netlisted again, with the commands of the
+The row was run at typ on two copies of the tree in build/, before the
+parameter files of commit 21425b3, one with the patch applied and
+control_logic netlisted again, with the commands of the
 model bench (``signoff sim signoff/sram16x16.toml model --corner typ``). The
 figures are listed below.
 
