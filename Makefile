@@ -182,7 +182,7 @@ FLOW_HOME ?= /opt/orfs/flow
 export FLOW_HOME
 
 build/flow/flow.done: build/sequencer/sequencer.spice flow/config.mk flow/constraint.sdc flow/no_tree.tcl \
-                      flow/pin_timing.tcl flow/run_flow.sh
+                      flow/keep_cells.tcl flow/pin_timing.tcl flow/run_flow.sh
 	bash flow/run_flow.sh build
 	touch $@
 

@@ -36,10 +36,11 @@ export PLACE_DENSITY       = 0.2
 # No added cells
 # ------------------------------------------------------------------------------
 
-# Every cell that the flow adds is one that no transistor bench simulates, so
-# ports stay unbuffered, the tree is skipped, hold is never repaired and the
-# fill holds no decap.
+# Every cell that the flow adds or resizes is one that no transistor bench
+# simulates, so ports stay unbuffered, the synthesised cells are kept as they
+# are, the tree is skipped, hold is never repaired and the fill holds no decap.
 export DONT_BUFFER_PORTS       = 1
+export PRE_FLOORPLAN_TCL       = $(PROJECT_ROOT)/flow/keep_cells.tcl
 export PRE_CTS_TCL             = $(PROJECT_ROOT)/flow/no_tree.tcl
 export SKIP_CTS_REPAIR_TIMING  = 1
 export SKIP_INCREMENTAL_REPAIR = 1

@@ -6,23 +6,27 @@ current_design sequencer
 
 source $::env(PIN_TIMING)
 
+set period 10.0
+
 # ------------------------------------------------------------------------------
 # Corner values
 # ------------------------------------------------------------------------------
 
 # The sign-off timing sets sdc_corner and loads one Liberty corner. The flow
 # loads both corners in one session, so it takes the fast figure for the early
-# and the slow one for the late clock, and the smaller hold and removal.
+# and the slow one for the late clock, and the smaller of each pin window.
 if {[info exists ::sdc_corner]} {
   set latency_early [set clock_latency_${::sdc_corner}_ns]
   set latency_late  $latency_early
-  set pd_hold       [set pd_hold_${::sdc_corner}_ns]
-  set rst_removal   [set rst_removal_${::sdc_corner}_ns]
+  foreach window {pd_setup pd_hold rst_recovery rst_removal} {
+    set $window [set ${window}_${::sdc_corner}_ns]
+  }
 } else {
   set latency_early $clock_latency_fast_ns
   set latency_late  $clock_latency_slow_ns
-  set pd_hold       [expr {min($pd_hold_slow_ns, $pd_hold_fast_ns)}]
-  set rst_removal   [expr {min($rst_removal_slow_ns, $rst_removal_fast_ns)}]
+  foreach window {pd_setup pd_hold rst_recovery rst_removal} {
+    set $window [expr {min([set ${window}_slow_ns], [set ${window}_fast_ns])}]
+  }
 }
 
 # ------------------------------------------------------------------------------
@@ -30,21 +34,25 @@ if {[info exists ::sdc_corner]} {
 # ------------------------------------------------------------------------------
 
 # The sequencer's clock comes through the clock gate, a leaf cell outside the
-# flow, so its measured CLK-to-GCLK delay is the source latency.
-create_clock -name clk -period 10 [get_ports clk]
-set_clock_latency -source -early $latency_early [get_clocks clk]
-set_clock_latency -source -late  $latency_late  [get_clocks clk]
+# flow, so its measured CLK-to-GCLK delay is the source latency. The timing
+# derate below does not reach a source latency, so the latency carries it here.
+create_clock -name clk -period $period [get_ports clk]
+set_clock_latency -source -early [expr {0.95 * $latency_early}] [get_clocks clk]
+set_clock_latency -source -late  [expr {1.05 * $latency_late}]  [get_clocks clk]
 
 # ------------------------------------------------------------------------------
 # Inputs
 # ------------------------------------------------------------------------------
 
 # PD and RST_N are timed from CLK at the macro's pin, so the delays include
-# the latency and the gate's delay counts against hold and removal.
+# the latency and the gate's delay counts against every window. They arrive at
+# the latest their guarded setup or recovery before the next edge, and leave
+# at the earliest their guarded hold or removal after it.
 set pin_edge {-clock clk -source_latency_included -network_latency_included}
-set_input_delay -max 3            {*}$pin_edge [get_ports {pd rst_n}]
-set_input_delay -min $pd_hold     {*}$pin_edge [get_ports pd]
-set_input_delay -min $rst_removal {*}$pin_edge [get_ports rst_n]
+set_input_delay -max [expr {$period - $pd_setup}]     {*}$pin_edge [get_ports pd]
+set_input_delay -max [expr {$period - $rst_recovery}] {*}$pin_edge [get_ports rst_n]
+set_input_delay -min $pd_hold                         {*}$pin_edge [get_ports pd]
+set_input_delay -min $rst_removal                     {*}$pin_edge [get_ports rst_n]
 
 # The READY latch's removal is not checked. Its D is grant, which the same
 # RST_N holds at 0, so the latch gives 0 whether the release comes before or
