@@ -27,23 +27,28 @@ edges, and VDD is fed through 0.5 ohm, as in benches/bench_io.inc.
 --------------
 
 A, D, CE and WE are searched in a run of their input path
-(benches/pin_timing/pin_paths.sp, subcircuit input_path). It holds the
-periphery clock buffer (sg13g2_buf_8) with all of its load: the six CE, WE and
-address flip-flops, the data clock gate (sg13g2_lgcp_1) whose DCLK clocks the
-16 data flip-flops, the timing control and the top-level wire loads of CLKP,
-DCLK and the flip-flop outputs. The CE flip-flop takes CE through the CE and
-READY gate, and the outputs drive the timing control and the row decoder. The
-power control supplies READY, CLAMP and VDDP through the header. D is clocked
-by DCLK, which comes through the clock gate, so its window lies later than
-that of A.
+(benches/pin_timing/pin_paths.sp, subcircuit input_path). Its registers are
+the macro's own: the subcircuit input_registers of spice/input_registers.sp,
+which the top level instances too, holds the periphery clock buffer, the CE
+and READY gate, the six CE, WE and address flip-flops, the data latch gate
+and the 16 data latches with their top-level wires. The input path adds the
+loads that these outputs drive in the macro: the timing control and the row
+decoder with their wires on the flip-flop outputs and CLKP, and the 16
+columns of column_io with their wires on the latch outputs, so each latch
+drives its write driver's data gates and the column wire as well as its own
+wire. The columns also load WEN, PRE_N, SAE, CLAMP and SLEEP. No array is
+attached, so RBL stays precharged and SAE never rises. The power control
+supplies READY, CLAMP, SLEEP and VDDP through the header. The data latches
+are open in the low phase before a write and close at the edge, so D has a
+window of its own.
 
 One run carries four trials of each searched input: a setup and a hold trial
 for each direction. A trial takes two edges. The first takes the opposite
 value with wide margins, and the second is the tested edge. A0, CE and WE are
 searched together in one deck with D held, and D0 in a second deck with WE
-high. A write trial of WE also checks that its own data flip-flop takes new
-data on the tested edge, so the window of WE covers the clock gate's latch as
-well as the WE flip-flop. The input decks run the trapezoidal rule at reltol
+high. A write trial of WE also checks that its own data latch takes new data
+on the tested edge, so the window of WE covers the data latch gate as well as
+the WE flip-flop. The input decks run the trapezoidal rule at reltol
 5e-4, which gave clock-to-output delays 1.2 % longer than gear at reltol 1e-4
 on the same deck at slow.
 
@@ -560,3 +565,138 @@ so the new runs override the old ones, and it changed one constant of
 model/pin_timing.svh, CLK_LOW_MIN_NS from 3.25 to 3.40 ns. With 40 to 60 %
 duty at 100 MHz each phase is at least 4 ns, which leaves 0.6 ns on the low
 phase at slow. flow/pin_timing.tcl kept its values.
+
+
+9 Rerun on the macro's loads and the clocked-inverter data latch
+================================================================
+
+9.1 Runs
+--------
+
+The input registers of the top level became one subcircuit,
+input_registers in spice/input_registers.sp, which the top level and the
+input path both instance (section 1.1). The input path now carries the 16
+columns as the load of the data latches, where it had 6 fF of wire alone, and
+the columns' load on WEN, PRE_N and SAE. The data latch then took a clocked
+inverter at D in place of its pass gate, so that the D pins reach only gates
+while VDDP is off. Every search was run again on the present netlists with
+the runs below, the power control and the input path on the schematic
+periphery, the CLK phases on the whole macro with the extracted array.
+
+=========================== ========== ======== ============================== ===== ========
+Run folder                  Bench      Corner   Searches                       Steps CPU (s)
+=========================== ========== ======== ============================== ===== ========
+build/signoff/pv_power      pin_power  slow     every power-control search     7     1,293.7
+build/signoff/pv_power      pin_power  fast     every power-control search     7     1,378.9
+build/signoff/pv_inputs     pin_inputs slow     A0, CE, WE and D0, pass gate   7     993.2
+build/signoff/pv_inputs     pin_inputs fast     A0, CE, WE and D0, pass gate   7     1,176.3
+build/signoff/pv_inputs2    pin_inputs slow     A0, CE, WE and D0              7     1,249.1
+build/signoff/pv_inputs2    pin_inputs fast     A0, CE, WE and D0              7     1,194.2
+build/signoff/pv_phases     pin_phases slow     CLK high and low, clock to Q   5     2,302.0
+build/signoff/pv_phases     pin_phases fast     CLK high and low, clock to Q   5     2,187.4
+=========================== ========== ======== ============================== ===== ========
+
+The run pv_inputs holds the real loads with the former pass-gate latch and
+isolates the effect of the load. Every power-control figure is the same as in
+section 8 to the tenth of a picosecond, since the power control did not
+change.
+
+9.2 Results
+-----------
+
+The input figures are listed below, as measured without guard band, with
+the 6 fF load of section 7.2, with the real load and the pass-gate latch
+(pv_inputs), and with the real load and the clocked-inverter latch
+(pv_inputs2).
+
+=================== ====== ========= ========== ====== ========= ==========
+Figure              slow   slow      slow       fast   fast      fast
+                    6 fF   pv_inputs pv_inputs2 6 fF   pv_inputs pv_inputs2
+=================== ====== ========= ========== ====== ========= ==========
+A, CE, WE setup     0.703  0.741     0.613      0.173  0.173     0.175
+A, CE, WE hold      0.177  0.177     0.177      0.074  0.074     0.074
+D setup             -0.001 0.058     0.102      -0.100 -0.089    -0.048
+D hold              0.345  0.345     0.255      0.144  0.144     0.101
+=================== ====== ========= ========== ====== ========= ==========
+
+All figures are in ns. The real load made the pass-gate latch 59 ps slower
+to take D at slow (D setup from -0.001 to 0.058 ns) and the write's WE setup
+38 ps longer, which the guard band of 50 ps no longer covered. A, CE and WE
+alone did not move, because their flip-flops already drove the timing
+control and the row decoder. The clocked-inverter latch takes 44 ps more
+setup of D at slow than the pass gate into the same load, and its WE setup
+for a write is 128 ps shorter, likely because it has one stage fewer from
+its enable to Q, which no run isolated. Its hold of D is 90 ps shorter at
+slow.
+Every search of pv_inputs2 is listed below with the trial that gave its
+figure.
+
+============= =========== ========= ========= ==========================
+Search        Figure      slow (ns) fast (ns) Passing trial, slow / fast
+============= =========== ========= ========= ==========================
+a0_hold_fall  input_hold  0.113     0.048     inputs_8 / inputs_8
+a0_hold_rise  input_hold  0.177     0.074     inputs_4 / inputs_8
+a0_setup_fall input_setup -0.052    -0.024    inputs_7 / inputs_8
+a0_setup_rise input_setup -0.023    -0.011    inputs_6 / inputs_7
+ce_hold_fall  input_hold  -0.012    -0.001    inputs_8 / inputs_8
+ce_hold_rise  input_hold  0.085     0.039     inputs_5 / inputs_6
+ce_setup_fall input_setup 0.046     0.011     inputs_7 / inputs_2
+ce_setup_rise input_setup 0.102     0.037     inputs_7 / inputs_7
+d0_hold_fall  data_hold   0.148     0.062     data_7 / data_7
+d0_hold_rise  data_hold   0.255     0.101     data_7 / data_8
+d0_setup_fall data_setup  0.102     -0.075    data_7 / data_8
+d0_setup_rise data_setup  0.068     -0.048    data_8 / data_8
+we_hold_fall  input_hold  0.097     0.042     inputs_8 / inputs_6
+we_hold_rise  input_hold  0.165     0.068     inputs_7 / inputs_7
+we_setup_fall input_setup -0.042    -0.030    inputs_6 / inputs_8
+we_setup_rise input_setup 0.613     0.175     inputs_4 / inputs_8
+============= =========== ========= ========= ==========================
+
+The CLK phases and clock to Q on the whole macro with the new latch are
+those of section 8: shortest high phase 0.650 and 0.350 ns, shortest low
+phase 3.350 and 1.400 ns, and clock to Q 2.196 and 0.892 ns at slow and fast.
+The searches ran from copies of the tree in build/ (tree_power, tree_inputs1,
+tree_inputs2 and tree_phases), so that no deck read a file changed during
+the run.
+
+9.3 Files
+---------
+
+The collection read pv_power, pv_inputs2 and pv_phases
+(``python3 benches/pin_timing/pin_timing.py --collect build/signoff/pv_power
+build/signoff/pv_inputs2 build/signoff/pv_phases``). PD setup now carries a
+guard band of 60 ps, since with 50 ps the flow read -0.007 ns of setup slack
+at slow from PD to the SLEEP flip-flop (sequencer note, section 7). The files
+hold the values below, with the values that they held before this rerun in
+parentheses where they changed.
+
+============== ===================== ===============
+File           Name                  Value (ns)
+============== ===================== ===============
+pin_timing.svh SETUP_INPUT_NS        0.670 (0.760)
+pin_timing.svh HOLD_INPUT_NS         0.310 (0.400)
+pin_timing.svh SETUP_PD_NS           0.270 (0.260)
+pin_timing.svh HOLD_PD_NS            0.140
+pin_timing.svh RECOVERY_RST_NS       0.120
+pin_timing.svh REMOVAL_RST_NS        0.060
+pin_timing.svh PULSE_RST_NS          10.000
+pin_timing.svh PULSE_RST_CIRCUIT_NS  0.270
+pin_timing.svh CLK_HIGH_MIN_NS       0.700
+pin_timing.svh CLK_LOW_MIN_NS        3.400
+pin_timing.svh GATE_WINDOW_NS        1.010
+pin_timing.tcl clock_latency_slow_ns 0.160
+pin_timing.tcl pd_setup_slow_ns      0.270 (0.260)
+pin_timing.tcl pd_hold_slow_ns       0.140
+pin_timing.tcl rst_recovery_slow_ns  0.120
+pin_timing.tcl rst_removal_slow_ns   0.040
+pin_timing.tcl clock_latency_fast_ns 0.075
+pin_timing.tcl pd_setup_fast_ns      0.130 (new)
+pin_timing.tcl pd_hold_fast_ns       0.100
+pin_timing.tcl rst_recovery_fast_ns  0.070 (new)
+pin_timing.tcl rst_removal_fast_ns   0.060
+============== ===================== ===============
+
+The input setup and hold of the model both fall by 90 ps, because the
+clocked-inverter latch shortens the write's WE setup and the hold of D. The
+flow now uses the setup and recovery at both corners (sequencer note,
+section 7).

@@ -326,12 +326,34 @@ The clock costs 1.2 nA asleep in lk_final2 (row leakage_clock).
 
 The stock OpenROAD flow places and routes the synthesised netlist as it is,
 with no port buffers, no clock tree and no repair, so the routed netlist holds
-the same ten cells that the transistor benches simulate. flow/run_flow.sh
-then times it with OpenSTA one corner at a time, on the kit's slow and fast
-Liberty with a 5 % derate. The clock carries the clock gate's measured
-CLK-to-GCLK delay as its source latency, and PD and RST_N are timed from CLK
-at the macro's pin with their datasheet hold and removal times as smallest
-input delays.
+the same ten cells that the transistor benches simulate. Every synthesised
+cell is marked as not to be touched before the floorplan (flow/keep_cells.tcl),
+because the floorplan step otherwise sizes up cells on a failing path. With
+the constraints below and no such mark, it turned the CLAMP and grant gates
+into sg13g2_a21oi_2 and sg13g2_nor3_2 (run fl_trial). flow/run_flow.sh then
+times the routed netlist with OpenSTA one corner at a time, on the kit's slow
+and fast Liberty with a 5 % derate.
+
+The constraints take every pin window from flow/pin_timing.tcl, which the pin
+timing searches write with their guard band, at the corner being timed. They
+are listed below.
+
+=================== ============================================ =========== ===========
+Constraint          Value                                        slow (ns)   fast (ns)
+=================== ============================================ =========== ===========
+Clock period        100 MHz                                      10          10
+Source latency      CLK to GCLK of the clock gate, early less    0.152/0.168 0.071/0.079
+                    5 % and late more 5 %
+PD largest delay    Period less the guarded PD setup             9.73        9.87
+RST_N largest delay Period less the guarded RST_N recovery       9.88        9.93
+PD smallest delay   Guarded PD hold                              0.14        0.10
+RST_N smallest      Guarded RST_N removal                        0.04        0.06
+delay
+=================== ============================================ =========== ===========
+
+The delays of PD and RST_N are counted from CLK at the macro's pin, so the
+latency and the clock gate's delay count against every window. The timing
+derate does not reach a source latency, so the latency carries the 5 % itself.
 
 One check is excluded. The READY latch's removal of RST_N is not timed,
 because the latch's D is grant, which the same RST_N holds at 0, so READY
@@ -339,9 +361,27 @@ stays 0 whether the release comes before or after the latch closes. Without
 the exception the flow reads -0.221 ns at slow and -0.092 ns at fast on that
 check alone, since the kit latch needs about 0.24 ns of removal against the
 0.02 ns of RST_N. Recovery of the latch and removal of the three flip-flops
-stay checked. With the datasheet's removal and hold, which carry a guard
-band of 50 ps over the transistor searches, the worst slack is 0.048 ns at
-slow and 0.052 ns at fast in the CI run of commit 4e80800, and 0.047 ns and
-0.051 ns with the hand-placed gates (local run lk_flow2). Without the guard
-band it was -0.002 ns at slow, on a flip-flop's removal against a measured
-RST_N removal of 0.00 ns (local run lead_flow).
+stay checked.
+
+With a 50 ps guard band on every window the worst slack was -0.007 ns at
+slow, on the setup of PD through the SLEEP gate and its inverter to the SLEEP
+flip-flop, whose slow Liberty asks 0.215 ns of setup at 125 C (run
+fl_trial2). The search had found 0.205 ns at 85 C. The PD setup of the
+datasheet therefore carries a guard band of 60 ps, which moves it from 0.26
+to 0.27 ns at slow and from 0.12 to 0.13 ns at fast.
+
+The worst slack of each check is listed below for the routed netlist with
+the files of the pin timing note, section 9.3 (run fl_final).
+
+=================== ========== ==========
+Check               slow (ns)  fast (ns)
+=================== ========== ==========
+PD setup            0.0030     0.0416
+PD hold             0.0616     0.0609
+RST_N recovery      0.0716     0.0618
+RST_N removal       0.0347     0.0451
+=================== ========== ==========
+
+The PD setup at slow is the worst check of the flow, and it is met by 3 ps.
+A later change of the SLEEP gates or the clock gate's delay must therefore
+be followed by the pin searches and the flow, in that order.
