@@ -288,37 +288,47 @@ read of row 15 after the opposite word on the whole macro with the extracted
 array, three periods long, from CLK at 50 % to the slowest Q bit at 50 %.
 
 The tables of this section are written by benches/model/model_table.py from
-the command logs of one run of the bench at all five corners, ``signoff sim
-signoff/sram16x16.toml model --corner typ,slow,fast,sf,fs -j 2 --out
-build/signoff/mv_all`` (``python3 benches/model/model_table.py
-build/signoff/mv_all``), on the extracted array with schematic leaves and the
-input registers as one subcircuit. The model ran in Icarus on the parameters
-of the same run. The CPU seconds are those of every ngspice process of the
-run, on a machine shared with other runs.
+the command logs of the runs of ``make model-params`` on the extracted array
+with schematic leaves, the input registers as one subcircuit and the data
+latch with a clocked-inverter input (runs mdl_typ to mdl_fs, ``python3
+benches/model/model_table.py build/signoff/mdl_typ build/signoff/mdl_slow
+build/signoff/mdl_fast build/signoff/mdl_sf build/signoff/mdl_fs``). These
+runs wrote the committed parameter files. The model ran in Icarus on the
+parameters of the same run. The CPU seconds are those of every ngspice
+process of the run, on a machine shared with other runs.
 
-====== ========== ================ ========= ========= ======= ======
+====== ========== ================ ========= ========= ======= ========
 Corner Model (ns) Transistors (ns) Error (%) Stale (%) CPU (s) Run
-====== ========== ================ ========= ========= ======= ======
-typ    1.367      1.370            0.23      0.00      108     mv_all
-slow   2.199      2.218            0.84      0.00      104     mv_all
-fast   0.900      0.892            0.95      0.00      111     mv_all
-sf     1.687      1.686            0.05      0.00      106     mv_all
-fs     1.803      1.784            1.04      0.00      107     mv_all
-====== ========== ================ ========= ========= ======= ======
+====== ========== ================ ========= ========= ======= ========
+typ    1.367      1.369            0.17      2.08      154     mdl_typ
+slow   2.199      2.216            0.77      3.26      184     mdl_slow
+fast   0.900      0.891            1.01      1.71      178     mdl_fast
+sf     1.687      1.685            0.11      2.37      181     mdl_sf
+fs     1.803      1.786            0.92      3.14      178     mdl_fs
+====== ========== ================ ========= ========= ======= ========
 
-The model reads 0.23 and 0.84 % early at typ and slow and 0.05 to 1.04 %
-late at fast, sf and fs, against the limit of 10 % and the goal of 5 %. The stale share is 0.00 % at every
-corner, so the committed parameter files (those of commit 21425b3) still
-match the netlists to the printed digits; the row model_params_stale holds
-it to 1 % at every corner. The whole-macro read takes 35 to 37 CPU s of each
-run and the block runs the rest, about 9 CPU minutes for the five corners.
-A change of any netlist that the block runs hold calls for ``make
-model-params``, which reruns each corner and copies its file into
-model/params.
+The model reads 0.17 and 0.77 % early at typ and slow and 0.11 to 1.01 %
+late at fast, sf and fs, against the limit of 10 % and the goal of 5 %. The
+whole-macro read takes 71 to 105 CPU s of each run and the block runs the
+rest, about 15 CPU minutes for the five corners. In run mv_all the read took
+35 to 37 CPU s, with the awake operating-point guesses that were cut when the
+data latch changed, so ``make nodesets`` should follow the last netlist
+change.
+
+The stale share above compares each run with the files that it replaced,
+those of commit 21425b3. The new data latch moved t_vddp by 1.7 to 3.3 %
+(for example 9.280 to 8.977 ns at slow), since the header now charges a
+different load on VDDP, and at fs it moved tau_sa, which is close to 0
+there, by 3.1 % of its own small value. The row model_params_stale caught
+both before the files were written again. One run of all five corners on the
+input registers as one subcircuit, before the latch changed, read a stale
+share of 0.00 % at every corner (run mv_all), so that change left the
+netlist as it was. A run at typ on the new files reads 0.00 % (run
+mv_check_typ).
 
 .. image:: model_access.png
 
-The plot is drawn by tools/model_plot.py from the same run. The parameters
+The plot is drawn by tools/model_plot.py from the same runs. The parameters
 of each corner are listed below.
 
 ========= ====== ====== ====== ====== ======
@@ -334,8 +344,8 @@ I_cell    58.5   31.7   95.3   38.0   46.6
 C_bl      35.5   34.5   36.4   35.4   34.8
 t_sae     0.126  0.198  0.084  0.149  0.165
 t_q0      0.368  0.628  0.226  0.475  0.501
-tau_sa    0.0109 0.0151 0.0094 0.0152 0.0001
-t_vddp    5.92   9.28   3.92   6.34   7.69
+tau_sa    0.0109 0.0152 0.0094 0.0152 0.0001
+t_vddp    5.80   8.98   3.86   6.19   7.67
 t_rbl     0.070  0.099  0.047  0.081  0.094
 V_split   0.323  0.273  0.342  0.247  0.348
 t_q       0.382  0.649  0.239  0.498  0.501
