@@ -407,8 +407,9 @@ row may hold a mix of old and new bits.
 The project row model_access_typ holds the model's access at typical to
 1.5 ns. That figure is the goal that the read budget (architecture, section
 5.1) sets for the worst corner, and the slow corner misses it: the whole
-macro reads in 2.20 ns at slow on transistors (section 6), inside the
-budget's total of 2.30 ns and the specification's 4 ns. The goal is
+macro reads in 2.20 ns at slow on transistors in the access bench and in
+2.22 ns in this bench's read (section 6), inside the budget's total of
+2.30 ns and the specification's 4 ns. The goal is
 therefore judged at typical only, where the design meets it, so that a
 slower block still shows up as a miss. Its planted fault, tests/faults/sae_driver_length.patch, types the
 channel of the SAE driver's pull-up in control_logic as 1.3 um instead of
