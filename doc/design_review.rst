@@ -179,3 +179,80 @@ R29   An output latch of NMOS stacks on a       serious  An NMOS gated by CLAMP 
       CLAMP rose while SAE was high.                     (16 devices a latch).                        output latch of 15 devices). No bench raises
                                                                                                       CLAMP inside a read.
 ===== ========================================= ======== ============================================ =============================================
+
+6 Findings on the signed-off macro
+==================================
+
+The signed-off macro was read as built and its benches rerun in altered
+copies. The findings below carry the fix and the row or run that covers each.
+
+===== ========================================= ======== ============================================ =============================================
+Id    Failing case                              Severity Fix                                          Test or run
+===== ========================================= ======== ============================================ =============================================
+R30   Asleep at fast, 85 C, with every input    serious  The data latch takes D on a clocked          pd_leakage as the worse of every input pin
+      pin high, the data latch's pass-gate PMOS          inverter, so every D pin reaches only gates, low and high, with the pins' current counted
+      fed the collapsed VDDP from the D pins:            and its keeper is a clocked inverter from Q  (382.4 nA, run in_leak_new); vddp_asleep (4.2
+      16,566 nA in all, 16,114 nA from the               (10 devices). A, CE and WE reach only kit    mV) and input_pin_current (3.6 nA), fast, 85
+      pins, VDDP at 1.017 V (run in_leak_old).           gates, PD and RST_N only the always-on       C.
+                                                         domain.
+R31   The write-margin bench lumped 25 fF to    serious  The pair is shielded (R32), and the bench    write_failures and written_node, 30 samples
+      ground on each bitline, with no pair               runs the drawn column: 16 cells, the slice   at every corner, with the high side printed
+      capacitance and no other cells. With 8.1           loads of the extraction and the row's 15     (run bl8_wm).
+      fF between BL and BLB the high side fell           other cells. The high side stays at 928 mV
+      to 0.52 V at fs.                                   or more and the written node at 97.3 % or
+                                                         more, so no keeper is needed.
+R32   BL and BLB coupled by 8.1 fF against      moderate A VSS Metal2 line between BL and BLB of      bitline_swing of the array alone (148.1 mV at
+      about 13 fF each to ground, so the high            every column, 0.4 um from each, and the      slow, run bl8_array_run); the split bench
+      bitline fell 0.29 V with the low one in            replica bitline lengthened beside a VSS line prints the lowest high bitline of each read
+      every read at sf.                                  to keep its swing. BL to BLB is now 0.16 fF. (1.085 V at sf, run mg_split).
+R33   The split was judged at BL and BLB, while serious  The pair shield and the shorter word-line    split_inputs at least 100 mV and sense_winner
+      the amplifier sees SN and SNB through two          end raise the bitline split, and a foot      at least 600 mV, 30 samples at every corner
+      PMOS in series. At sf the input split was          precharge keeps the input pair off until SAE (split bench); sense_offset and
+      83.7 mV against 162.4 mV at the bitlines           so that it no longer ties SN to SNB. The     sense_offset_sigma, 100 samples at every
+      (run me_split_base30), and the offset was          levers run before the shield are in the      corner (offset bench).
+      scaled from area.                                  failure note on the input split.
+R34   The word line fell 0.33 ns after DONE at  moderate WLEN_N is a NAND2 of wlen and done_n, so     read_flips, the cells of the read row checked
+      sf and 0.43 ns at slow, while the read             DONE raises it two stages earlier: 268 ps at after each read, 30 samples at every corner;
+      cell sat on a high bitline pulled below            sf and 345 ps at slow.                       DONE to word line in copies of the split deck
+      its node.                                                                                       (runs bl8_wl_sf and bl8_wl_slow).
+R35   The model let a refused access write X    serious  READY and CLAMP, taken at the edge, act      model_cases, 28 directed cases in the RTL and
+      over the array: asleep, CE raised and A            after the window rules; the sequencer sees   the synthesised view: 11 of 56 runs fail on
+      changed inside the hold window made the            an RST_N release delayed as it sees the      the old model (run mc_old), 0 on the new;
+      address X. A release of RST_N just after           clock; an unknown state is held until RST_N  planted fault model_refusal_order.
+      removal stepped the sequencer.                     is asserted again.
+R36   The flow gave PD and RST_N a fixed        serious  Largest input delay is the period less the   slack_slow and slack_fast (0.0030 and 0.0416
+      largest input delay of 3 ns, so their              guarded setup or recovery, the source        ns, run fl_final); flow_uncovered_cells.
+      setup and recovery were never checked,             latency carries the 5 % derate, and the
+      and the derate left the clock gate's               synthesised cells are kept from resizing. PD
+      latency untouched.                                 setup at slow read -0.007 ns, so its guard
+                                                         band grew to 60 ps.
+R37   The pin-timing input deck loaded each     moderate The input registers are one subcircuit,      Pin-timing input searches at slow and fast
+      data latch output with 6 fF and held its           instanced by the top level and by the pin    (run pv_inputs2), with model/pin_timing.svh
+      own copy of the input registers. Into the          deck, which carries the 16 columns as the    and flow/pin_timing.tcl regenerated.
+      real load the old latch's D setup at slow          latch load.
+      grew by 59 ps.
+R38   Nothing judged params_stale_pct, so       moderate A row on the stale share at every corner,    model_params_stale, at most 1 % at every
+      committed model parameters could drift             and the model document's tables typed from   corner; it read 2.1 to 3.3 % once the data
+      from the netlists.                                 the model runs.                              latch changed, before make model-params.
+R39   The datasheet's tables were older than    serious  The figure tables of the datasheet and the   tests/test_datasheet_tables.py, whose
+      the runs, its read and write section               README are typed by                          document test fails when a table differs from
+      described data flip-flops, its wake-up             tools/datasheet_tables.py from the record of the generator's output.
+      bound left out the gate window, and its            a CI run in doc/runs, and sections 3.1, 3.2
+      open items said CI was over budget.                and 9 are rewritten.
+R40   The row model_access_typ was justified by minor    The row's reason and the model document say  model_access_typ; the model document, section
+      the 1.5 ns access goal, which the slow             that the goal is held at typ only and that   9.
+      corner misses at 2.2 ns.                           slow misses it.
+R41   VDDP sags 6.8 to 8.7 % during reads, by   moderate A MIM capacitor of 1.8 pF on VDDP, to be     vddp_drop (restore after a write) at every
+      the access bench's own vddp_any_drop_pct,          drawn over the column strip. It holds the    corner; the row over every cycle of the
+      which no row judges.                               restore after a write at fast to 4.40 % (run access bench is not yet written and comes
+                                                         mg2_access_fast) on the shielded array; the  with the drawn column strip.
+                                                         drop over every cycle is still 7.9 %.
+===== ========================================= ======== ============================================ =============================================
+
+Three items noted beside these findings are covered as well. The power bench
+reads back every word that it writes, each read returning the row written one
+access before (power_read_back, run in_pow_new2). The pin-timing deck
+instances the top level's input registers as one subcircuit (R37). The wake
+bench drops PD 0.40 ns before the edge of the clock source, inside the clock
+gate's window, so that edge refuses it and the next one wakes the macro
+(wakeup at every corner, run in_wake_all).
