@@ -224,3 +224,18 @@ PIN_TIMING := benches/pin_timing/pin_timing.toml
 pin-timing: netlists
 	signoff sim $(PIN_TIMING) pin_power pin_inputs pin_phases --corner slow,fast -j 2 --out build/signoff/pin_timing
 	$(PYTHON) benches/pin_timing/pin_timing.py --collect build/signoff/pin_timing --table build/pin_timing_table.rst
+	$(PYTHON) tools/datasheet_tables.py pins --table build/pin_timing_table.rst --out doc/runs/pin_timing.csv \
+	  --source "run pin_timing of benches/pin_timing/pin_timing.py"
+
+# ------------------------------------------------------------------------------
+# Datasheet and README tables from the last sign-off run, outside CI
+# ------------------------------------------------------------------------------
+
+# RUN names the run in the record, for example RUN="the CI run of commit abc1234".
+.PHONY: datasheet
+datasheet:
+	test -n "$(RUN)"
+	$(PYTHON) tools/datasheet_tables.py record --run build/signoff/sram16x16 --config $(CONFIG) \
+	  --out doc/runs/sram16x16.csv --source "$(RUN)"
+	$(PYTHON) tools/datasheet_tables.py write --config $(CONFIG) --record doc/runs/sram16x16.csv \
+	  --pins doc/runs/pin_timing.csv doc/datasheet.rst README.md

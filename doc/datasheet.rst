@@ -70,21 +70,27 @@ VSS       supply Ground
 3.1 Read and write
 ------------------
 
-Kit flip-flops on VDDP take A, CE, WE and D on the rising edge. The data
-flip-flops are clocked only in writes, through a kit clock gate that latches
-WE while CLK is low. The CE flip-flop takes CE and READY, so an access starts
-only on an edge at which READY is high. A delay matched to a flip-flop and a
-predecoder gives CLK_D, and the word line rises on CLK_D. PRE_N turns the
-precharge off at the edge, so the bitlines float until the word line rises.
-In a read the replica bitline falls through the detector's trip point, DONE
-ends the word line and fires SAE, and the output latches take the sense
-amplifiers only while SAE is high. In a write the word line stays up for the
-whole high phase, and each write driver pulls one bitline low through a
-WEN device at the bitline over a data device at VSS, while the other bitline
-floats at its precharge level. The sense nodes are isolated from the bitlines
-while WEN is high. After CLK falls
-the word line falls first, then the write drivers release, then the
-precharge returns.
+Kit flip-flops on VDDP take A, CE and WE on the rising edge. D is taken by
+16 data latches of the project's own, which open in the low phase before a
+write, once WEN of the previous access has fallen, and close on the edge. Each
+latch takes D on a clocked inverter, so every input pin reaches only gates on
+VDDP and no level on a pin can feed the periphery rail while the header is
+off. The CE flip-flop takes CE and READY, so an access starts only on an edge
+at which READY is high. A delay matched to a flip-flop and a predecoder gives
+CLK_D, and the word line rises on CLK_D. PRE_N turns the precharge off at the
+edge, so the bitlines float until the word line rises. In a read the replica
+bitline falls through the detector's trip point, and DONE fires SAE and ends
+the word line through a NAND of WLEN and DONE. The output latches take the
+sense amplifiers only while SAE is high. Each bitline pair is shielded by a
+VSS line between BL and BLB, so the high bitline holds its level while the
+low one falls. The sense amplifier's foot is precharged while SAE is low, so
+its input pair stays off and cannot tie SN to SNB before SAE. In a write the
+word line stays up for the whole high phase, and each write driver pulls one
+bitline low through a WEN device at the bitline over a data device at VSS,
+while the other bitline floats at its precharge level. The sense nodes are
+isolated from the bitlines while WEN is high. After CLK falls the word line
+falls first, then the write drivers release, then the precharge returns. A
+MIM capacitor of 1.8 pF on VDDP feeds the bitline restore.
 
 The diagram below shows a write followed by a read of the same row. The
 symbols are those of the timing table in section 3.3, where the D window
@@ -131,9 +137,11 @@ setup and hold window of its own against CLK (section 3.3). Asleep, the clock
 gate opens again within the low phase that follows a PD fall. A PD fall
 within the gate window before a rising edge wakes the sequencer on that edge
 or on the next one, never with a short clock pulse, and a PD fall before that
-window wakes it on that edge. The first access is accepted on edge m+2, at
-most three clock periods after the wake request, and its read data follows
-one access time later.
+window wakes it on that edge. Edge m therefore comes at
+most one clock period plus the gate window t_gw after the wake request. The
+first access is accepted on edge m+2 and its read data follows one access
+time later, so wake-up takes at most t_gw + 3 t_cyc + t_acc, 33.2 ns at slow
+and 31.4 ns at fast with a 10 ns period, against the specification's 40 ns.
 
 RST_N puts the sequencer in the state after edge m. It is asserted
 asynchronously and must be released synchronously to CLK by the system, at
@@ -143,10 +151,13 @@ the release acts as edge m+1 and is refused, and the next edge accepts an
 access. The sequencer, its clock gate and the header are described in the
 sequencer and header sizing notes.
 
-The plot below is one wake-up of the whole macro at the typical corner, from
-a settled sleep, with PD falling just after a rising edge and an all-ones
-word read from row 5 (wake bench run pt_wake_plot, extracted array,
-schematic periphery).
+The wake bench drops PD 0.40 ns before a rising edge of the clock source,
+inside the gate window, so that edge refuses the wake and the next one acts
+as edge m. The plot below is an earlier wake-up of the whole macro at the
+typical corner, from a settled sleep, with PD falling just after a rising
+edge and an all-ones word read from row 5 (wake bench run pt_wake_plot,
+extracted array, schematic periphery), made before the data latches and the
+PD placement changed.
 
 .. image:: wake.png
    :width: 80 %
@@ -157,36 +168,22 @@ schematic periphery).
 The timing of the pins is given below at the slow corner (ss, 1.08 V, 85 C)
 and the fast corner (ff, 1.32 V, -40 C). Each figure comes from a search over
 the input edge on transistors, measured at the pins with the inputs driven
-through kit buffers. The searches, their pass criteria and their runs are
-described in the pin timing note, section 7, which names the run of every
-figure. The
-setup, hold, recovery, removal and pulse figures come from runs of the input
-path and of the power control on the schematic netlists with estimated wire
-loads. The CLK phases come from the whole macro with the extracted array.
-Each figure is the worst over its searches, rounded up to 10 ps. A negative
-setup time means that the input may change after the rising edge of CLK, and
-a negative hold time that it may change before it.
+through kit buffers, and the table is typed by tools/datasheet_tables.py from
+the record of those searches in doc/runs/pin_timing.csv (runs pv_power,
+pv_inputs2 and pv_phases, pin timing note). The setup, hold, recovery, removal
+and pulse figures come from runs of the input registers, loaded by the 16
+columns, and of the power control on the schematic netlists with estimated
+wire loads. The CLK phases and CLK to Q come from the whole macro with the
+extracted array. These runs were made before the bitline shield, the shorter
+word-line end, the sense amplifier's foot precharge and the VDDP capacitor,
+which leave the input path unchanged. Each figure is the worst over its
+searches, rounded up to 10 ps. A negative setup time means that the input
+may change after the rising edge of CLK, and a negative hold time that it may
+change before it.
 
-==================== ============================================ ========= ========= =====================
-Symbol               Parameter                                    slow (ns) fast (ns) Note
-==================== ============================================ ========= ========= =====================
-t_cyc                CLK period                                   10        10        100 MHz
-t_ch                 CLK high phase, shortest                     0.65      0.24      whole macro
-t_cl                 CLK low phase, shortest                      3.20      1.33      whole macro
-t_s                  A, CE, WE setup before CLK rises             0.71      0.18      WE of a write
-t_h                  A, CE, WE hold after CLK rises               0.18      0.08
-t_sd                 D setup before CLK rises                     0.00      -0.10     D latched
-t_hd                 D hold after CLK rises                       0.35      0.15      D latched
-t_acc                CLK to Q, read access                        2.06      0.84      CI run of 0e98bab
-t_spd                PD setup before CLK rises, awake             0.21      0.07
-t_hpd                PD hold after CLK rises, awake               0.09      0.05
-t_gw                 PD fall asleep, gate window                  0.96      0.43      that edge or the next
-t_rec                RST_N recovery, rise before CLK rises        0.07      0.02
-t_rem                RST_N removal, rise after CLK rises          -0.01     0.01
-t_rst                RST_N low pulse                              10        10        one clock period
-t_rstc               RST_N low pulse that resets the sequencer    0.22      0.09      circuit alone
-t_gclk               CLK to the sequencer's clock GCLK            0.160     0.074     clock gate latency
-==================== ============================================ ========= ========= =====================
+.. table-start: pin_timing
+
+.. table-end: pin_timing
 
 Clock to Q is the read access time of section 4.1 at each corner. The
 shortest RST_N pulse that the system must give is one clock period, because
@@ -195,15 +192,16 @@ first edge after the release lets CLAMP fall. The circuit alone resets with
 the far shorter pulse t_rstc.
 
 The table gives the measured worst at each corner. The limits that the
-system must meet add a guard band of 50 ps to every setup, hold, recovery,
-removal, gate window and shortest phase, for example a RST_N removal of
-0.04 ns at slow and a PD hold of 0.10 ns at fast. The model of the macro and
-the flow of the sequencer check these guarded limits, which ``make
-pin-timing`` writes into model/pin_timing.svh and flow/pin_timing.tcl from
-the same runs. On the sequencer before its leakage changes, the flow without
-the guard band read -0.002 ns of removal slack at slow on a flip-flop, because
-the kit's Liberty asks a little more than the 0.00 ns then measured on the
-transistors.
+system must meet add a guard band of 50 ps to every hold, recovery, removal,
+gate window and shortest phase and to the setup of A, CE, WE and D, and of
+60 ps to the setup of PD, for example a RST_N removal of 0.04 ns at slow and
+a PD hold of 0.10 ns at fast. The model of the macro and the flow of the
+sequencer check these guarded limits, which ``make pin-timing`` writes into
+model/pin_timing.svh and flow/pin_timing.tcl from the same runs. With 50 ps
+on PD setup the flow read -0.007 ns of setup slack at slow from PD to the
+SLEEP flip-flop, whose Liberty asks more than the transistors, so that guard
+band is 60 ps (flow run fl_final: PD setup slack 0.003 ns at slow and
+0.042 ns at fast).
 
 4 Characteristics
 =================
@@ -211,49 +209,28 @@ transistors.
 4.1 Rows of the specification
 -----------------------------
 
-The rows of the specification are listed below with the CI run of commit
-f712399 on 2026-12-25 (``.ci/run`` on a clean clone with an empty HOME,
-``signoff run`` on both configurations, run folder build/signoff/sram16x16),
-on the six-device write driver and the 16-device output latch. The mismatch
-samples draw anew whenever a netlist gains or loses a device, so the worst
-split sample differs from earlier runs.
-Each figure is a transistor-level transient. Where the source says extracted,
-the macro is simulated with the array extracted from its layout (capacitance
-only) and the periphery schematic with estimated wire loads. Rows with
-samples give the worst of 30 mismatch samples.
+The rows of the specification are listed below from @RUN@, typed by
+tools/datasheet_tables.py from its record in doc/runs/sram16x16.csv. Each
+figure is a transistor-level transient. Where the source says extracted, the
+macro is simulated with the array extracted from its layout (capacitance only)
+and the periphery schematic with estimated wire loads. The split bench runs a
+schematic column slice loaded by the capacitance of the extraction. Rows with
+samples give the worst of their mismatch samples at each corner.
 
-============================================== ============ ================ ====== ====== ====== ====== ====== ===============
-Row                                            Limit        Source           typ    slow   fast   sf     fs     Status
-============================================== ============ ================ ====== ====== ====== ====== ====== ===============
-Checkerboard and its inverse, wrong bits       0            extracted        0      0      0      0      0      met
-Read access, CLK to Q (ns)                     at most 4    extracted        1.37   2.20   0.89   1.67   1.79   met
-Bitline split at SAE (mV)                      at least 100 schematic slice  220    170    267    162    218    met
-Sense errors                                   0            schematic slice  0      0      0      0      0      met
-Read SNM at 1.08 V (mV)                        at least 100 schematic cell   156    168    146    200    106    met
-Wake-up to first correct data (ns)             at most 40   extracted        31.0   31.8   30.6   31.4   31.4   met
-Power-down leakage, 1.32 V, 85 C (nA)          at most 384  extracted                      379                  met
-Power at 100 MHz, every Q and D toggling (uW)  at most 250  extracted        225                                met
-Model access error (%)                         at most 10   model, extracted 0.23   0.84   0.95   0.05   1.04   met
-Retention at 0.8 V, wrong bits (stretch)       0            extracted        0      0      0      0      0      stretch, met
-============================================== ============ ================ ====== ====== ====== ====== ====== ===============
+.. table-start: spec_rows
 
-The checkerboard row holds both the typical-corner row and the every-corner
-row of the function. The model row compares the model's read access, from
+.. table-end: spec_rows
+
+The model row compares the model's read access, from
 parameters of block runs at the same corner, with one read of row 15 on the
 whole macro with the extracted array (section 10).
 
 The rows of the sequencer's logic are listed below, from the same run. Each
 runs once, since no process corner changes the logic.
 
-=========================================== ============ =============================== ======================
-Row                                         Limit        Run                             Status
-=========================================== ============ =============================== ======================
-Logic bench, failed checks                  0            Icarus, model and sequencer     0, met
-Reset test, unknown outputs                 0            Icarus, RTL and netlists        0, met
-Flow violations                             0            stock OpenROAD flow             0, met
-Worst slack at slow, 5 % derate (ns)        at least 0   stock OpenROAD flow             0.042, met
-Worst slack at fast, 5 % derate (ns)        at least 0   stock OpenROAD flow             0.048, met
-=========================================== ============ =============================== ======================
+.. table-start: logic_rows
+
+.. table-end: logic_rows
 
 The split and sense rows come from the split bench, one column slice with the
 replica column and the timing control, loaded by the capacitance that the
@@ -269,10 +246,11 @@ The read access of the same run is plotted below against the corner.
 
 The replica-timed read and the read butterfly below are single runs of the
 split bench at sf and of the snm bench at fs, both schematic (``make plots``,
-runs plots_split and plots_snm). In this sample the high bitline falls too,
-by 0.29 V before the word line ends, and the same sample on the netlists of
-commit f8b5fdb does the same (run c7_split_g1_sf). Its cause was not
-isolated by a run.
+runs plots_split and plots_snm), made before the bitline pair was shielded.
+In this sample the high bitline falls too, by 0.29 V before the word line
+ends, through the 8.1 fF between BL and BLB of the unshielded array. On the
+shielded array the high bitline stays at 1.085 V or above at sf (run
+mg_split).
 
 .. image:: read.png
    :width: 70 %
@@ -284,24 +262,13 @@ isolated by a run.
 ----------------
 
 The project's own rows, one or more for each review finding, are listed
-below from the same run.
+below from the same run. The sense amplifier's offset rows come from 100
+samples at each corner of one amplifier with its bitlines, SAE load and
+output latch, and the sigma row gives the simulated offset's sigma.
 
-========================================== ============ ====== ====== ====== ====== ======
-Row                                        Limit        typ    slow   fast   sf     fs
-========================================== ============ ====== ====== ====== ====== ======
-Inverse over the checkerboard, wrong bits  0            0      0      0      0      0
-Bitline droop before the word line (mV)    at most 50   0      0      0      0      0
-VDDP drop in the restore after a write (%) at most 5    3.48   3.21   3.87   3.27   3.46
-Q bits moved by a write of the inverse     0            0      0      0      0      0
-Back-to-back writes read back, wrong bits  0            0      0      0      0      0
-Failed writes under mismatch               0            0      0      0      0      0
-Written node at word-line fall (% VDDA)    at least 90  97.4   97.5   97.3   97.5   97.3
-VDDP at the wake request (mV)              at most 100  5.5    23.6   10.0   23.5   7.0
-Wake by RST_N, wrong bits                  0            0
-Entry and wake, storage nodes changed      0            0      0      0      0      0
-Sleep current, CLK running less low (nA)   at most 5                  2.51
-RST_N asleep with PD high, to SLEEP (ns)   at most 50   9.95
-========================================== ============ ====== ====== ====== ====== ======
+.. table-start: project_rows
+
+.. table-end: project_rows
 
 4.3 Power
 ---------
@@ -421,9 +388,7 @@ array_swing     Extracted array alone, word line 3 and RWL raised, the smallest 
 The CPU time of every ngspice run of the last whole CI run, by bench, is
 printed by ``.ci/run`` (tools/cpu_table.py) and kept in the simulation time
 note, with the integration settings of each bench and the runs that chose
-them. The awake benches start from their operating point with the cells set
-by .ic and run the trapezoidal rule at reltol 5e-4 under KLU. The sleep
-benches run gear at 3e-4 and the leakage and split benches gear at 1e-4.
+them. @CPU@
 
 8 Layout and crossings
 ======================
@@ -437,16 +402,22 @@ not drawn. Each block's shortest bench was also run outside CI at ss and
 (crossings note). Every row held there with the bitcell pull-down of 0.4 um,
 with the lowest read SNM of 103.7 mV at ff, 1.08 V, 85 C. With the present
 pull-down of 0.35 um that crossing gives 92.9 mV in the worst of 30 samples
-(crossings note, section 5), which stands open on the pending list. The sleeping macro has no operating point at ss and
--40 C, so that wake run needed a node shunt and is listed as open.
+(crossings note, section 5). A longer access device or pull-up reaches
+100 mV there, but each takes the power-down leakage over its limit, because
+off-current rises with channel length in this kit (crossings note, section
+5.1), so the crossing stands open on the pending list. The sleeping macro has
+no operating point at ss and -40 C, so that wake run needed a node shunt and
+is listed as open. Each bitline pair is shielded by a VSS line on Metal2
+between BL and BLB, which takes their coupling from 8.05 to 0.16 fF (array
+layout note).
 
 9 Open items
 ============
 
 The rows and parts still open are listed in signoff/pending, which CI prints.
-Every row of the specification is met at its corners. Two crossings stay
-open, the wake run at ss and -40 C and the read SNM at ff, 1.08 V, 85 C. The CPU time of CI is above its budget of 200 CPU minutes, which the
-pending list gives with the levers that were run.
+Every row of the specification is met at its corners in @RUN@. Two
+crossings stay open, the wake run at ss and -40 C and the read SNM at ff,
+1.08 V, 85 C.
 
 10 Real-number model
 ====================

@@ -144,3 +144,48 @@ def test_fill_with_unknown_table_fails():
 def test_fill_without_markers_fails():
     with pytest.raises(ValueError):
         tables.fill("no tables here\n", ".md", {"demo": ["x"]})
+
+
+# ------------------------------------------------------------------------------
+# Pin timing record
+# ------------------------------------------------------------------------------
+PIN_TABLE = """=========================== ========= =========
+Figure                      slow (ns) fast (ns)
+=========================== ========= =========
+A, CE, WE setup             0.613     0.175
+D setup                     0.102     -0.048
+=========================== ========= =========
+"""
+
+
+def test_pin_record_keeps_both_corners(tmp_path):
+    table = tmp_path / "table.rst"
+    table.write_text(PIN_TABLE)
+    out = tmp_path / "pins.csv"
+    tables.pin_record(table, out, "a test run")
+    text = out.read_text()
+    assert '"A, CE, WE setup",0.613,0.175' in text
+    assert "D setup,0.102,-0.048" in text
+
+
+def test_pin_record_garbled_line_fails(tmp_path):
+    table = tmp_path / "table.rst"
+    table.write_text(PIN_TABLE.replace("0.102     -0.048", "fast"))
+    with pytest.raises(ValueError):
+        tables.pin_record(table, tmp_path / "pins.csv", "garbled")
+
+
+def test_round_up_to_ten_picoseconds_both_signs():
+    assert tables.round_up(0.613, 0.01) == pytest.approx(0.62)
+    assert tables.round_up(-0.048, 0.01) == pytest.approx(-0.04)
+    assert tables.round_up(0.65, 0.01) == pytest.approx(0.65)
+
+
+# ------------------------------------------------------------------------------
+# The committed documents
+# ------------------------------------------------------------------------------
+def test_documents_equal_the_generator_output():
+    differ = tables.write(ROOT / "signoff" / "sram16x16.toml", ROOT / "doc" / "runs" / "sram16x16.csv",
+                          ROOT / "doc" / "runs" / "pin_timing.csv",
+                          [ROOT / "doc" / "datasheet.rst", ROOT / "README.md"], check=True)
+    assert differ == []
