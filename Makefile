@@ -93,6 +93,7 @@ offcurrent:
 
 .PHONY: plots
 plots: netlists
+	@$(PYTHON) -c 'import matplotlib' 2> /dev/null || { echo 'make plots: the Python module matplotlib is missing'; exit 1; }
 	signoff sim $(CONFIG) snm --corner fs --samples 2 --out build/signoff/plots_snm
 	signoff sim $(CONFIG) split --corner sf --samples 2 --out build/signoff/plots_split
 	SPICE_USERINIT_DIR=$(CURDIR)/build/signoff/plots_split/spice PDK=$(PDK) $(PYTHON) tools/plot_figures.py \

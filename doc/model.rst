@@ -289,8 +289,9 @@ array, three periods long, from CLK at 50 % to the slowest Q bit at 50 %.
 
 The tables of this section are written by benches/model/model_table.py from
 the command logs of the runs of ``make model-params`` on the extracted array
-with schematic leaves, the input registers as one subcircuit and the data
-latch with a clocked-inverter input (runs mdl_typ to mdl_fs, ``python3
+of the shielded bitline pairs with schematic leaves, the input registers as
+one subcircuit, the data latch with a clocked-inverter input, the shorter
+word-line end and the foot precharge (runs mdl_typ to mdl_fs, ``python3
 benches/model/model_table.py build/signoff/mdl_typ build/signoff/mdl_slow
 build/signoff/mdl_fast build/signoff/mdl_sf build/signoff/mdl_fs``). These
 runs wrote the committed parameter files. The model ran in Icarus on the
@@ -300,31 +301,25 @@ process of the run, on a machine shared with other runs.
 ====== ========== ================ ========= ========= ======= ========
 Corner Model (ns) Transistors (ns) Error (%) Stale (%) CPU (s) Run
 ====== ========== ================ ========= ========= ======= ========
-typ    1.367      1.369            0.17      2.08      154     mdl_typ
-slow   2.199      2.216            0.77      3.26      184     mdl_slow
-fast   0.900      0.891            1.01      1.71      178     mdl_fast
-sf     1.687      1.685            0.11      2.37      181     mdl_sf
-fs     1.803      1.786            0.92      3.14      178     mdl_fs
+typ    1.396      1.405            0.68      40.09     94      mdl_typ
+slow   2.241      2.272            1.36      40.81     92      mdl_slow
+fast   0.922      0.916            0.64      39.50     95      mdl_fast
+sf     1.719      1.738            1.10      40.53     95      mdl_sf
+fs     1.827      1.831            0.20      99.09     93      mdl_fs
 ====== ========== ================ ========= ========= ======= ========
 
-The model reads 0.17 and 0.77 % early at typ and slow and 0.11 to 1.01 %
-late at fast, sf and fs, against the limit of 10 % and the goal of 5 %. The
-whole-macro read takes 71 to 105 CPU s of each run and the block runs the
-rest, about 15 CPU minutes for the five corners. In run mv_all the read took
-35 to 37 CPU s, with the awake operating-point guesses that were cut when the
-data latch changed, so ``make nodesets`` should follow the last netlist
-change.
+The model reads 0.6 to 1.4 % early at typ, slow and sf, and 0.2 to 0.6 %
+late at fast and fs, against the limit of 10 % and the goal of 5 %. The
+whole-macro read takes about 95 CPU s of each run, with the operating-point
+guesses regenerated on the final netlists.
 
 The stale share above compares each run with the files that it replaced,
-those of commit 21425b3. The new data latch moved t_vddp by 1.7 to 3.3 %
-(for example 9.280 to 8.977 ns at slow), since the header now charges a
-different load on VDDP, and at fs it moved tau_sa, which is close to 0
-there, by 3.1 % of its own small value. The row model_params_stale caught
-both before the files were written again. One run of all five corners on the
-input registers as one subcircuit, before the latch changed, read a stale
-share of 0.00 % at every corner (run mv_all), so that change left the
-netlist as it was. A run at typ on the new files reads 0.00 % (run
-mv_check_typ).
+those of commit d02ef77. The longer replica bitline of the shielded array
+took C_rbl from about 6.2 to 10.3 fF, and the shorter word-line end and the
+sense amplifier's foot precharge moved t_wl, t_sae and tau_sa, so every
+corner read 39 to 99 % before the files were written again (at fs tau_sa is
+close to 0, so its share of its own value is large). A run at fs on the new
+files reads 0.00 % (run mdl_check_fs).
 
 .. image:: model_access.png
 
@@ -334,21 +329,21 @@ of each corner are listed below.
 ========= ====== ====== ====== ====== ======
 Parameter typ    slow   fast   sf     fs
 ========= ====== ====== ====== ====== ======
-t_wl      0.788  1.253  0.530  0.959  1.043
-t_rwl     0.098  0.130  0.064  0.110  0.140
-C_rbl     6.18   6.07   6.32   6.09   6.12
+t_wl      0.792  1.251  0.533  0.964  1.039
+t_rwl     0.085  0.140  0.054  0.089  0.126
+C_rbl     10.32  10.25  10.45  10.24  10.28
 V_pre     1.20   1.08   1.32   1.08   1.08
 V_trip    0.659  0.588  0.732  0.617  0.564
 I_rep     156.7  87.1   252.8  107.6  129.0
-I_cell    58.5   31.7   95.3   38.0   46.6
-C_bl      35.5   34.5   36.4   35.4   34.8
-t_sae     0.126  0.198  0.084  0.149  0.165
-t_q0      0.368  0.628  0.226  0.475  0.501
-tau_sa    0.0109 0.0152 0.0094 0.0152 0.0001
-t_vddp    5.80   8.98   3.86   6.19   7.67
-t_rbl     0.070  0.099  0.047  0.081  0.094
-V_split   0.323  0.273  0.342  0.247  0.348
-t_q       0.382  0.649  0.239  0.498  0.501
+I_cell    58.4   31.7   95.3   38.0   46.5
+C_bl      27.1   26.1   27.9   26.9   26.4
+t_sae     0.163  0.255  0.108  0.193  0.211
+t_q0      0.350  0.590  0.219  0.451  0.466
+tau_sa    0.0158 0.0214 0.0112 0.0217 0.0120
+t_vddp    6.77   10.47  4.48   7.11   8.97
+t_rbl     0.078  0.128  0.051  0.088  0.104
+V_split   0.521  0.464  0.546  0.397  0.556
+t_q       0.363  0.608  0.229  0.472  0.473
 ========= ====== ====== ====== ====== ======
 
 The last three rows are computed by the model. At fs the sense run gives the
