@@ -362,24 +362,34 @@ access          Row 15 and row 0 read after the opposite word, CLK to Q on every
                 bit; Q held while the inverse of Q is written; bitline droop from
                 the edge to the word line after a write; VDDP during restores
 split           One column slice with the replica column and the real timing
-                control, split at SAE, sense decision and current ratio
+                control, split at SAE at the bitlines and at SN and SNB, sense
+                decision, winning node, high bitline, read row's cells after the
+                read, current ratio
+sense_offset    One sense amplifier with its bitlines, SAE load and output latch,
+                input offset by bisection, and the output latch's switching level
 snm             Bitcell butterfly in read condition, largest square
-write_margin    Both values written into one bitcell through the write driver, the
-                high-side bitline and the written node at the word-line fall
-wake            From a settled sleep, PD falling just after an edge, all-ones read
+write_margin    Both values written into one cell of the drawn column, with the
+                extracted loads and the other 15 cells, the high-side bitline and
+                the written node at the word-line fall
+wake            From a settled sleep, PD falling 0.34 ns before an edge that refuses
+                it, all-ones read
 wake_reset      Wake by a one-period RST_N pulse released 1 ns before an edge;
                 writes on the next two edges refused, later ones accepted, rows
                 5 and 6 read and all 256 storage nodes compared, VDDP when CLAMP
                 falls
 reset_asleep    RST_N pulsed while asleep with PD high, SLEEP must return
 pd_entry        Last write and a write on edge n, entry, wake, 256 storage nodes
-leakage         Sleep current with CLK running and with CLK held low
+leakage         Sleep current with every input pin low and CLK running or held low,
+                and with A, CE, WE and D high, the current of the pins counted
 power           Alternating writes and reads at 100 MHz, every D bit and every Q bit
-                changing each time, cycle energies from VDD and VDDA
+                changing each time, each read returning the row written one access
+                before, cycle energies from VDD and VDDA
 retention       As wake, with VDDA lowered while asleep, rows 0, 1 and 5 read and
                 all 256 storage nodes compared
 array_swing     Extracted array alone, word line 3 and RWL raised, the smallest main
                 bitline swing when RBL falls through 0.55 of VDD
+model_cases     The model in Icarus with the RTL and the synthesised sequencer, 28
+                directed cases of the unknown-value rules
 =============== ====================================================================
 
 7 Simulation time
