@@ -183,6 +183,27 @@ change before it.
 
 .. table-start: pin_timing
 
+====== ========================================= ========= ========= =====================
+Symbol Parameter                                 slow (ns) fast (ns) Note
+====== ========================================= ========= ========= =====================
+t_cyc  CLK period                                10        10        100 MHz
+t_ch   CLK high phase, shortest                  0.65      0.35      whole macro
+t_cl   CLK low phase, shortest                   3.35      1.40      whole macro
+t_s    A, CE, WE setup before CLK rises          0.62      0.18
+t_h    A, CE, WE hold after CLK rises            0.18      0.08
+t_sd   D setup before CLK rises                  0.11      -0.04     D latched
+t_hd   D hold after CLK rises                    0.26      0.11      D latched
+t_acc  CLK to Q, read access                     2.20      0.90      whole macro
+t_spd  PD setup before CLK rises, awake          0.21      0.07
+t_hpd  PD hold after CLK rises, awake            0.09      0.05
+t_gw   PD fall asleep, gate window               0.96      0.44      that edge or the next
+t_rec  RST_N recovery, rise before CLK rises     0.07      0.02
+t_rem  RST_N removal, rise after CLK rises       -0.01     0.01
+t_rst  RST_N low pulse                           10        10        one clock period
+t_rstc RST_N low pulse that resets the sequencer 0.22      0.09      circuit alone
+t_gclk CLK to the sequencer's clock GCLK         0.160     0.074     clock gate latency
+====== ========================================= ========= ========= =====================
+
 .. table-end: pin_timing
 
 Clock to Q is the read access time of section 4.1 at each corner. The
@@ -209,15 +230,34 @@ band is 60 ps (flow run fl_final: PD setup slack 0.003 ns at slow and
 4.1 Rows of the specification
 -----------------------------
 
-The rows of the specification are listed below from @RUN@, typed by
-tools/datasheet_tables.py from its record in doc/runs/sram16x16.csv. Each
-figure is a transistor-level transient. Where the source says extracted, the
-macro is simulated with the array extracted from its layout (capacitance only)
-and the periphery schematic with estimated wire loads. The split bench runs a
-schematic column slice loaded by the capacitance of the extraction. Rows with
-samples give the worst of their mismatch samples at each corner.
+The rows of the specification are listed below from the sign-off run of commit
+8756eed on 2026-12-25 (``make signoff`` on both configurations in the
+development checkout, SIGNOFF PASS for sram16x16 with 40 of 40 rows and 4 of 4
+faults, and for sram_array), typed by tools/datasheet_tables.py from its
+record in doc/runs/sram16x16.csv. Each figure is a transistor-level transient.
+Where the source says extracted, the macro is simulated with the array
+extracted from its layout (capacitance only) and the periphery schematic with
+estimated wire loads. The split bench runs a schematic column slice loaded by
+the capacitance of the extraction. Rows with samples give the worst of their
+mismatch samples at each corner.
 
 .. table-start: spec_rows
+
+============================================= ============ ================ ===== ===== ===== ===== ===== ============
+Row                                           Limit        Source           typ   slow  fast  sf    fs    Status
+============================================= ============ ================ ===== ===== ===== ===== ===== ============
+Checkerboard at typical, wrong bits           0            extracted array  0                             met
+Checkerboard at every corner, wrong bits      0            extracted array  0     0     0     0     0     met
+Read access, CLK to Q (ns)                    at most 4    extracted array  1.41  2.27  0.92  1.74  1.83  met
+Bitline split at SAE (mV)                     at least 100 schematic slice  405.4 324.8 467.8 306.4 403.0 met
+Sense errors                                  0            schematic slice  0     0     0     0     0     met
+Read SNM at 1.08 V (mV)                       at least 100 schematic cell   155.8 168.1 146.3 200.3 106.0 met
+Wake-up to first correct data (ns)            at most 40   extracted array  31.7  32.5  31.2  32.0  32.0  met
+Power-down leakage, 1.32 V, 85 C (nA)         at most 384  extracted array              382.4             met
+Power at 100 MHz, every Q and D toggling (uW) at most 250  extracted array  238.1                         met
+Model access error (%)                        at most 10   model, extracted 0.68  1.36  0.64  1.10  0.20  met
+Retention at 0.8 V, wrong bits                0            extracted array  0     0     0     0     0     stretch, met
+============================================= ============ ================ ===== ===== ===== ===== ===== ============
 
 .. table-end: spec_rows
 
@@ -229,6 +269,16 @@ The rows of the sequencer's logic are listed below, from the same run. Each
 runs once, since no process corner changes the logic.
 
 .. table-start: logic_rows
+
+==================================== ========== ============== ====== ======
+Row                                  Limit      Source         Figure Status
+==================================== ========== ============== ====== ======
+Logic bench, failed checks           0          model          0      met
+Reset test, unknown outputs          0          RTL, netlist   0      met
+Flow violations                      0          routed netlist 0      met
+Worst slack at slow, 5 % derate (ns) at least 0 routed netlist 0.003  met
+Worst slack at fast, 5 % derate (ns) at least 0 routed netlist 0.042  met
+==================================== ========== ============== ====== ======
 
 .. table-end: logic_rows
 
@@ -267,6 +317,36 @@ samples at each corner of one amplifier with its bitlines, SAE load and
 output latch, and the sigma row gives the simulated offset's sigma.
 
 .. table-start: project_rows
+
+============================================ ============ ================ ===== ===== ===== ===== ===== ======
+Row                                          Limit        Source           typ   slow  fast  sf    fs    Status
+============================================ ============ ================ ===== ===== ===== ===== ===== ======
+Model read access at typical (ns)            at most 1.5  model, extracted 1.396                         met
+Routed cells no bench simulates              0            routed netlist   0                             met
+Inverse over the checkerboard, wrong bits    0            extracted array  0     0     0     0     0     met
+Bitline droop before the word line (mV)      at most 50   extracted array  0.0   0.0   0.0   0.0   0.0   met
+VDDP drop in a read or restore (%)           at most 5    extracted array  4.02  3.77  4.40  3.86  3.98  met
+Q bits moved by a write of the inverse       0            extracted array  0     0     0     0     0     met
+Back-to-back writes read back, wrong bits    0            extracted array  0     0     0     0     0     met
+Failed writes under mismatch                 0            extracted loads  0     0     0     0     0     met
+Written node at word-line fall (% VDDA)      at least 90  extracted loads  97.4  97.5  97.3  97.6  97.3  met
+VDDP at the wake request (mV)                at most 100  extracted array  5.3   23.4  9.7   23.4  6.7   met
+Wake by RST_N, wrong bits                    0            extracted array  0                             met
+Entry and wake, storage nodes changed        0            extracted array  0     0     0     0     0     met
+Sleep current, CLK running less low (nA)     at most 5    extracted array              2.50              met
+RST_N asleep with PD high, to SLEEP (ns)     at most 50   extracted array  9.95                          met
+Sense amplifier offset, worst sample (mV)    at most 50   schematic        30.3  27.8  31.6  27.2  29.1  met
+Sense amplifier offset, sigma (mV)           at most 20   schematic        11.2  10.6  11.5  10.8  11.0  met
+Split at SN and SNB at SAE (mV)              at least 100 schematic slice  211.7 175.7 245.0 180.0 193.6 met
+Winning sense node, lowest level (mV)        at least 600 schematic slice  746.2 681.4 814.2 711.1 650.1 met
+Read row cells flipped by a read             0            schematic slice  0     0     0     0     0     met
+VDDP asleep, input pins low or high (mV)     at most 100  extracted array              4.1               met
+Input pin current asleep (nA)                at most 5    extracted array              3.56              met
+Power bench words read back wrong, bits      0            extracted array  0                             met
+Power bench Q toggles between reads          at least 16  extracted array  16                            met
+Model directed cases that fail               0            model            0                             met
+Model parameters against committed files (%) at most 1    model, extracted 0.00  0.00  0.00  0.00  0.00  met
+============================================ ============ ================ ===== ===== ===== ===== ===== ======
 
 .. table-end: project_rows
 
@@ -398,7 +478,9 @@ model_cases     The model in Icarus with the RTL and the synthesised sequencer, 
 The CPU time of every ngspice run of the last whole CI run, by bench, is
 printed by ``.ci/run`` (tools/cpu_table.py) and kept in the simulation time
 note, with the integration settings of each bench and the runs that chose
-them. @CPU@
+them. The sign-off run of commit 8756eed took 156.7 CPU minutes of ngspice
+against the budget of 200, and its longest run, a checkerboard pass, took 7.4
+minutes against 20 (simulation time note, section 11).
 
 8 Layout and crossings
 ======================
@@ -425,9 +507,11 @@ layout note).
 ============
 
 The rows and parts still open are listed in signoff/pending, which CI prints.
-Every row of the specification is met at its corners in @RUN@. Two
-crossings stay open, the wake run at ss and -40 C and the read SNM at ff,
-1.08 V, 85 C.
+Every row of the specification is met at its corners in the sign-off run of
+commit 8756eed on 2026-12-25 (``make signoff`` on both configurations in the
+development checkout, SIGNOFF PASS for sram16x16 with 40 of 40 rows and 4 of 4
+faults, and for sram_array). Two crossings stay open, the wake run at ss and
+-40 C and the read SNM at ff, 1.08 V, 85 C.
 
 10 Real-number model
 ====================

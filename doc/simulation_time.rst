@@ -532,3 +532,44 @@ guesses, which cost about 50 s of operating point (section 4), while four
 other runs loaded the machine (run nodeset_awake), and the run of commit
 f8b5fdb shared its first minutes with other ngspice runs. On the standard
 machine with 2 cores these runs would take about 73 to 78 minutes of ngspice.
+
+11 CPU time of the sign-off run of commit 8756eed
+=================================================
+
+The table below is the CPU time of the sign-off run of commit 8756eed, as
+tools/cpu_table.py printed it (``make signoff`` on both configurations in the
+development checkout, 8 cores, 21.5 minutes of wall time, with no other
+ngspice run on the machine). It holds the sense amplifier's offset bench,
+the drawn column of the write margin, the leakage bench with its third
+sleeping macro, and the operating-point guesses regenerated on the final
+netlists.
+
+=================================================== ===== ======== ========
+Bench                                               Runs  CPU min  Longest
+=================================================== ===== ======== ========
+faults/bitcell_pull_down/run/spec/snm               150   0.7      0.0
+faults/sae_driver_length/run/spec/model             1     1.6      1.6
+spec/access                                         5     9.6      2.0
+spec/checkerboard                                   5     35.5     7.4
+spec/checkerboard_inverse                           5     34.6     7.1
+spec/leakage                                        1     6.1      6.1
+spec/model                                          5     8.4      1.8
+spec/pd_entry                                       5     11.4     2.4
+spec/power                                          1     4.0      4.0
+spec/reset_asleep                                   1     1.5      1.5
+spec/retention                                      5     10.2     2.3
+spec/sense_offset                                   500   6.2      0.0
+spec/snm                                            150   0.9      0.0
+spec/split                                          150   8.5      0.1
+spec/wake                                           5     9.4      2.1
+spec/wake_reset                                     1     2.8      2.8
+spec/write_margin                                   150   4.1      0.0
+spec/array_swing (sram_array)                       3     1.1      0.4
+Total                                                     156.7    7.4
+=================================================== ===== ======== ========
+
+The total is 1.8 CPU minutes above the 154.9 of the CI run of commit f712399
+although the offset bench adds 6.2 minutes and the leakage bench 4.1. The
+write margin on the drawn column takes 4.1 minutes against 1.0 for the lumped
+one. On the standard machine with 2 cores this run would take about 80
+minutes of ngspice.

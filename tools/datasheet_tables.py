@@ -67,6 +67,12 @@ LABELS = {
     "split_inputs":        ("Split at SN and SNB at SAE (mV)", 1),
     "sense_winner":        ("Winning sense node, lowest level (mV)", 1),
     "read_flips":          ("Read row cells flipped by a read", 0),
+    "vddp_asleep":         ("VDDP asleep, input pins low or high (mV)", 1),
+    "input_pin_current":   ("Input pin current asleep (nA)", 2),
+    "power_read_back":     ("Power bench words read back wrong, bits", 0),
+    "power_q_toggles":     ("Power bench Q toggles between reads", 0),
+    "model_cases":         ("Model directed cases that fail", 0),
+    "model_params_stale":  ("Model parameters against committed files (%)", 2),
 }
 
 # pin timing figures of benches/pin_timing/pin_timing.py: symbol, parameter,
@@ -87,6 +93,18 @@ PINS = [
     ("RST_N low pulse, circuit",    "t_rstc", "RST_N low pulse that resets the sequencer", "circuit alone"),
     ("CLK to GCLK, clock gate",     "t_gclk", "CLK to the sequencer's clock GCLK",        "clock gate latency"),
 ]
+
+# where each bench's figures come from; signoff names the netlist of a run
+# with an extracted block among schematic ones as schematic
+SOURCES = {
+    "checkerboard": "extracted array", "checkerboard_inverse": "extracted array",
+    "access": "extracted array", "wake": "extracted array", "wake_reset": "extracted array",
+    "pd_entry": "extracted array", "reset_asleep": "extracted array", "leakage": "extracted array",
+    "power": "extracted array", "retention": "extracted array",
+    "split": "schematic slice", "snm": "schematic cell", "write_margin": "extracted loads",
+    "sense_offset": "schematic", "model": "model, extracted", "model_cases": "model",
+    "logic": "model", "reset": "RTL, netlist", "flow": "routed netlist",
+}
 
 # the logic rows run once and stand in a table of their own
 LOGIC_ROWS = ["logic_bench", "logic_reset", "flow_violations", "slack_slow", "slack_fast"]
@@ -252,6 +270,12 @@ def status_text(record_table, row):
     found = {entry["status"] for (name, _), entry in record_table.items() if name == row["name"]}
     if not found:
         return "not run"
+    if row.get("stretch"):
+        # a stretch row gates nothing and has no status of its own in the report
+        values = [float(entry["value"]) for (name, _), entry in record_table.items() if name == row["name"]]
+        held = all(value >= row["min"] for value in values) if "min" in row else \
+            all(value <= row["max"] for value in values)
+        return "stretch, met" if held else "stretch, missed"
     if found == {"pass"}:
         text = "met"
     elif "fail" in found:
@@ -261,9 +285,11 @@ def status_text(record_table, row):
     return f"stretch, {text}" if row.get("stretch") else text
 
 
-def source_text(record_table, name):
-    found = sorted({entry["netlist"] for (row, _), entry in record_table.items() if row == name})
-    return ", ".join(found)
+def source_text(row):
+    bench = row["figure"].split(".")[0]
+    if bench not in SOURCES:
+        raise KeyError(f"bench {bench} has no source in tools/datasheet_tables.py")
+    return SOURCES[bench]
 
 
 def rst_table(header, lines):
@@ -283,7 +309,7 @@ def md_table(header, lines):
 def corner_lines(record_table, rows, with_status):
     lines = []
     for row in rows:
-        cells = [label(row["name"])[0], limit_text(row), source_text(record_table, row["name"])]
+        cells = [label(row["name"])[0], limit_text(row), source_text(row)]
         cells += [figure(record_table, row["name"], corner) for corner in CORNERS]
         if with_status:
             cells.append(status_text(record_table, row))
@@ -305,8 +331,9 @@ def tables(config, record_path, pins_path=None):
     for row in logic:
         value = next((figure(record_table, row["name"], corner) for corner in CORNERS
                       if (row["name"], corner) in record_table), "")
-        logic_lines.append([label(row["name"])[0], limit_text(row), value, status_text(record_table, row)])
-    made["logic_rows"] = rst_table(["Row", "Limit", "Figure", "Status"], logic_lines)
+        logic_lines.append([label(row["name"])[0], limit_text(row), source_text(row), value,
+                            status_text(record_table, row)])
+    made["logic_rows"] = rst_table(["Row", "Limit", "Source", "Figure", "Status"], logic_lines)
     made["readme_rows"] = md_table(corner_header + ["Status"], corner_lines(record_table, spec + logic, True))
     if pins_path:
         made["pin_timing"] = rst_table(["Symbol", "Parameter", "slow (ns)", "fast (ns)", "Note"],
