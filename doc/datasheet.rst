@@ -480,7 +480,10 @@ printed by ``.ci/run`` (tools/cpu_table.py) and kept in the simulation time
 note, with the integration settings of each bench and the runs that chose
 them. The sign-off run of commit 8756eed took 156.7 CPU minutes of ngspice
 against the budget of 200, and its longest run, a checkerboard pass, took 7.4
-minutes against 20 (simulation time note, section 11).
+minutes against 20 (simulation time note, section 11). The CI run of commit
+0de1951 (``.ci/run`` on a clean clone with an empty HOME, 1,351 s, SIGNOFF
+PASS for both configurations) gave the same figure in every row and corner of
+section 4 in 155.1 CPU minutes, with no run longer than 7.6 minutes.
 
 8 Layout and crossings
 ======================

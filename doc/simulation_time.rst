@@ -573,3 +573,7 @@ although the offset bench adds 6.2 minutes and the leakage bench 4.1. The
 write margin on the drawn column takes 4.1 minutes against 1.0 for the lumped
 one. On the standard machine with 2 cores this run would take about 80
 minutes of ngspice.
+
+The CI run of commit 0de1951, on a clean clone with an empty HOME, took
+155.1 CPU minutes with its longest run at 7.6 minutes (1,351 s of wall time
+on 8 cores), and gave the same figures in every row and corner.

@@ -47,7 +47,7 @@ Every figure below is from the sign-off run of commit 8756eed on 2026-12-25 (`ma
 
 <!-- table-end: readme_rows -->
 
-The logic bench runs the model in Icarus with the RTL and then with the synthesised netlist, and the reset test leaves no output unknown. The stock OpenROAD flow routes the ten cells of the sequencer (three flip-flops, the READY latch and six gates placed by hand for low leakage) with a 5 % derate. The project's own rows are given by corner in the datasheet, among them the split at the sense amplifier's inputs, its simulated offset, the cells of the read row after each read, the sleeping macro with every input pin high, and a model bench of directed cases for every unknown-value rule. The drawn array, with a VSS line shielding each bitline pair, passes the kit's DRC and LVS and its bitline swing row in signoff/sram_array.toml (doc/array_layout.rst). The run took 156.7 CPU minutes of ngspice against the budget of 200, and its longest run, a checkerboard pass, took 7.4 minutes against 20 (simulation time note, section 11).
+The logic bench runs the model in Icarus with the RTL and then with the synthesised netlist, and the reset test leaves no output unknown. The stock OpenROAD flow routes the ten cells of the sequencer (three flip-flops, the READY latch and six gates placed by hand for low leakage) with a 5 % derate. The project's own rows are given by corner in the datasheet, among them the split at the sense amplifier's inputs, its simulated offset, the cells of the read row after each read, the sleeping macro with every input pin high, and a model bench of directed cases for every unknown-value rule. The drawn array, with a VSS line shielding each bitline pair, passes the kit's DRC and LVS and its bitline swing row in signoff/sram_array.toml (doc/array_layout.rst). The CI run of commit 0de1951 (`.ci/run` on a clean clone with an empty HOME, 1,351 s, SIGNOFF PASS for both configurations) gave the same figure in every row and corner, in 155.1 CPU minutes with no run longer than 7.6. The run of commit 8756eed took 156.7 CPU minutes of ngspice against the budget of 200, and its longest run, a checkerboard pass, took 7.4 minutes against 20 (simulation time note, section 11).
 
 ## 3 Use
 
