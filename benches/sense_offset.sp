@@ -17,9 +17,11 @@ vwen     wen   0 0
 * ------------------------------------------------------------------------------
 * Bitlines
 * ------------------------------------------------------------------------------
-* Each bitline is held by its source through 20 kohm, about a read cell, and
-* carries the extracted wire and the 16 cells' junctions of the array slice,
-* so the amplifier's kick at SAE lands on a real bitline.
+* Each bitline is held by its source through 20 kohm, about a read cell, so
+* the amplifier's kick at SAE lands on a loaded bitline. The loads are those
+* of the unshielded array (about 13 fF to ground, 8.1 fF between BL and BLB);
+* the shielded array's slice gives 10.6 and 13.2 fF with 0.16 fF between them,
+* which this bench does not carry yet.
 vbl      bl_source  0 {vdd - 0.1}
 vblb     blb_source 0 {vdd - 0.1}
 rbl      bl_source  bl  20k

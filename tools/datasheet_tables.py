@@ -24,6 +24,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from rst_table import rst_table
+
 CORNERS = ["typ", "slow", "fast", "sf", "fs"]
 
 # ------------------------------------------------------------------------------
@@ -200,10 +202,15 @@ def record(run, config, out, source):
     Path(out).write_text("\n".join(lines + body) + "\n")
 
 
-def read_record(path):
+def data_rows(path):
+    """Rows of a record, past its comment lines."""
     lines = [line for line in Path(path).read_text().splitlines() if not line.startswith("#")]
+    return list(csv.DictReader(lines))
+
+
+def read_record(path):
     table = {}
-    for entry in csv.DictReader(lines):
+    for entry in data_rows(path):
         table[(entry["row"], entry["corner"])] = entry
     if not table:
         raise ValueError(f"{path}: no figures")
@@ -235,8 +242,7 @@ def round_up(value, step):
 
 
 def pin_lines(path):
-    lines = [line for line in Path(path).read_text().splitlines() if not line.startswith("#")]
-    found = {entry["figure"]: entry for entry in csv.DictReader(lines)}
+    found = {entry["figure"]: entry for entry in data_rows(path)}
     out = [["t_cyc", "CLK period", "10", "10", "100 MHz"]]
     for name, symbol, parameter, note in PINS:
         if name not in found:
@@ -282,7 +288,7 @@ def status_text(record_table, row):
         text = "missed"
     else:
         text = ", ".join(sorted(found))
-    return f"stretch, {text}" if row.get("stretch") else text
+    return text
 
 
 def source_text(row):
@@ -292,12 +298,8 @@ def source_text(row):
     return SOURCES[bench]
 
 
-def rst_table(header, lines):
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *lines)]
-    rule = " ".join("=" * width for width in widths)
-    def line(cells):
-        return " ".join(str(cell).ljust(width) for cell, width in zip(cells, widths)).rstrip()
-    return [rule, line(header), rule] + [line(cells) for cells in lines] + [rule]
+def rst_lines(header, lines):
+    return rst_table([header] + lines).split("\n")
 
 
 def md_table(header, lines):
@@ -306,14 +308,12 @@ def md_table(header, lines):
     return out
 
 
-def corner_lines(record_table, rows, with_status):
+def corner_lines(record_table, rows):
     lines = []
     for row in rows:
         cells = [label(row["name"])[0], limit_text(row), source_text(row)]
         cells += [figure(record_table, row["name"], corner) for corner in CORNERS]
-        if with_status:
-            cells.append(status_text(record_table, row))
-        lines.append(cells)
+        lines.append(cells + [status_text(record_table, row)])
     return lines
 
 
@@ -325,18 +325,18 @@ def tables(config, record_path, pins_path=None):
     project = [row for row in rows if not row["locked"] and row["name"] not in LOGIC_ROWS]
     corner_header = ["Row", "Limit", "Source"] + CORNERS
     made = {}
-    made["spec_rows"] = rst_table(corner_header + ["Status"], corner_lines(record_table, spec, True))
-    made["project_rows"] = rst_table(corner_header + ["Status"], corner_lines(record_table, project, True))
+    made["spec_rows"] = rst_lines(corner_header + ["Status"], corner_lines(record_table, spec))
+    made["project_rows"] = rst_lines(corner_header + ["Status"], corner_lines(record_table, project))
     logic_lines = []
     for row in logic:
         value = next((figure(record_table, row["name"], corner) for corner in CORNERS
                       if (row["name"], corner) in record_table), "")
         logic_lines.append([label(row["name"])[0], limit_text(row), source_text(row), value,
                             status_text(record_table, row)])
-    made["logic_rows"] = rst_table(["Row", "Limit", "Source", "Figure", "Status"], logic_lines)
-    made["readme_rows"] = md_table(corner_header + ["Status"], corner_lines(record_table, spec + logic, True))
+    made["logic_rows"] = rst_lines(["Row", "Limit", "Source", "Figure", "Status"], logic_lines)
+    made["readme_rows"] = md_table(corner_header + ["Status"], corner_lines(record_table, spec + logic))
     if pins_path:
-        made["pin_timing"] = rst_table(["Symbol", "Parameter", "slow (ns)", "fast (ns)", "Note"],
+        made["pin_timing"] = rst_lines(["Symbol", "Parameter", "slow (ns)", "fast (ns)", "Note"],
                                        pin_lines(pins_path))
     return made
 

@@ -10,6 +10,10 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "tools"))
+
+from rst_table import rst_table  # noqa: E402
+
 CORNERS = ("typ", "slow", "fast", "sf", "fs")
 
 # parameter rows: label, printed name, scale, decimals
@@ -81,13 +85,6 @@ def read_run(folder):
 # ------------------------------------------------------------------------------
 # Tables
 # ------------------------------------------------------------------------------
-
-def rst_table(rows):
-    widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
-    rule = " ".join("=" * width for width in widths)
-    line = lambda row: " ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip()
-    return "\n".join([rule, line(rows[0]), rule] + [line(row) for row in rows[1:]] + [rule])
-
 
 def summary_table(runs):
     rows = [("Corner", "Model (ns)", "Transistors (ns)", "Error (%)", "Stale (%)", "CPU (s)", "Run")]

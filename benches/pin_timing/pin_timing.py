@@ -17,6 +17,10 @@ import numpy as np
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(os.path.dirname(HERE))
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+
+from rst_table import rst_table  # noqa: E402
+
 PATHS = os.path.join(HERE, "pin_paths.sp")
 
 PERIOD = 10.0
@@ -1148,15 +1152,6 @@ def figure_table(results):
             cells.append(f"{max(found):.3f}" if found else "not run")
         rows.append(tuple(cells))
     return rst_table(rows)
-
-
-def rst_table(rows):
-    widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
-    rule = " ".join("=" * width for width in widths)
-    lines = [rule, " ".join(cell.ljust(width) for cell, width in zip(rows[0], widths)).rstrip(), rule]
-    lines += [" ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows[1:]]
-    lines.append(rule)
-    return "\n".join(lines)
 
 
 def write_svh(values, path, source, duty_phases=False):
