@@ -116,18 +116,21 @@ power-breakdown: netlists
 # Rerun after a change of any netlist. ngspice stops on a guess whose path runs
 # through an instance that is gone, so after a renamed or removed instance the
 # files are cut to their two header lines first and the benches start unguided.
+# The leakage guesses need only the run folder of that bench, whose six macros
+# do not converge together within the time-out unguided, so its failure is let
+# pass and each macro is solved alone.
 .PHONY: nodesets
 nodesets: netlists
 	signoff sim $(CONFIG) checkerboard --corner typ -j 1 --out build/signoff/nodeset_awake
 	signoff sim $(CONFIG) wake --corner typ -j 1 --out build/signoff/nodeset_asleep
-	signoff sim $(CONFIG) leakage --corner fast -j 1 --out build/signoff/nodeset_leakage
+	-signoff sim $(CONFIG) leakage --corner fast -j 1 --out build/signoff/nodeset_leakage
 	signoff sim $(CONFIG) split --corner typ --samples 0 -j 1 --out build/signoff/nodeset_split
 	$(PYTHON) tools/make_nodeset.py --run build/signoff/nodeset_awake/spec/checkerboard/typ \
 	  --work build/nodeset/awake --out benches/nodeset/awake.inc
 	$(PYTHON) tools/make_nodeset.py --run build/signoff/nodeset_asleep/spec/wake/typ \
 	  --work build/nodeset/asleep --out benches/nodeset/asleep.inc
 	$(PYTHON) tools/make_nodeset.py --run $$(ls -d build/signoff/nodeset_leakage/spec/leakage/fast*) \
-	  --work build/nodeset/leakage --out benches/nodeset/leakage.inc
+	  --work build/nodeset/leakage --out benches/nodeset/leakage.inc --parts vdrv clk_in
 	$(PYTHON) tools/make_nodeset.py --run build/signoff/nodeset_split/spec/split/typ \
 	  --work build/nodeset/split --out benches/nodeset/split.inc --supply vdd_source
 

@@ -1,4 +1,4 @@
-* leakage  Sleep current of the whole macro with its inputs low and high, CLK running and held low
+* leakage  Sleep current of the whole macro, CLK running or held, input pins low or high
 
 * Runs at gear, reltol 1e-4. Looser settings move the clock's share, a
 * difference of two currents of 460 nA, by 1.6 to 2.2 nA.
@@ -12,11 +12,8 @@
 
 vdrv vdrv 0 {vdd}
 
-* clock, 100 MHz, to the macros with inputs low and high, and held low
+* clock, 100 MHz, to the buffers of the macros with CLK running
 vclk_in clk_in 0 pulse(0 {vdd} 4.95n 0.1n 0.1n 4.9n 10n)
-xbclk clk clk_in vdrv 0 sg13g2_buf_4
-xbclkhigh clk_high clk_in vdrv 0 sg13g2_buf_4
-xbclklow clk_low 0 vdrv 0 sg13g2_buf_4
 
 * starts from the operating point of the sleep state, so no uic
 .tran 0.1n {tstop} 0 0.5n

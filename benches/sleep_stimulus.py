@@ -189,33 +189,43 @@ def bench_reset_asleep():
             f".param tstop={edge(8):g}n"]
 
 
-# Asleep, every input but CLK sits at a static level. A pin held high is fed by
-# its bench driver rather than the macro's supplies, so its current is added to
-# its case. CLK is left out, because its driver only charges and discharges
-# gates in each period.
+# Asleep, every input sits at a static level but a running CLK. A pin held high
+# is fed by its bench driver rather than the macro's supplies, so its current
+# is added to its case. A running CLK is left out, because its driver only
+# charges and discharges gates in each period.
 STATIC_PINS = ["ce", "we", *(f"a{i}" for i in range(4)), *(f"d{c}" for c in range(BITS)), "pd", "rst_n"]
 SLEEP_LEVELS = {"pd": 1, "rst_n": 1}
 LEAKAGE_CASES = [
-    # suffix, clock, level of A, CE, WE and D
-    ("", "clk", 0),
-    ("low", "clk_low", 0),
-    ("high", "clk_high", 1),
+    # suffix, CLK (running, 0 or 1), level of A, CE, WE and D
+    ("", "running", 0),
+    ("high", "running", 1),
+    ("clklow", 0, 0),
+    ("clklowhigh", 0, 1),
+    ("clkhigh", 1, 0),
+    ("clkhighhigh", 1, 1),
 ]
 
 
-def high_pins(level):
-    return [pin for pin in STATIC_PINS if SLEEP_LEVELS.get(pin, level)]
+def high_pins(level, clock="running"):
+    pins = [pin for pin in STATIC_PINS if SLEEP_LEVELS.get(pin, level)]
+    return pins + ["clk"] if clock == 1 else pins
 
 
 def leakage_macro(suffix, clock, level):
     """One sleeping macro with its supplies, input drivers, pin sensors and Q loads."""
     state = "high" if level else "low"
-    lines = [f"* macro xdut{suffix}: A, CE, WE and D {state}, PD and RST_N high",
+    held = "running" if clock == "running" else f"held {'high' if clock else 'low'}"
+    lines = [f"* macro xdut{suffix}: CLK {held}, A, CE, WE and D {state}, PD and RST_N high",
              f"vvdd{suffix} vdd_src{suffix} 0 {{vdd}}",
              f"rvdd{suffix} vdd_src{suffix} vdd{suffix} 0.5",
              f"vvdda{suffix} vdda_src{suffix} 0 {{vdda}}",
              f"rvdda{suffix} vdda_src{suffix} vdda{suffix} 0.5"]
     lines.append("* input drivers, each through a 0 V source that reads its pin current")
+    if clock == "running":
+        lines.append(f"xbclk{suffix} clk{suffix} clk_in vdrv 0 sg13g2_buf_4")
+    else:
+        lines += [f"xbclk{suffix} clk_drv{suffix} {'vdrv' if clock else '0'} vdrv 0 sg13g2_buf_4",
+                  f"vpin_clk{suffix} clk_drv{suffix} clk{suffix} 0"]
     for pin in STATIC_PINS:
         driven = "vdrv" if SLEEP_LEVELS.get(pin, level) else "0"
         name = "rst" if pin == "rst_n" else pin
@@ -223,7 +233,7 @@ def leakage_macro(suffix, clock, level):
                   f"vpin_{pin}{suffix} {pin}_drv{suffix} {pin}{suffix} 0"]
     pins = [f"{pin}{suffix}" for pin in STATIC_PINS[:22]]
     outputs = [f"q{c}{suffix}" for c in range(BITS)]
-    lines += [f"xdut{suffix} {clock} " + " ".join(pins[:6]),
+    lines += [f"xdut{suffix} clk{suffix} " + " ".join(pins[:6]),
               "+ " + " ".join(pins[6:]),
               "+ " + " ".join(outputs),
               f"+ pd{suffix} rst_n{suffix} ready{suffix} vdd{suffix} vdda{suffix} 0 sram16x16",
@@ -234,45 +244,56 @@ def leakage_macro(suffix, clock, level):
     return lines
 
 
+def worst_of(total, names):
+    """The largest of a few measures in one expression, which fails when any of them failed.
+
+    ngspice's max() passes over a failed first argument, and a chain of
+    measures carries on from a failed link, so every operand is also summed
+    with weight zero.
+    """
+    expression = names[0]
+    for name in names[1:]:
+        expression = f"max({expression}, {name})"
+    return [f".meas tran {total} param='{expression} + 0*({' + '.join(names)})'"]
+
+
 def leakage_figures(window):
-    """Sleep current of each case, supplies and high pins, and the worse case."""
+    """Sleep current of each case, supplies and high pins, and the worst case."""
     lines = ["* mean supply and pin currents over whole periods"]
     saves = []
-    for suffix, _, level in LEAKAGE_CASES:
+    for suffix, clock, level in LEAKAGE_CASES:
         saves += [f"i(vvdd{suffix})", f"i(vvdda{suffix})"]
         lines.append(f".meas tran i_supply{suffix} avg par('i(vvdd{suffix}) + i(vvdda{suffix})') {window}")
         names = []
-        for pin in high_pins(level):
+        for pin in high_pins(level, clock):
             saves.append(f"i(vpin_{pin}{suffix})")
             lines.append(f".meas tran i_{pin}{suffix} avg i(vpin_{pin}{suffix}) {window}")
             names.append(f"i_{pin}{suffix}")
         lines += sums(f"i_pins{suffix}", names)
         lines += [f".meas tran pins{suffix}_na param='i_pins{suffix}*1e9'",
                   f".meas tran total{suffix}_na param='-i_supply{suffix}*1e9 + pins{suffix}_na'"]
-    lines += [".meas tran leakage_low_na param='total_na'",
-              ".meas tran leakage_high_na param='totalhigh_na'",
-              ".meas tran leakage_na param='max(total_na, totalhigh_na)'",
-              ".meas tran leakage_clk_low_na param='-i_supplylow*1e9'",
-              ".meas tran clock_delta_na param='abs(i_supply - i_supplylow)*1e9'",
-              ".meas tran input_pin_na param='max(pins_na, pinshigh_na)'"]
+    suffixes = [suffix for suffix, _, _ in LEAKAGE_CASES]
+    lines += worst_of("leakage_na", [f"total{suffix}_na" for suffix in suffixes])
+    lines += worst_of("input_pin_na", [f"pins{suffix}_na" for suffix in suffixes])
+    lines += [".meas tran clock_delta_na param='abs(i_supply - i_supplyclklow)*1e9'"]
     return [".save " + " ".join(saves), *lines]
 
 
-def leakage_split(window, suffix, label):
+def leakage_split(window, suffix):
     """Array, header channel and the always-on rest of one macro."""
     header = f"@n.xdut{suffix}.xpower.xheader.xm5.nsg13_lv_pmos[ids]"
     return [f".save {header}",
             f".meas tran i_array{suffix} avg i(vvdda{suffix}) {window}",
             f".meas tran i_vdd{suffix} avg i(vvdd{suffix}) {window}",
             f".meas tran i_header{suffix} avg {header} {window}",
-            f".meas tran array{label}_na param='-i_array{suffix}*1e9'",
-            f".meas tran header{label}_na param='abs(i_header{suffix})*1e9'",
-            f".meas tran always_on{label}_na param='-i_vdd{suffix}*1e9 - header{label}_na'"]
+            f".meas tran array{suffix}_na param='-i_array{suffix}*1e9'",
+            f".meas tran header{suffix}_na param='abs(i_header{suffix})*1e9'",
+            f".meas tran always_on{suffix}_na param='-i_vdd{suffix}*1e9 - header{suffix}_na'"]
 
 
 def bench_leakage():
-    """Three macros asleep: inputs low with CLK running, the same with CLK held
-    low, and A, CE, WE and D high with CLK running."""
+    """Six macros asleep: CLK running, held low and held high, each with every
+    input pin low and with A, CE, WE and D high."""
     lines = []
     for suffix, clock, level in LEAKAGE_CASES:
         lines += leakage_macro(suffix, clock, level)
@@ -281,14 +302,18 @@ def bench_leakage():
     first, last = 2, 8
     window = f"from={edge(first):g}n to={edge(last):g}n"
     lines += leakage_figures(window)
-    lines += leakage_split(window, "", "")
-    lines += leakage_split(window, "high", "_high")
+    for suffix, _, _ in LEAKAGE_CASES:
+        lines += leakage_split(window, suffix)
 
-    # collapsed rail in both cases, and the floating bitlines that set the array's share
-    lines += [".save v(xdut.vddp) v(xduthigh.vddp)",
-              f".meas tran vddp_low avg v(xdut.vddp) {window}",
-              f".meas tran vddp_high avg v(xduthigh.vddp) {window}",
-              ".meas tran vddp_asleep_mv param='max(vddp_low, vddp_high)*1000'"]
+    # collapsed rail in every case, and the floating bitlines that set the array's share
+    rails = [f"v(xdut{suffix}.vddp)" for suffix, _, _ in LEAKAGE_CASES]
+    lines.append(".save " + " ".join(rails))
+    names = []
+    for suffix, _, _ in LEAKAGE_CASES:
+        lines.append(f".meas tran vddp{suffix}_avg avg v(xdut{suffix}.vddp) {window}")
+        names.append(f"vddp{suffix}_avg")
+    lines += worst_of("vddp_asleep", names)
+    lines.append(".meas tran vddp_asleep_mv param='vddp_asleep*1000'")
     lines.append(".save " + " ".join(f"v(xdut.{line}{c})" for c in range(BITS) for line in ("bl", "blb")))
     names = []
     for c in range(BITS):

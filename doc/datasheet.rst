@@ -340,7 +340,7 @@ Sense amplifier offset, sigma (mV)           at most 20   schematic        11.2 
 Split at SN and SNB at SAE (mV)              at least 100 schematic slice  211.7 175.7 245.0 180.0 193.6 met
 Winning sense node, lowest level (mV)        at least 600 schematic slice  746.2 681.4 814.2 711.1 650.1 met
 Read row cells flipped by a read             0            schematic slice  0     0     0     0     0     met
-VDDP asleep, input pins low or high (mV)     at most 100  extracted array              4.1               met
+VDDP asleep, every CLK and pin level (mV)    at most 100  extracted array              4.1               met
 Input pin current asleep (nA)                at most 5    extracted array              3.56              met
 Power bench words read back wrong, bits      0            extracted array  0                             met
 Power bench Q toggles between reads          at least 16  extracted array  16                            met

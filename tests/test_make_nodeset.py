@@ -10,7 +10,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "tools"))
 
-from make_nodeset import NodesetError, initial_nodes, nodeset_lines, op_deck  # noqa: E402
+from make_nodeset import NodesetError, initial_nodes, nodeset_lines, op_deck, solve_parts, split_parts  # noqa: E402
 
 
 def point(**nodes):
@@ -101,3 +101,59 @@ def test_garbled_deck_fails(tmp_path):
     run = run_folder(tmp_path, "access", "* deck cut short\nv1 a 0 1\n")
     with pytest.raises(NodesetError, match="no .end"):
         op_deck(run, str(tmp_path / "work"))
+
+
+# ------------------------------------------------------------------------------
+# Decks solved in parts
+# ------------------------------------------------------------------------------
+
+TWO_PARTS = """* two dividers on one driver
+.param vdd=1.2
+.subckt half a b
+r1 a b 1k
+.ends
+vdrv vdrv 0 {vdd}
+xtop1 vdrv mid1 half
+rlow1 mid1 0 1k
+cmid1 mid1 0 1p
+xtop2 vdrv mid2 half
+rlow2 mid2 0 3k
+.ic v(mid1)=0.2 v(xtop2.b)=0.9
+.op
+.end
+"""
+
+
+def test_parts_meet_only_at_the_shared_nets():
+    common, parts = split_parts(TWO_PARTS.splitlines(), ["vdrv"])
+    assert "vdrv vdrv 0 {vdd}" in common and "r1 a b 1k" in common
+    assert parts == [["xtop1 vdrv mid1 half", "rlow1 mid1 0 1k", "cmid1 mid1 0 1p", ".ic v(mid1)=0.2"],
+                     ["xtop2 vdrv mid2 half", "rlow2 mid2 0 3k", ".ic v(xtop2.b)=0.9"]]
+
+
+def test_one_part_or_a_stray_ic_fails():
+    with pytest.raises(NodesetError, match="parts"):
+        split_parts(TWO_PARTS.splitlines(), ["nosuch"])
+    lines = TWO_PARTS.replace(".ic v(mid1)=0.2", ".ic v(xother.q)=0.2").splitlines()
+    with pytest.raises(NodesetError, match="xother.q"):
+        split_parts(lines, ["vdrv"])
+
+
+def test_each_part_solved_with_its_ic(tmp_path):
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    voltages = solve_parts(TWO_PARTS.splitlines(), str(tmp_path), ["vdrv"])
+    # the .ic holds in the first part; the second part's .ic lies on a
+    # resistor divider, where ngspice holds it as well
+    assert float(voltages["v(mid1)"][0]) == pytest.approx(0.2, abs=1e-3)
+    assert float(voltages["v(mid2)"][0]) == pytest.approx(0.9, abs=1e-3)
+    assert float(voltages["v(vdrv)"][0]) == pytest.approx(1.2, abs=1e-6)
+    assert (tmp_path / "part1" / "op.sp").read_text().count(".tran 1p 1p") == 1
+
+
+def test_unsolved_part_fails(tmp_path):
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    lines = TWO_PARTS.replace("rlow2 mid2 0 3k", "rlow2 mid2 0 nosuchmodel").splitlines()
+    with pytest.raises(NodesetError):
+        solve_parts(lines, str(tmp_path), ["vdrv"])

@@ -100,7 +100,7 @@ def test_access_writes_back_to_back_with_every_bit_changing():
 
 
 # ------------------------------------------------------------------------------
-# Leakage bench: three sleeping macros and their pin currents
+# Leakage bench: six sleeping macros and their pin currents
 # ------------------------------------------------------------------------------
 
 def macro_block(lines, suffix):
@@ -109,28 +109,46 @@ def macro_block(lines, suffix):
     return lines[start:end]
 
 
+def test_leakage_cases_cover_every_clock_and_pin_level():
+    cases = {(clock, level) for _, clock, level in sleep_stimulus.LEAKAGE_CASES}
+    assert cases == {(clock, level) for clock in ("running", 0, 1) for level in (0, 1)}
+    suffixes = [suffix for suffix, _, _ in sleep_stimulus.LEAKAGE_CASES]
+    assert len(set(suffixes)) == len(suffixes)
+
+
 def test_leakage_drives_every_static_pin_through_a_sensor():
     lines = sleep_stimulus.bench_leakage()
-    for suffix, level in (("", 0), ("low", 0), ("high", 1)):
+    for suffix, clock, level in sleep_stimulus.LEAKAGE_CASES:
         block = macro_block(lines, suffix)
         for pin in sleep_stimulus.STATIC_PINS:
             driven = "vdrv" if level or pin in ("pd", "rst_n") else "0"
             assert any(line.endswith(f" {pin}_drv{suffix} {driven} vdrv 0 sg13g2_buf_1") for line in block), pin
             assert f"vpin_{pin}{suffix} {pin}_drv{suffix} {pin}{suffix} 0" in block
-    high = " ".join(macro_block(lines, "high"))
-    assert "xduthigh clk_high cehigh wehigh a0high" in high
-    assert "+ pdhigh rst_nhigh readyhigh vddhigh vddahigh 0 sram16x16" in high
-    assert sum(line.startswith(".ic v(xduthigh.xarray.") for line in lines) == 256
-    assert any(line.startswith(".ic v(xduthigh.sleep)={vdd}") for line in lines)
+        if clock == "running":
+            assert f"xbclk{suffix} clk{suffix} clk_in vdrv 0 sg13g2_buf_4" in block
+            assert not any(line.startswith(f"vpin_clk{suffix} ") for line in block)
+        else:
+            held = "vdrv" if clock else "0"
+            assert f"xbclk{suffix} clk_drv{suffix} {held} vdrv 0 sg13g2_buf_4" in block
+            assert f"vpin_clk{suffix} clk_drv{suffix} clk{suffix} 0" in block
+    high = " ".join(macro_block(lines, "clkhighhigh"))
+    assert "xdutclkhighhigh clkclkhighhigh ceclkhighhigh weclkhighhigh a0clkhighhigh" in high
+    assert "+ pdclkhighhigh rst_nclkhighhigh readyclkhighhigh vddclkhighhigh vddaclkhighhigh 0 sram16x16" in high
+    assert sum(line.startswith(".ic v(xdutclkhighhigh.xarray.") for line in lines) == 256
+    assert any(line.startswith(".ic v(xdutclkhighhigh.sleep)={vdd}") for line in lines)
 
 
 def test_leakage_counts_only_the_pins_held_high():
     assert sleep_stimulus.high_pins(0) == ["pd", "rst_n"]
     assert len(sleep_stimulus.high_pins(1)) == 24
+    assert sleep_stimulus.high_pins(0, 1) == ["pd", "rst_n", "clk"]
+    assert sleep_stimulus.high_pins(1, 0) == sleep_stimulus.high_pins(1)
     lines = sleep_stimulus.bench_leakage()
     measured = [line.split()[2] for line in lines if line.startswith(".meas tran i_") and " avg i(vpin_" in line]
     assert "i_pd" in measured and "i_d0" not in measured and "i_d15high" in measured
-    assert len(measured) == 2 + 2 + 24
+    assert "i_clkclkhigh" in measured and "i_clkclkhighhigh" in measured
+    assert "i_clkclklow" not in measured and "i_clk" not in measured
+    assert len(measured) == 2 + 24 + 2 + 24 + 3 + 25
 
 
 def run_ngspice(tmp_path, lines):
@@ -152,52 +170,65 @@ def leakage_toy(supply_na, pin_na, vddp, leave_out=None):
              "r1 in vddp 1k",
              "r2 vddp 0 1k",
              ".ends"]
-    for suffix, _, level in sleep_stimulus.LEAKAGE_CASES:
+    for suffix, clock, level in sleep_stimulus.LEAKAGE_CASES:
         for supply in ("vvdd", "vvdda"):
             lines += [f"{supply}{suffix} {supply}{suffix}_p 0 0",
                       f"i{supply}{suffix} {supply}{suffix}_p 0 {supply_na[suffix] / 2}n"]
-        for pin in sleep_stimulus.high_pins(level):
+        for pin in sleep_stimulus.high_pins(level, clock):
             if pin + suffix == leave_out:
                 continue
             lines += [f"vdrive_{pin}{suffix} {pin}_drv{suffix} 0 1",
                       f"vpin_{pin}{suffix} {pin}_drv{suffix} {pin}{suffix} 0",
                       f"i_{pin}{suffix} {pin}{suffix} 0 {pin_na[suffix]}n"]
-    for suffix in ("", "high"):
-        lines += [f"vrail{suffix} rail{suffix} 0 {2 * vddp[suffix]}", f"xdut{suffix} rail{suffix} rail"]
+        lines += [f"vrail{suffix} rail{suffix} 0 {2 * vddp.get(suffix, 0.004)}", f"xdut{suffix} rail{suffix} rail"]
     window = "from=25n to=85n"
     lines += sleep_stimulus.leakage_figures(window)
-    lines += [f".meas tran vddp_low avg v(xdut.vddp) {window}",
-              f".meas tran vddp_high avg v(xduthigh.vddp) {window}",
-              ".meas tran vddp_asleep_mv param='max(vddp_low, vddp_high)*1000'",
-              ".tran 1n 85n", ".end"]
+    names = []
+    for suffix, _, _ in sleep_stimulus.LEAKAGE_CASES:
+        lines.append(f".meas tran vddp{suffix}_avg avg v(xdut{suffix}.vddp) {window}")
+        names.append(f"vddp{suffix}_avg")
+    lines += sleep_stimulus.worst_of("vddp_asleep", names)
+    lines += [".meas tran vddp_asleep_mv param='vddp_asleep*1000'", ".tran 1n 85n", ".end"]
     return lines
 
 
-def test_leakage_known_answer_with_either_case_worse(tmp_path):
-    supply = {"": 300.0, "low": 298.0, "high": 250.0}
-    values = run_ngspice(tmp_path, leakage_toy(supply, {"": 1.0, "low": 1.0, "high": 5.0},
-                                               {"": 0.004, "high": 1.05}))
-    # pins high: 2 in the low case, 24 in the high case
-    assert values["leakage_low_na"] == pytest.approx(302.0, abs=0.01)
-    assert values["leakage_high_na"] == pytest.approx(250.0 + 24 * 5.0, abs=0.01)
+def uniform(value):
+    return {suffix: value for suffix, _, _ in sleep_stimulus.LEAKAGE_CASES}
+
+
+def test_leakage_known_answer(tmp_path):
+    supply = {"": 300.0, "high": 250.0, "clklow": 298.0, "clklowhigh": 240.0, "clkhigh": 296.0, "clkhighhigh": 230.0}
+    pins = {"": 1.0, "high": 5.0, "clklow": 1.0, "clklowhigh": 1.0, "clkhigh": 1.0, "clkhighhigh": 1.0}
+    values = run_ngspice(tmp_path, leakage_toy(supply, pins, {"": 0.004, "high": 1.05}))
+    assert values["totalhigh_na"] == pytest.approx(250.0 + 24 * 5.0, abs=0.01)
+    assert values["totalclkhigh_na"] == pytest.approx(296.0 + 3 * 1.0, abs=0.01)
+    assert values["totalclkhighhigh_na"] == pytest.approx(230.0 + 25 * 1.0, abs=0.01)
     assert values["leakage_na"] == pytest.approx(370.0, abs=0.01)
     assert values["input_pin_na"] == pytest.approx(120.0, abs=0.01)
     assert values["clock_delta_na"] == pytest.approx(2.0, abs=0.01)
     assert values["vddp_asleep_mv"] == pytest.approx(1050.0, rel=1e-4)
 
-    values = run_ngspice(tmp_path, leakage_toy({"": 380.0, "low": 378.0, "high": 250.0},
-                                               {"": 3.0, "low": 0.0, "high": 0.1},
-                                               {"": 0.2, "high": 0.004}))
-    assert values["leakage_na"] == pytest.approx(386.0, abs=0.01)
-    assert values["input_pin_na"] == pytest.approx(6.0, abs=0.01)
-    assert values["vddp_asleep_mv"] == pytest.approx(200.0, rel=1e-4)
+
+def test_leakage_picks_the_worst_case_wherever_it_stands(tmp_path):
+    for worst in ("", "clkhighhigh"):
+        supply = uniform(300.0)
+        supply[worst] = 380.0
+        pins = uniform(0.01)
+        pins[worst] = 0.2
+        vddp = uniform(0.004)
+        vddp[worst] = 0.2
+        values = run_ngspice(tmp_path, leakage_toy(supply, pins, vddp))
+        count = len(sleep_stimulus.high_pins(*{"": (0, "running"), "clkhighhigh": (1, 1)}[worst]))
+        assert values["leakage_na"] == pytest.approx(380.0 + count * 0.2, abs=0.01)
+        assert values["input_pin_na"] == pytest.approx(count * 0.2, abs=0.01)
+        assert values["vddp_asleep_mv"] == pytest.approx(200.0, rel=1e-4)
 
 
-def test_leakage_without_a_pin_sensor_gives_no_figure(tmp_path):
-    lines = leakage_toy({"": 300.0, "low": 300.0, "high": 300.0}, {"": 1.0, "low": 1.0, "high": 1.0},
-                        {"": 0.004, "high": 0.004}, leave_out="d3high")
+@pytest.mark.parametrize("leave_out", ["pd", "clkclkhigh", "rst_nclkhighhigh"])
+def test_leakage_without_a_pin_sensor_gives_no_figure(tmp_path, leave_out):
+    lines = leakage_toy(uniform(300.0), uniform(1.0), {}, leave_out=leave_out)
     values = run_ngspice(tmp_path, lines)
-    assert "leakage_low_na" in values
+    assert "totalclklow_na" in values
     assert "leakage_na" not in values and "input_pin_na" not in values
 
 

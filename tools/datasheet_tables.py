@@ -69,7 +69,7 @@ LABELS = {
     "split_inputs":        ("Split at SN and SNB at SAE (mV)", 1),
     "sense_winner":        ("Winning sense node, lowest level (mV)", 1),
     "read_flips":          ("Read row cells flipped by a read", 0),
-    "vddp_asleep":         ("VDDP asleep, input pins low or high (mV)", 1),
+    "vddp_asleep":         ("VDDP asleep, every CLK and pin level (mV)", 1),
     "input_pin_current":   ("Input pin current asleep (nA)", 2),
     "power_read_back":     ("Power bench words read back wrong, bits", 0),
     "power_q_toggles":     ("Power bench Q toggles between reads", 0),

@@ -4,7 +4,12 @@
 # ==============================================================================
 """Solve the operating point of a signoff run folder's deck at its corner and
 write every node as a .nodeset line, scaled by the bench supply, so that the
-same file serves every corner."""
+same file serves every corner.
+
+With --parts the deck is cut into the circuits that share only the named nets,
+and each is solved alone at the start of a transient, so that its .ic lines
+hold. A deck of several sleeping macros converges that way in about a minute
+a macro, where the whole deck with its .ic lines stays in gmin stepping."""
 
 import argparse
 import os
@@ -66,6 +71,100 @@ def op_deck(run_dir, out_dir):
     return path, initial_nodes(lines)
 
 
+# element letters and how many of their leading fields are nodes; X takes all but its last
+NODE_COUNT = {"r": 2, "c": 2, "l": 2, "v": 2, "i": 2, "d": 2, "b": 2, "e": 4, "g": 4, "f": 2, "h": 2,
+              "m": 4, "q": 3, "j": 3}
+
+
+def element_nodes(line):
+    """Nodes of a top-level element line, or None for a line that is not an element."""
+    words = line.split()
+    if not words or words[0][0] in ".*+":
+        return None
+    kind = words[0][0].lower()
+    fields = [word for word in words[1:] if "=" not in word]
+    if kind == "x":
+        return [node.lower() for node in fields[:-1]]
+    if kind not in NODE_COUNT:
+        raise NodesetError(f"element of unknown kind: {words[0]}")
+    return [node.lower() for node in fields[:NODE_COUNT[kind]]]
+
+
+def split_parts(lines, shared):
+    """Cut a deck into the circuits that meet only at ground and the SHARED nets.
+
+    Returns the common lines, kept in every part, and one list of lines for each
+    part. An .ic line is cut into the parts of the instances that it names.
+    """
+    shared = {net.lower() for net in shared} | {"0", "gnd"}
+    parent = {}
+
+    def root(node):
+        while parent.setdefault(node, node) != node:
+            parent[node] = parent[parent[node]]
+            node = parent[node]
+        return node
+
+    elements, depth = [], 0
+    for index, line in enumerate(lines):
+        word = line.strip().lower()
+        if word.startswith((".subckt", ".control")):
+            depth += 1
+        elif word.startswith((".ends", ".endc")):
+            depth -= 1
+        elif depth == 0:
+            nodes = element_nodes(line)
+            if nodes is not None:
+                own = [node for node in nodes if node not in shared]
+                elements.append((index, line.split()[0].lower(), own))
+                for node in own[1:]:
+                    parent[root(node)] = root(own[0])
+                for node in own[:1]:
+                    root(node)
+
+    part_of_element = {name: root(own[0]) for _, name, own in elements if own}
+    owner = {index: root(own[0]) for index, _, own in elements if own}
+    keys = sorted(set(owner.values()), key=lambda key: min(i for i, k in owner.items() if k == key))
+    if len(keys) < 2:
+        raise NodesetError("the deck does not fall into parts at the shared nets")
+    parts = {key: [] for key in keys}
+    common = []
+    for index, line in enumerate(lines):
+        if index in owner:
+            parts[owner[index]].append(line)
+        elif line.strip().lower().startswith(".ic"):
+            for assignment in re.findall(r"v\(([^)]+)\)\s*=\s*(\S+)", line, re.I):
+                node = assignment[0].lower()
+                top = node.split(".")[0]
+                key = part_of_element.get(top) or (root(node) if node in parent else None)
+                if key is None:
+                    raise NodesetError(f".ic on {node}, which no part holds")
+                parts[key].append(f".ic v({assignment[0]})={assignment[1]}")
+        else:
+            common.append(line)
+    return common, [parts[key] for key in keys]
+
+
+def solve_parts(deck, out_dir, shared):
+    """Each part's deck at the start of a transient, which holds its .ic lines;
+    the voltages of every part, the first part's value for a shared node."""
+    common, parts = split_parts(deck, shared)
+    voltages = {}
+    for number, lines in enumerate(parts):
+        folder = os.path.join(out_dir, f"part{number}")
+        os.makedirs(folder, exist_ok=True)
+        shutil.copy(os.path.join(out_dir, ".spiceinit"), folder)
+        shutil.copy(os.path.join(out_dir, "cells.spice"), folder)
+        part = [line for line in common if line.strip().lower() != ".op"]
+        ends = [index for index, text in enumerate(part) if text.strip().lower() == ".end"]
+        part[ends[-1]:ends[-1]] = lines + [".tran 1p 1p"]
+        with open(os.path.join(folder, "op.sp"), "w") as handle:
+            handle.write("\n".join(part) + "\n")
+        for name, values in solve(folder).items():
+            voltages.setdefault(name, values[:1])
+    return voltages
+
+
 def solve(out_dir):
     log = os.path.join(out_dir, "op.log")
     with open(log, "w") as handle:
@@ -107,10 +206,17 @@ def main():
     parser.add_argument("--work", required=True, help="folder for the operating-point deck")
     parser.add_argument("--out", required=True, help="include file to write")
     parser.add_argument("--supply", default=SUPPLY_NODE, help="node that carries the bench supply")
+    parser.add_argument("--parts", nargs="+", metavar="NET",
+                        help="solve apart the circuits that meet only at these nets, each with its .ic lines")
     options = parser.parse_args()
     try:
-        _, skipped = op_deck(options.run, options.work)
-        lines = nodeset_lines(solve(options.work), options.supply, skipped)
+        deck, skipped = op_deck(options.run, options.work)
+        if options.parts:
+            with open(deck) as handle:
+                voltages = solve_parts(joined_lines(handle.read()), options.work, options.parts)
+        else:
+            voltages = solve(options.work)
+        lines = nodeset_lines(voltages, options.supply, skipped)
     except NodesetError as error:
         sys.exit(f"make_nodeset: {error}")
     bench = os.path.normpath(options.run).split(os.sep)[-2:]
