@@ -1,7 +1,7 @@
 * access  Read access after the opposite word, Q held through a write, bitline droop and rail drop
 
 * Integration settings of this bench, checked against gear at reltol 1e-4
-.option method=trap reltol=5e-4 klu
+.option method=trap reltol=3e-4 klu
 
 .include ../spice/sram16x16.sp
 .include bench_io.inc

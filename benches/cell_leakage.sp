@@ -16,7 +16,9 @@
 
 * Each cell has its own supply source. Flip-flops take Q on a clock edge at
 * 2 ns and latches close at 4 ns; D then moves at 6 ns where the state asks
-* for D unlike Q. Currents are averaged from 30 to 40 ns.
+* for D unlike Q. Currents are averaged from 30 to 40 ns, and again from 1.9
+* to 2 us. The clock gate needs the second window, because its falling enable
+* pushes its stack nodes below VSS and they take microseconds to recover.
 vhi  hi  0 {vdd}
 vck  ck  0 pwl(0 0 2n 0 2.1n {vdd} 4n {vdd} 4.1n 0)
 vckh ckh 0 pwl(0 0 2n 0 2.1n {vdd})
@@ -309,16 +311,20 @@ xheader_awake  0  vdd_header_awake  vdd_header_awake 0 header
 
 .control
 set num_threads=1
-tran 0.05n 40n
-echo "| Instance | VDD (nA) |"
-echo "|---|---|"
+tran 0.05n 2u
+echo "| Instance | VDD, 30 to 40 ns (nA) | VDD, 1.9 to 2 us (nA) |"
+echo "|---|---|---|"
 foreach name inv_0 inv_1 buf_0 buf_1 nand2_00 nand2_01 nand2_10 nand2_11 nor2_00 nor2_01 nor2_10 nor2_11 nand2b_00 nand2b_01 nand2b_10 nand2b_11 nor2b_00 nor2b_01 nor2b_10 nor2b_11 and2_00 and2_01 and2_10 and2_11 or2_00 or2_01 or2_10 or2_11 nand3_000 nand3_001 nand3_010 nand3_011 nand3_100 nand3_101 nand3_110 nand3_111 nor3_000 nor3_001 nor3_010 nor3_011 nor3_100 nor3_101 nor3_110 nor3_111 a21oi_000 a21oi_001 a21oi_010 a21oi_011 a21oi_100 a21oi_101 a21oi_110 a21oi_111 o21ai_000 o21ai_001 o21ai_010 o21ai_011 o21ai_100 o21ai_101 o21ai_110 o21ai_111 a21o_000 a21o_001 a21o_010 a21o_011 a21o_100 a21o_101 a21o_110 a21o_111 mux2_000 mux2_001 mux2_010 mux2_011 mux2_100 mux2_101 mux2_110 mux2_111 tiehi tielo dfrbpq_q0d0c0 dfrbpq_q0d0c1 dfrbpq_q0d1c0 dfrbpq_q0d1c1 dfrbpq_q1d0c0 dfrbpq_q1d0c1 dfrbpq_q1d1c0 dfrbpq_q1d1c1 dfrbpq_rst_c0 dfrbpq_rst_c1 dlhq_q0d0 dlhq_q0d1 dlhq_q1d0 dlhq_q1d1 dlhq_open_d0 dlhq_open_d1 dllrq_q0d0 dllrq_q0d1 dllrq_q1d0 dllrq_q1d1 dllrq_open_d0 dllrq_open_d1 dllrq_rst dlhrq_q0d0 dlhrq_q0d1 dlhrq_q1d0 dlhrq_q1d1 dlhrq_open_d0 dlhrq_open_d1 dlhrq_rst gate_asleep_c0 gate_asleep_c1 gate_awake_c0 gate_awake_c1 header_asleep header_awake
   meas tran leak avg i(v$name) from=30n to=40n
   let na = -leak*1e9
-  echo "| $name | $&na |"
+  meas tran settled avg i(v$name) from=1.9u to=2u
+  let settled_na = -settled*1e9
+  echo "| $name | $&na | $&settled_na |"
 end
 meas tran leak avg i(vvddp_asleep) from=30n to=40n
 let na = leak*1e9
-echo "| header_asleep channel into VDDP | $&na |"
+meas tran settled avg i(vvddp_asleep) from=1.9u to=2u
+let settled_na = settled*1e9
+echo "| header_asleep channel into VDDP | $&na | $&settled_na |"
 .endc
 .end

@@ -166,11 +166,17 @@ C {lab_pin.sym} 2020 -30 0 1 {name=l119 lab=gclk_n}
 C {lab_pin.sym} 1980 0 0 0 {name=l120 lab=CLK}
 C {lab_pin.sym} 2020 30 0 1 {name=l121 lab=x5}
 C {lab_pin.sym} 2020 0 0 1 {name=l122 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 100 0 0 {name=M30 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 100 0 0 {name=M30 l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 70 0 1 {name=l123 lab=x5}
 C {lab_pin.sym} 1980 100 0 0 {name=l124 lab=en}
-C {lab_pin.sym} 2020 130 0 1 {name=l125 lab=VSS}
+C {lab_pin.sym} 2020 130 0 1 {name=l125 lab=x8}
 C {lab_pin.sym} 2020 100 0 1 {name=l126 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 200 0 0 {name=M37 l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 170 0 1 {name=l151 lab=x8}
+C {lab_pin.sym} 1980 200 0 0 {name=l152 lab=en}
+C {lab_pin.sym} 2020 230 0 1 {name=l153 lab=VSS}
+C {lab_pin.sym} 2020 200 0 1 {name=l154 lab=VSS}
+T {With CLK held high asleep only the en side of the NAND is off, so it is two devices (M30, M37): one 0.8 um device leaked 1.0 nA more than with CLK low at fast 85 C. At 1.4 um each the stack matches the drive of one 0.8 um device, and GCLK rises within 0.5 ps of it at slow and fast.} 1960 260 0 0 0.2 0.2 {}
 T {GCLK drives 3 flip-flops and a latch gate. M31, off asleep, is 1.2/0.2 in place of 0.6/0.13 for less than half the leakage, and the wider NAND keeps both GCLK edges within 10 ps of that design at slow.} 2210 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2250 -200 0 0 {name=M31 l=0.2u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2270 -170 0 1 {name=l127 lab=GCLK}

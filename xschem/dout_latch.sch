@@ -51,8 +51,8 @@ C {lab_pin.sym} 1780 300 0 0 {name=l29 lab=SAE}
 C {lab_pin.sym} 1820 270 0 1 {name=l30 lab=reset_a}
 C {lab_pin.sym} 1820 330 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 1820 300 0 1 {name=l32 lab=VSS}
-T {clamp, resets the latch while CLAMP is high} -60 650 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M9 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clamp, resets the latch while CLAMP is high. Narrowest, since CLAMP holds its gate at VDD asleep and only the weak M17 opposes it} -60 650 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M9 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 600 0 0 {name=l33 lab=CLAMP}
 C {lab_pin.sym} 20 570 0 1 {name=l34 lab=qi}
 C {lab_pin.sym} 20 630 0 1 {name=l35 lab=VSS}
