@@ -291,7 +291,8 @@ The tables of this section are written by benches/model/model_table.py from
 the command logs of the runs of ``make model-params`` on the extracted array
 of the shielded bitline pairs with schematic leaves, the input registers as
 one subcircuit, the data latch with a clocked-inverter input, the shorter
-word-line end and the foot precharge (runs mdl_typ to mdl_fs, ``python3
+word-line end, the foot precharge, the narrower Q and latch clamps and the
+stacked enable of the clock gate (runs mdl_typ to mdl_fs, ``python3
 benches/model/model_table.py build/signoff/mdl_typ build/signoff/mdl_slow
 build/signoff/mdl_fast build/signoff/mdl_sf build/signoff/mdl_fs``). These
 runs wrote the committed parameter files. The model ran in Icarus on the
@@ -301,25 +302,25 @@ process of the run, on a machine shared with other runs.
 ====== ========== ================ ========= ========= ======= ========
 Corner Model (ns) Transistors (ns) Error (%) Stale (%) CPU (s) Run
 ====== ========== ================ ========= ========= ======= ========
-typ    1.396      1.405            0.68      40.09     94      mdl_typ
-slow   2.241      2.272            1.36      40.81     92      mdl_slow
-fast   0.922      0.916            0.64      39.50     95      mdl_fast
-sf     1.719      1.738            1.10      40.53     95      mdl_sf
-fs     1.827      1.831            0.20      99.09     93      mdl_fs
+typ    1.392      1.386            0.42      0.00      108     mdl_typ
+slow   2.237      2.242            0.24      0.00      114     mdl_slow
+fast   0.920      0.910            1.11      0.00      120     mdl_fast
+sf     1.714      1.719            0.27      0.00      114     mdl_sf
+fs     1.824      1.806            1.00      0.00      111     mdl_fs
 ====== ========== ================ ========= ========= ======= ========
 
-The model reads 0.6 to 1.4 % early at typ, slow and sf, and 0.2 to 0.6 %
-late at fast and fs, against the limit of 10 % and the goal of 5 %. The
-whole-macro read takes about 95 CPU s of each run, with the operating-point
-guesses regenerated on the final netlists.
+The model reads 0.2 to 0.3 % early at slow and sf, and 0.4 to 1.1 % late at
+typ, fast and fs, against the limit of 10 % and the goal of 5 %. The
+whole-macro read takes 43 to 54 CPU s of each run, with the operating-point
+guesses of the model bench as committed.
 
-The stale share above compares each run with the files that it replaced,
-those of commit d02ef77. The longer replica bitline of the shielded array
-took C_rbl from about 6.2 to 10.3 fF, and the shorter word-line end and the
-sense amplifier's foot precharge moved t_wl, t_sae and tau_sa, so every
-corner read 39 to 99 % before the files were written again (at fs tau_sa is
-close to 0, so its share of its own value is large). A run at fs on the new
-files reads 0.00 % (run mdl_check_fs).
+These runs found the committed files unchanged (0.00 % at every corner).
+Those files were written by the runs of ``make model-params`` that these
+replaced, made before the whole-macro read moved to trapezoidal 3e-4
+(section 7). Against the files of commit 3a8b6e7 those runs read 2.29, 8.06,
+0.94, 4.50 and 4.18 % at typ, slow, fast, sf and fs, because the narrower Q
+clamp and latch clamp (failure note on the leakage with CLK held) moved t_q0
+by 0.5 to 1.3 % and tau_sa by up to 8.1 % (at slow).
 
 .. image:: model_access.png
 
@@ -338,17 +339,15 @@ I_rep     156.7  87.1   252.8  107.6  129.0
 I_cell    58.4   31.7   95.3   38.0   46.5
 C_bl      27.1   26.1   27.9   26.9   26.4
 t_sae     0.163  0.255  0.108  0.193  0.211
-t_q0      0.350  0.590  0.219  0.451  0.466
-tau_sa    0.0158 0.0214 0.0112 0.0217 0.0120
-t_vddp    6.77   10.47  4.48   7.11   8.97
+t_q0      0.346  0.586  0.217  0.445  0.463
+tau_sa    0.0162 0.0197 0.0113 0.0227 0.0115
+t_vddp    6.75   10.46  4.47   7.09   8.95
 t_rbl     0.078  0.128  0.051  0.088  0.104
 V_split   0.521  0.464  0.546  0.397  0.556
-t_q       0.363  0.608  0.229  0.472  0.473
+t_q       0.360  0.603  0.227  0.468  0.470
 ========= ====== ====== ====== ====== ======
 
-The last three rows are computed by the model. At fs the sense run gives the
-same SAE to Q at both splits (0.501 ns at 208 and at 486 mV), so tau_sa is
-close to 0 there.
+The last three rows are computed by the model.
 
 7 Integration settings
 ======================
@@ -356,9 +355,10 @@ close to 0 there.
 The settings were chosen by one check at typ against gear at reltol 1e-4,
 which the bench takes with ``--gear`` (run folder build/signoff/mdl_gear_typ,
 with the whole-macro read as a hand copy of its deck in
-build/signoff/mdl_typ2). The front, sense, header and whole-macro runs use
-trapezoidal integration at reltol 5e-4 with KLU; the DC sweeps, the charge
-runs and the cell run keep gear at reltol 1e-4. Both figures are longer under
+build/signoff/mdl_typ2). The front, sense and header runs use trapezoidal
+integration at reltol 5e-4 with KLU, and the whole-macro read trapezoidal at
+3e-4 (below); the DC sweeps, the charge runs and the cell run keep gear at
+reltol 1e-4. Both figures are longer under
 the cheaper setting, by 1.1 % each, inside the 5 % that pessimistic settings
 may err.
 
@@ -375,6 +375,19 @@ since the front run's largest step of 0.1 ns coarsens the RWL edge; it enters
 t_rbl at half its value. This check ran on the netlists before the parameter
 files of commit 21425b3 (model access 1.260 ns at typ, against 1.367 ns in
 run mv_all) and has not been repeated since.
+
+With the narrower Q and latch clamps, the whole-macro read of the planted
+fault sae_driver_length stopped at 26.9 ns on node vdd at trapezoidal 5e-4,
+so the fault row gave no value. That read now runs at trapezoidal 3e-4. The
+figures below come from hand copies of the whole-macro deck at typ, which
+differ only in their ``.option`` line and were not kept.
+
+=========================== ==================== =================== ===================
+Deck at typ                 Gear, reltol 1e-4    Trapezoidal, 5e-4   Trapezoidal, 3e-4
+=========================== ==================== =================== ===================
+Whole-macro read            1.3835 ns (74 CPU s) 1.4023 ns (+1.36 %) 1.3861 ns (+0.19 %)
+The same with the fault     2.1236 ns (87 CPU s) stopped at 26.9 ns  2.1377 ns (+0.67 %)
+=========================== ==================== =================== ===================
 
 8 What the model does not carry
 ===============================

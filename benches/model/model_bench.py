@@ -35,7 +35,7 @@ OPTIONS = {
     "front":   "method=trap reltol=5e-4 klu",
     "sense":   "method=trap reltol=5e-4 klu",
     "header":  "method=trap reltol=5e-4 klu",
-    "macro":   "method=trap reltol=5e-4 klu",
+    "macro":   "method=trap reltol=3e-4 klu",
 }
 GEAR = "method=gear reltol=1e-4 klu"
 
