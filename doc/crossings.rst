@@ -215,12 +215,14 @@ Pull-up L 0.40 um           100.63           388.00, 265.78              bl2_snm
 Access 0.15, pull-up 0.40   107.87           not run                     bl2_snm_acc15_pu40
 ==========================  ===============  ==========================  ====================
 
-Every lever that reaches 100 mV costs more than the 5 nA left under the
-leakage row. A longer access device is the dearer one, because the NMOS
-off-current of this kit rises with channel length, and in sleep the cells
-that store a 1 leak through the access device into a bitline near VSS. A
-single cell at ff, 1.32 V, 85 C with its bitlines at VSS drew 1.34, 1.53 and
-1.83 nA with access lengths of 0.13, 0.15 and 0.17 um (a scratch operating
-point, not a project bench). The crossing therefore stays open with the cell
+Every lever that reaches 100 mV costs more than the 5 nA that the leakage
+row left in these runs, which had CLK running with the input pins low, and
+more than the 1.2 nA that it leaves over every CLK and pin level (382.8 nA
+with CLK held high and the pins high, run lk_fix2). A longer access device
+is the dearer one, because the NMOS off-current of this kit rises with
+channel length, and in sleep the cells that store a 1 leak through the
+access device into a bitline near VSS. A single cell at ff, 1.32 V, 85 C
+with its bitlines at VSS drew 1.34, 1.53 and 1.83 nA with access lengths of
+0.13, 0.15 and 0.17 um (a scratch operating point, not a project bench). The crossing therefore stays open with the cell
 as it is.
 

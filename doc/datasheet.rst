@@ -231,7 +231,7 @@ band is 60 ps (flow run fl_final: PD setup slack 0.003 ns at slow and
 -----------------------------
 
 The rows of the specification are listed below from the sign-off run of commit
-8756eed on 2026-12-25 (``make signoff`` on both configurations in the
+3200347 on 2026-12-26 (``make signoff`` on both configurations in the
 development checkout, SIGNOFF PASS for sram16x16 with 40 of 40 rows and 4 of 4
 faults, and for sram_array), typed by tools/datasheet_tables.py from its
 record in doc/runs/sram16x16.csv. Each figure is a transistor-level transient.
@@ -248,14 +248,14 @@ Row                                           Limit        Source           typ 
 ============================================= ============ ================ ===== ===== ===== ===== ===== ============
 Checkerboard at typical, wrong bits           0            extracted array  0                             met
 Checkerboard at every corner, wrong bits      0            extracted array  0     0     0     0     0     met
-Read access, CLK to Q (ns)                    at most 4    extracted array  1.41  2.27  0.92  1.74  1.83  met
+Read access, CLK to Q (ns)                    at most 4    extracted array  1.39  2.24  0.91  1.72  1.80  met
 Bitline split at SAE (mV)                     at least 100 schematic slice  405.4 324.8 467.8 306.4 403.0 met
 Sense errors                                  0            schematic slice  0     0     0     0     0     met
 Read SNM at 1.08 V (mV)                       at least 100 schematic cell   155.8 168.1 146.3 200.3 106.0 met
 Wake-up to first correct data (ns)            at most 40   extracted array  31.7  32.5  31.2  32.0  32.0  met
-Power-down leakage, 1.32 V, 85 C (nA)         at most 384  extracted array              382.4             met
-Power at 100 MHz, every Q and D toggling (uW) at most 250  extracted array  238.1                         met
-Model access error (%)                        at most 10   model, extracted 0.68  1.36  0.64  1.10  0.20  met
+Power-down leakage, 1.32 V, 85 C (nA)         at most 384  extracted array              382.8             met
+Power at 100 MHz, every Q and D toggling (uW) at most 250  extracted array  237.5                         met
+Model access error (%)                        at most 10   model, extracted 0.42  0.24  1.11  0.27  1.00  met
 Retention at 0.8 V, wrong bits                0            extracted array  0     0     0     0     0     stretch, met
 ============================================= ============ ================ ===== ===== ===== ===== ===== ============
 
@@ -321,11 +321,11 @@ output latch, and the sigma row gives the simulated offset's sigma.
 ============================================ ============ ================ ===== ===== ===== ===== ===== ======
 Row                                          Limit        Source           typ   slow  fast  sf    fs    Status
 ============================================ ============ ================ ===== ===== ===== ===== ===== ======
-Model read access at typical (ns)            at most 1.5  model, extracted 1.396                         met
+Model read access at typical (ns)            at most 1.5  model, extracted 1.392                         met
 Routed cells no bench simulates              0            routed netlist   0                             met
 Inverse over the checkerboard, wrong bits    0            extracted array  0     0     0     0     0     met
 Bitline droop before the word line (mV)      at most 50   extracted array  0.0   0.0   0.0   0.0   0.0   met
-VDDP drop in a read or restore (%)           at most 5    extracted array  4.02  3.77  4.40  3.86  3.98  met
+VDDP drop in a read or restore (%)           at most 5    extracted array  4.03  3.78  4.40  3.87  3.99  met
 Q bits moved by a write of the inverse       0            extracted array  0     0     0     0     0     met
 Back-to-back writes read back, wrong bits    0            extracted array  0     0     0     0     0     met
 Failed writes under mismatch                 0            extracted loads  0     0     0     0     0     met
@@ -333,15 +333,15 @@ Written node at word-line fall (% VDDA)      at least 90  extracted loads  97.4 
 VDDP at the wake request (mV)                at most 100  extracted array  5.3   23.4  9.7   23.4  6.7   met
 Wake by RST_N, wrong bits                    0            extracted array  0                             met
 Entry and wake, storage nodes changed        0            extracted array  0     0     0     0     0     met
-Sleep current, CLK running less low (nA)     at most 5    extracted array              2.50              met
-RST_N asleep with PD high, to SLEEP (ns)     at most 50   extracted array  9.95                          met
+Sleep current, CLK running less low (nA)     at most 5    extracted array              2.14              met
+RST_N asleep with PD high, to SLEEP (ns)     at most 50   extracted array  9.93                          met
 Sense amplifier offset, worst sample (mV)    at most 50   schematic        30.3  27.8  31.6  27.2  29.1  met
 Sense amplifier offset, sigma (mV)           at most 20   schematic        11.2  10.6  11.5  10.8  11.0  met
 Split at SN and SNB at SAE (mV)              at least 100 schematic slice  211.7 175.7 245.0 180.0 193.6 met
 Winning sense node, lowest level (mV)        at least 600 schematic slice  746.2 681.4 814.2 711.1 650.1 met
 Read row cells flipped by a read             0            schematic slice  0     0     0     0     0     met
 VDDP asleep, every CLK and pin level (mV)    at most 100  extracted array              4.1               met
-Input pin current asleep (nA)                at most 5    extracted array              3.56              met
+Input pin current asleep (nA)                at most 5    extracted array              3.77              met
 Power bench words read back wrong, bits      0            extracted array  0                             met
 Power bench Q toggles between reads          at least 16  extracted array  16                            met
 Model directed cases that fail               0            model            0                             met
@@ -376,24 +376,30 @@ sequencer with its clock gate.
 4.4 Power-down leakage
 ----------------------
 
-The leakage of 379 nA at fast, 1.32 V and 85 C splits as listed below
-(leakage bench, extracted array, CI run of commit f712399). The array leaks
-about 1.0 nA a cell with the bitcell pull-down of 0.35 um, and most of the
-always-on current is the three state flip-flops and the READY latch of the
-sequencer.
+The power-down leakage is the worst over CLK running, held low and held
+high, each with every input pin low and with A, CE, WE and D high. That worst
+case, CLK held high with the pins high, draws 382.8 nA at fast, 1.32 V and
+85 C and splits as listed below (leakage bench, extracted array, run
+lk_fix2). With CLK held low it draws 382.4 nA, and with CLK running 380.3 nA.
+The array leaks about 1.0 nA a cell with the bitcell pull-down of 0.35 um,
+and most of the always-on current is the three state flip-flops and the READY
+latch of the sequencer.
 
 ======================================= ========== ==================================
 Part                                    Current    Source
 ======================================= ========== ==================================
 Array and active replica cells (VDDA)   256.6 nA   leakage bench, VDDA current
 Header, VDD to the collapsed VDDP       18.6 nA    leakage bench, header channel
-Sequencer, clock gate, header driver    103.6 nA   leakage bench, VDD less the header
-Whole macro                             378.8 nA   limit 384 nA
+Sequencer, clock gate, header driver    103.8 nA   leakage bench, VDD less the header
+Input pins held high, CLK among them    3.8 nA     leakage bench, pin sensors
+Whole macro                             382.8 nA   limit 384 nA
 ======================================= ========== ==================================
 
-The always-on side splits by kit cell as given in the sequencer note, section
-6 (kit cells in their sleep state, cell leakage table, schematic). The plot
-below shows both splits.
+The always-on side splits by kit cell as given in the sequencer note,
+section 6 (kit cells in their sleep state, cell leakage table, schematic).
+It also carries the gate current that SLEEP and CLAMP drive into the clamps
+(failure note on the leakage with CLK held). The plot below shows both
+splits.
 
 .. image:: leakage_split.png
    :width: 80 %
@@ -459,8 +465,9 @@ wake_reset      Wake by a one-period RST_N pulse released 1 ns before an edge;
                 falls
 reset_asleep    RST_N pulsed while asleep with PD high, SLEEP must return
 pd_entry        Last write and a write on edge n, entry, wake, 256 storage nodes
-leakage         Sleep current with every input pin low and CLK running or held low,
-                and with A, CE, WE and D high, the current of the pins counted
+leakage         Six sleeping macros, CLK running, held low and held high, each with
+                every input pin low and with A, CE, WE and D high, the current of
+                the pins held high counted
 power           Alternating writes and reads at 100 MHz, every D bit and every Q bit
                 changing each time, each read returning the row written one access
                 before, cycle energies from VDD and VDDA
@@ -478,12 +485,11 @@ model_cases     The model in Icarus with the RTL and the synthesised sequencer, 
 The CPU time of every ngspice run of the last whole CI run, by bench, is
 printed by ``.ci/run`` (tools/cpu_table.py) and kept in the simulation time
 note, with the integration settings of each bench and the runs that chose
-them. The sign-off run of commit 8756eed took 156.7 CPU minutes of ngspice
-against the budget of 200, and its longest run, a checkerboard pass, took 7.4
-minutes against 20 (simulation time note, section 11). The CI run of commit
-0de1951 (``.ci/run`` on a clean clone with an empty HOME, 1,351 s, SIGNOFF
-PASS for both configurations) gave the same figure in every row and corner of
-section 4 in 155.1 CPU minutes, with no run longer than 7.6 minutes.
+them. The sign-off run of commit 3200347 took 208.1 CPU minutes of ngspice
+on 8 cores, over the budget of 200, and its longest run, a checkerboard pass,
+took 9.8 minutes against 20 (simulation time note, section 12). The budget
+stands on the pending list. Most of the rise from the 156.7 minutes of the
+run of commit 8756eed is the slower machine.
 
 8 Layout and crossings
 ======================
@@ -511,10 +517,11 @@ layout note).
 
 The rows and parts still open are listed in signoff/pending, which CI prints.
 Every row of the specification is met at its corners in the sign-off run of
-commit 8756eed on 2026-12-25 (``make signoff`` on both configurations in the
+commit 3200347 on 2026-12-26 (``make signoff`` on both configurations in the
 development checkout, SIGNOFF PASS for sram16x16 with 40 of 40 rows and 4 of 4
 faults, and for sram_array). Two crossings stay open, the wake run at ss and
--40 C and the read SNM at ff, 1.08 V, 85 C.
+-40 C and the read SNM at ff, 1.08 V, 85 C, and so does the CPU budget of the
+benches.
 
 10 Real-number model
 ====================

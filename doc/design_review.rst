@@ -247,6 +247,8 @@ R41   VDDP sags 6.8 to 8.7 % during reads, by   moderate A MIM capacitor of 1.8 
       which no row judges.                               restore after a write at fast to 4.40 % (run access bench is not yet written and comes
                                                          mg2_access_fast) on the shielded array; the  with the drawn column strip.
                                                          drop over every cycle is still 7.9 %.
+R42   CLK held high asleep, pins high: 385.9    minor    Narrower Q and latch clamps, stacked NAND    pd_leakage over six macros, CLK running or
+      nA against 384 (run lk_old).                       enable in the clock gate.                    held (382.8 nA, run lk_fix2).
 ===== ========================================= ======== ============================================ =============================================
 
 Three items noted beside these findings are covered as well. The power bench

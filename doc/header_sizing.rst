@@ -13,9 +13,11 @@ header on once SLEEP falls, and the ramp of VDDP is set mostly by the header
 current into the decap and the periphery.
 
 The q_clamp cell holds each Q output low while SLEEP is high. Its NMOS
-(0.5 um by 0.13 um) only has to hold a node that the output latch has already
+(0.15 um by 0.13 um) only has to hold a node that the output latch has already
 reset at the previous edge, against the leakage of a driver whose rail has
-collapsed.
+collapsed. It is no wider, because SLEEP holds its gate at VDD asleep and its
+gate current counts against the power-down leakage (failure note on the
+leakage with CLK held).
 
 2 Devices
 =========

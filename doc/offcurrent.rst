@@ -55,8 +55,13 @@ Every cell on VDD was measured at the same corner in one ngspice run of the
 cells alone, benches/cell_leakage.sp (``make cell-leakage``), with each cell
 on its own supply source and every input state applied. Flip-flops and latches
 take their state from a clock or gate pulse, after which D is moved where the
-state asks for it, and the current is averaged from 30 to 40 ns. The full table
-of 114 states is printed by the run. The summary below gives the range over the
+state asks for it, and the current is averaged from 30 to 40 ns and again from
+1.9 to 2 us. The full table of 114 states is printed by the run. The kit cells
+move by at most 1.2 nA between the two windows, and their sleep states in the
+macro by at most 0.3 nA, so the table below gives the first window. The clock
+gate is given from the second, because its falling enable pushes its stack
+nodes below VSS and they take microseconds to recover (8.4 nA asleep in the
+first window). The summary below gives the range over the
 states of each cell and, for the cells of the power controller, the state they
 hold while asleep.
 
@@ -82,7 +87,7 @@ dfrbpq_1        18.9         30.2         Q 0, D 0, clock low: 20.7; Q 1, D 1: 2
 dlhq_1          14.9         21.7
 dllrq_1         14.7         21.5         open, D 0: 17.4
 dlhrq_1         14.9         21.7
-clock_gate      6.4          10.5         PD and SLEEP high: 6.4
+clock_gate      3.2          10.9         PD and SLEEP high: 3.2
 =============== ============ ============ ===================================
 
 A flip-flop leaks most when D differs from Q (26 to 30 nA), and the AND, OR and

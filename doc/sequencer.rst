@@ -133,11 +133,15 @@ charge from VDD (18 nA at fast and 85 C when simulated that way). Power-up with
 PD high, a PD low for one edge and a reset while asleep all set EN, so the clock
 never stays off with the header on.
 
-Every device that is off asleep is a long PMOS (0.3 um by 0.5 um), a stack of
-two minimum NMOS, or the output PMOS of 1.2 um by 0.2 um, whose NAND is wider
-so that both GCLK edges stay within 10 ps of those of the former 0.6 um by
-0.13 um device. Asleep the gate leaks 6.4 nA against 9.5 nA before (kit cell
-leakage run). After a wake request, EN is set about 0.2 ns later than with the
+Every device that is off asleep, with CLK low or high, is a long PMOS (0.3 um
+by 0.5 um), a stack of two NMOS, or the output PMOS of 1.2 um by 0.2 um, whose
+NAND is wider so that both GCLK edges stay within 10 ps of those of the former
+0.6 um by 0.13 um device. The enable side of that NAND is two 1.4 um devices
+in series, which drive as one of 0.8 um and stay a stack of two when CLK is
+held high. Asleep the gate leaks 3.2 nA with CLK low or high once its stack
+nodes have settled (kit cell leakage run, 1.9 to 2 us). Read from 30 to 40 ns
+it shows 8.4 and 9.3 nA, because the falling enable has pushed those nodes
+below VSS. After a wake request, EN is set about 0.2 ns later than with the
 former sizes, well inside the low phase. The edge and EN figures come from runs
 of the gate alone with flip-flops and a latch as its load, at ss and 1.08 V
 (125 C for the edges, 85 C for EN), which are not kept in the project.
@@ -255,9 +259,10 @@ single input and cannot glitch.
 The always-on parts then draw the currents below at fast, 1.32 V and 85 C.
 The cell figures come from the kit cell leakage table (device off-current
 note, section 3, ``make cell-leakage``, with the clock gate and header leaf as
-they are now). The last row is the leakage bench (``signoff sim
-signoff/sram16x16.toml leakage --corner fast``, extracted array, run
-lk_final2), VDD current less the header channel.
+they are now, the clock gate settled from 1.9 to 2 us). The last row is the
+leakage bench (``signoff sim signoff/sram16x16.toml leakage --corner fast``,
+extracted array, run lk_fix2), VDD current less the header channel in its
+worst case, CLK held high with the input pins high.
 
 =================================== ============ ===============================
 Part                                Current      Sleep state
@@ -267,14 +272,15 @@ CLAMP and grant flip-flops          41.5 nA      Q 0, D 0, clock low
 READY latch (dllrq)                 17.4 nA      open, D 0
 Six gates of the table above        7.6 nA
 Sequencer, ten cells                92.6 nA      budget line 70 nA
-Clock gate                          6.4 nA       PD and SLEEP high, clock low
+Clock gate                          3.2 nA       PD and SLEEP high, either CLK
 Header gate driver                  1.2 nA
-Always-on side, leakage bench       106.4 nA
+Always-on side, leakage bench       103.8 nA
 =================================== ============ ===============================
 
-The bench reads about 6 nA more than the sum of the cells, as it did with the
-former sequencer (121.1 nA in the bench against 114.1 nA of cells). Where that
-rest is drawn from VDD was not found.
+The bench reads 6.8 nA more than the sum of the cells, 97.0 nA. Of that rest,
+3.7 nA is gate current that SLEEP and CLAMP drive into NMOS gates whose
+channels sit at VSS asleep, in the clamps and in gates of the sequencer
+(failure note on the leakage with CLK held). The remainder was not traced.
 
 6.2 Limits of the state cells
 -----------------------------
@@ -318,13 +324,19 @@ Bitcell pull-down 0.35 um (bitcell sizing note)      400.3    257.3  21.9   121.
 Hand-placed gates, clock gate, header 72 um          386.7    257.2  19.7   109.7     lk_all
 CLAMP NAND, grant NOR3, header 68 um, driver         383.4    257.2  18.6   107.6     lk_final
 Stacked off NMOS in the clock gate                   382.3    257.2  18.6   106.4     lk_final2
+Six macros, worst case CLK held high, pins high      385.9    256.6  18.6   106.9     lk_old
+Q clamp and latch clamp 0.15 um, stacked NAND enable 382.8    256.6  18.6   103.8     lk_fix2
 ==================================================== ======== ====== ====== ========= ==============
 
 All figures are in nA. The run lk_all held the hand-placed gates with an
 inv_1 for CLAMP and a nor2_1 for grant, the clock gate with its longer off
 PMOS and wider output stage, and the 72 um header with a long SLEEP inverter
 PMOS. The run lk_final added the 0.6 um gate pull-down of the header driver.
-The clock costs 1.2 nA asleep in lk_final2 (row leakage_clock).
+The clock costs 1.2 nA asleep in lk_final2 (row leakage_clock). The rows up to
+lk_final2 ran CLK running with the input pins low. The last two rows give the
+worst of six sleeping macros, CLK running, held low and held high, each with
+the input pins low and high, and their totals include 3.8 nA drawn from the
+pins held high (failure note on the leakage with CLK held).
 
 7 Flow and timing exception
 ===========================

@@ -16,7 +16,7 @@ Bench               Start             Integration          Largest step
 =================== ================= ==================== ====================
 checkerboard        awake OP, guesses trap, reltol 5e-4    0.5 ns
 checkerboard_inv.   awake OP, guesses trap, reltol 5e-4    0.5 ns
-access              awake OP, guesses trap, reltol 5e-4    0.5 ns
+access              awake OP, guesses trap, reltol 3e-4    0.5 ns
 power               awake OP, guesses trap, reltol 5e-4    0.5 ns
 split               OP, guesses       trap, reltol 2e-4    100 ps
 pd_entry            .ic, uic          gear, reltol 3e-4    0.5 ns
@@ -127,6 +127,29 @@ within the rule (the access 1.08 % longer, the drop 0.15 % larger) at 18 % of
 the reference's time. The power bench at trap 5e-4 reads 1.76 % more power,
 on the pessimistic side of the 250 uW limit.
 
+With the narrower Q and latch clamps and the stacked enable of the clock gate
+(failure note on the leakage with CLK held), the access bench at trap 5e-4
+stopped at 92.1 ns on node vdd at slow. The settings below were compared on
+hand copies of that run's deck, which differ only in their ``.option`` line
+and were not kept. Trapezoidal integration at 3e-4 lies closest to the
+reference and keeps the drop on the pessimistic side, so the access bench
+now runs at trap 3e-4.
+
+============= ====== ==================== ============================== ======
+Bench         Corner Settings             Figures                        CPU s
+============= ====== ==================== ============================== ======
+access        slow   gear 1e-4, KLU       2.2434 ns, VDDP drop 3.7756 %  291
+access        slow   trap 5e-4, KLU       stopped at 92.1 ns on vdd      144
+access        slow   trap 4e-4, KLU       2.2619 ns (+0.83 %), 3.7769 %  130
+                                          (+0.04 %)
+access        slow   trap 3e-4, KLU       2.2446 ns (+0.05 %), 3.7843 %  143
+                                          (+0.23 %)
+access        slow   gear 3e-4, KLU       2.2615 ns (+0.81 %), 3.7737 %  193
+                                          (-0.05 %)
+access        slow   gear 5e-4, KLU       2.2733 ns (+1.33 %), 3.7758 %  169
+                                          (+0.01 %)
+============= ====== ==================== ============================== ======
+
 The checkerboard at trap 1e-3 counted the same wrong bits as gear at 1e-4,
 but its inverse pass at fs stopped on node vdd (failure note on looser
 trapezoidal settings), so both passes run at trap 5e-4, which costs about
@@ -184,12 +207,20 @@ left the method unchanged, and the .meas lines ran at the stop and failed.
 Every bench that starts from its operating point includes a file of
 ``.nodeset`` lines from benches/nodeset, one line per circuit node, written by
 tools/make_nodeset.py (``make nodesets``). The tool takes the signoff run
-folder of one bench, solves that deck's operating point with its own .ic
-lines, and writes each node as a share of the bench supply, so that one file
-serves every corner. Nodes that the deck sets by .ic are left to it. The
-awake benches share awake.inc (checkerboard at typ), the four sleep benches
-share asleep.inc (wake at typ), and the leakage and split benches have files
-of their own.
+folder of one bench, solves that deck's operating point, for which ngspice
+does not apply the .ic lines, and writes each node as a share of the bench
+supply, so that one file serves every corner. Nodes that the deck sets by .ic
+are left to it. The awake benches share awake.inc (checkerboard at typ), the
+four sleep benches share asleep.inc (wake at typ), and the leakage and split
+benches have files of their own.
+
+The six sleeping macros of the leakage bench are solved apart
+(``--parts vdrv clk_in``), each at the start of a transient, where its .ic
+lines hold, in about a minute each. Together from their .ic lines they were
+still in gmin stepping at the 30-minute time-out unguided (run lk_bench6),
+and guesses from the plain operating point had not brought them out of it
+after 20 minutes (run lk_fix1g). With the guesses from the parts the bench
+took 8.0 CPU minutes (run lk_fix2).
 
 Without the guesses the macro's operating point took dynamic gmin stepping,
 about 490 Newton iterations at about 160 ms each against 27 ms for an
@@ -577,3 +608,47 @@ minutes of ngspice.
 The CI run of commit 0de1951, on a clean clone with an empty HOME, took
 155.1 CPU minutes with its longest run at 7.6 minutes (1,351 s of wall time
 on 8 cores), and gave the same figures in every row and corner.
+
+12 CPU time of the sign-off run of commit 3200347
+=================================================
+
+The table below is the CPU time of the sign-off run of commit 3200347, as
+tools/cpu_table.py printed it (``make signoff`` on both configurations in the
+development checkout, 8 cores, about 30 minutes of wall time, SIGNOFF PASS
+for both). It holds the leakage bench with six sleeping macros, the access
+bench and the model bench's whole-macro read at trapezoidal 3e-4, and the
+narrower clamps (failure note on the leakage with CLK held).
+
+=================================================== ===== ======== ========
+Bench                                               Runs  CPU min  Longest
+=================================================== ===== ======== ========
+faults/bitcell_pull_down/run/spec/snm               150   1.0      0.0
+faults/sae_driver_length/run/spec/model             1     1.9      1.9
+spec/access                                         5     14.5     3.2
+spec/checkerboard                                   5     42.2     8.7
+spec/checkerboard_inverse                           5     47.3     9.8
+spec/leakage                                        1     9.7      9.7
+spec/model                                          5     11.3     2.3
+spec/pd_entry                                       5     15.2     3.2
+spec/power                                          1     5.3      5.3
+spec/reset_asleep                                   1     2.5      2.5
+spec/retention                                      5     14.6     3.3
+spec/sense_offset                                   500   8.2      0.0
+spec/snm                                            150   0.8      0.0
+spec/split                                          150   10.1     0.1
+spec/wake                                           5     11.6     2.8
+spec/wake_reset                                     1     4.1      4.1
+spec/write_margin                                   150   6.3      0.1
+spec/array_swing (sram_array)                       3     1.5      0.5
+Total                                                     208.1    9.8
+=================================================== ===== ======== ========
+
+The total is over the budget of 200 and stands on the pending list. Most of
+the rise from the 156.7 minutes of section 11 is the machine. The benches
+that this change did not touch took 1.2 to 1.4 times as long as there
+(checkerboard 42.2 against 35.5, its inverse 47.3 against 34.6, retention
+14.6 against 10.2), and the leakage bench of commit 57d8eb6, with its three
+macros, took 555 s alone on this machine (run lk_base) against 366 s in that
+run. The six macros of the new leakage bench took 480 s alone (run lk_fix2).
+At slow the access bench took 143 CPU s at trapezoidal 3e-4 against 144 s
+for the stopped run at 5e-4 (section 3).

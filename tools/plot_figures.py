@@ -35,15 +35,17 @@ ACCESS_RUN = "CI run of commit f712399, access bench, extracted array, schematic
 ACCESS_NS = {"typ": 1.37, "slow": 2.20, "fast": 0.89, "sf": 1.67, "fs": 1.79}
 ACCESS_LIMIT_NS = 4.0
 
-# Sleep current at fast, 1.32 V, 85 C, leakage bench (CI run of commit
-# f712399), and the kit cells of the always-on side from the kit cell leakage
-# table (schematic, sequencer note, section 6)
-LEAKAGE_RUN = "Leakage bench, fast 1.32 V 85 C, CI run of commit f712399, extracted array"
-LEAKAGE_NA = {"Array (VDDA)": 256.6, "Header (VDD to VDDP)": 18.6, "Always-on (VDD)": 103.6}
+# Sleep current at fast, 1.32 V, 85 C, leakage bench (run lk_fix2, worst of its
+# six macros, CLK held high with the input pins high), and the kit cells of the
+# always-on side from the kit cell leakage table (schematic, sequencer note,
+# section 6)
+LEAKAGE_RUN = "Leakage bench, fast 1.32 V 85 C, CLK and pins high, run lk_fix2"
+LEAKAGE_NA = {"Array (VDDA)": 256.6, "Header (VDD to VDDP)": 18.6, "Always-on (VDD)": 103.8,
+              "Input pins held high": 3.8}
 LEAKAGE_LIMIT_NA = 384.0
 ALWAYS_ON_RUN = "Always-on kit cells in their sleep state, cell leakage table (schematic), fast 1.32 V 85 C"
 ALWAYS_ON_NA = {"SLEEP flip-flop": 26.2, "CLAMP and grant flip-flops": 41.5, "READY latch": 17.4,
-                "Six hand-placed gates": 7.6, "Clock gate": 6.4, "Header driver": 1.2}
+                "Six hand-placed gates": 7.6, "Clock gate": 3.2, "Header driver": 1.2}
 
 # Cycle energy by block at typ, power breakdown of the power bench
 POWER_RUN = "Power breakdown of run pwr_power (build/pwr), typ, extracted array"

@@ -22,7 +22,7 @@ sram16x16 is a single-port synchronous SRAM hard macro of 16 words by 16 bits fo
 
 ## 2 Results
 
-Every figure below is from the sign-off run of commit 8756eed on 2026-12-25 (`make signoff` on both configurations in the development checkout, SIGNOFF PASS for sram16x16 with 40 of 40 rows and 4 of 4 faults, and for sram_array), typed by tools/datasheet_tables.py from its record in doc/runs/sram16x16.csv. The array is the extracted layout in every macro bench, and the periphery is schematic with estimated wire loads. The split bench runs a schematic column slice loaded by the capacitance of the extraction, and the read SNM row the bitcell schematic. Rows with samples give the worst sample at each corner. The model row compares the real-number model, run in Icarus on parameters from block simulations at the same corner, with a whole-macro transistor read.
+Every figure below is from the sign-off run of commit 3200347 on 2026-12-26 (`make signoff` on both configurations in the development checkout, SIGNOFF PASS for sram16x16 with 40 of 40 rows and 4 of 4 faults, and for sram_array), typed by tools/datasheet_tables.py from its record in doc/runs/sram16x16.csv. The array is the extracted layout in every macro bench, and the periphery is schematic with estimated wire loads. The split bench runs a schematic column slice loaded by the capacitance of the extraction, and the read SNM row the bitcell schematic. Rows with samples give the worst sample at each corner. The model row compares the real-number model, run in Icarus on parameters from block simulations at the same corner, with a whole-macro transistor read.
 
 <!-- table-start: readme_rows -->
 
@@ -30,14 +30,14 @@ Every figure below is from the sign-off run of commit 8756eed on 2026-12-25 (`ma
 |---|---|---|---|---|---|---|---|---|
 | Checkerboard at typical, wrong bits | 0 | extracted array | 0 |  |  |  |  | met |
 | Checkerboard at every corner, wrong bits | 0 | extracted array | 0 | 0 | 0 | 0 | 0 | met |
-| Read access, CLK to Q (ns) | at most 4 | extracted array | 1.41 | 2.27 | 0.92 | 1.74 | 1.83 | met |
+| Read access, CLK to Q (ns) | at most 4 | extracted array | 1.39 | 2.24 | 0.91 | 1.72 | 1.80 | met |
 | Bitline split at SAE (mV) | at least 100 | schematic slice | 405.4 | 324.8 | 467.8 | 306.4 | 403.0 | met |
 | Sense errors | 0 | schematic slice | 0 | 0 | 0 | 0 | 0 | met |
 | Read SNM at 1.08 V (mV) | at least 100 | schematic cell | 155.8 | 168.1 | 146.3 | 200.3 | 106.0 | met |
 | Wake-up to first correct data (ns) | at most 40 | extracted array | 31.7 | 32.5 | 31.2 | 32.0 | 32.0 | met |
-| Power-down leakage, 1.32 V, 85 C (nA) | at most 384 | extracted array |  |  | 382.4 |  |  | met |
-| Power at 100 MHz, every Q and D toggling (uW) | at most 250 | extracted array | 238.1 |  |  |  |  | met |
-| Model access error (%) | at most 10 | model, extracted | 0.68 | 1.36 | 0.64 | 1.10 | 0.20 | met |
+| Power-down leakage, 1.32 V, 85 C (nA) | at most 384 | extracted array |  |  | 382.8 |  |  | met |
+| Power at 100 MHz, every Q and D toggling (uW) | at most 250 | extracted array | 237.5 |  |  |  |  | met |
+| Model access error (%) | at most 10 | model, extracted | 0.42 | 0.24 | 1.11 | 0.27 | 1.00 | met |
 | Retention at 0.8 V, wrong bits | 0 | extracted array | 0 | 0 | 0 | 0 | 0 | stretch, met |
 | Logic bench, failed checks | 0 | model | 0 |  |  |  |  | met |
 | Reset test, unknown outputs | 0 | RTL, netlist | 0 |  |  |  |  | met |
@@ -47,7 +47,7 @@ Every figure below is from the sign-off run of commit 8756eed on 2026-12-25 (`ma
 
 <!-- table-end: readme_rows -->
 
-The logic bench runs the model in Icarus with the RTL and then with the synthesised netlist, and the reset test leaves no output unknown. The stock OpenROAD flow routes the ten cells of the sequencer (three flip-flops, the READY latch and six gates placed by hand for low leakage) with a 5 % derate. The project's own rows are given by corner in the datasheet, among them the split at the sense amplifier's inputs, its simulated offset, the cells of the read row after each read, the sleeping macro with every input pin high, and a model bench of directed cases for every unknown-value rule. The drawn array, with a VSS line shielding each bitline pair, passes the kit's DRC and LVS and its bitline swing row in signoff/sram_array.toml (doc/array_layout.rst). The CI run of commit 0de1951 (`.ci/run` on a clean clone with an empty HOME, 1,351 s, SIGNOFF PASS for both configurations) gave the same figure in every row and corner, in 155.1 CPU minutes with no run longer than 7.6. The run of commit 8756eed took 156.7 CPU minutes of ngspice against the budget of 200, and its longest run, a checkerboard pass, took 7.4 minutes against 20 (simulation time note, section 11).
+The logic bench runs the model in Icarus with the RTL and then with the synthesised netlist, and the reset test leaves no output unknown. The stock OpenROAD flow routes the ten cells of the sequencer (three flip-flops, the READY latch and six gates placed by hand for low leakage) with a 5 % derate. The project's own rows are given by corner in the datasheet, among them the split at the sense amplifier's inputs, its simulated offset, the cells of the read row after each read, the sleeping macro with CLK running or held at either level and every input pin low or high, and a model bench of directed cases for every unknown-value rule. The drawn array, with a VSS line shielding each bitline pair, passes the kit's DRC and LVS and its bitline swing row in signoff/sram_array.toml (doc/array_layout.rst). The run of commit 3200347 took 208.1 CPU minutes of ngspice on 8 cores, over the budget of 200, which stands on the pending list, and its longest run, a checkerboard pass, took 9.8 minutes against 20 (simulation time note, section 12).
 
 ## 3 Use
 
