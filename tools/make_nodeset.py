@@ -117,14 +117,14 @@ def split_parts(lines, shared):
             if nodes is not None:
                 own = [node for node in nodes if node not in shared]
                 elements.append((index, line.split()[0].lower(), own))
-                for node in own[1:]:
-                    parent[root(node)] = root(own[0])
-                for node in own[:1]:
-                    root(node)
+                if own:
+                    first = root(own[0])
+                    for node in own[1:]:
+                        parent[root(node)] = first
 
     part_of_element = {name: root(own[0]) for _, name, own in elements if own}
     owner = {index: root(own[0]) for index, _, own in elements if own}
-    keys = sorted(set(owner.values()), key=lambda key: min(i for i, k in owner.items() if k == key))
+    keys = list(dict.fromkeys(owner[index] for index in sorted(owner)))
     if len(keys) < 2:
         raise NodesetError("the deck does not fall into parts at the shared nets")
     parts = {key: [] for key in keys}
