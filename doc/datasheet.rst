@@ -486,10 +486,13 @@ The CPU time of every ngspice run of the last whole CI run, by bench, is
 printed by ``.ci/run`` (tools/cpu_table.py) and kept in the simulation time
 note, with the integration settings of each bench and the runs that chose
 them. The sign-off run of commit 3200347 took 208.1 CPU minutes of ngspice
-on 8 cores, over the budget of 200, and its longest run, a checkerboard pass,
-took 9.8 minutes against 20 (simulation time note, section 12). The budget
-stands on the pending list. Most of the rise from the 156.7 minutes of the
-run of commit 8756eed is the slower machine.
+on 8 cores, and the CI run of commit 08e5d88 (``.ci/run`` on a clean clone
+with an empty HOME, 1,897 s, SIGNOFF PASS for both configurations, the same
+figure in every row and corner of section 4) took 220.1, over the budget of
+200. The longest run, a checkerboard pass, took 10.4 minutes against 20
+(simulation time note, section 12). The budget stands on the pending list.
+Most of the rise from the 156.7 minutes of the run of commit 8756eed is the
+slower machine.
 
 8 Layout and crossings
 ======================

@@ -609,46 +609,51 @@ The CI run of commit 0de1951, on a clean clone with an empty HOME, took
 155.1 CPU minutes with its longest run at 7.6 minutes (1,351 s of wall time
 on 8 cores), and gave the same figures in every row and corner.
 
-12 CPU time of the sign-off run of commit 3200347
-=================================================
+12 CPU time of the sign-off run of commit 3200347 and the CI run of 08e5d88
+===========================================================================
 
-The table below is the CPU time of the sign-off run of commit 3200347, as
-tools/cpu_table.py printed it (``make signoff`` on both configurations in the
-development checkout, 8 cores, about 30 minutes of wall time, SIGNOFF PASS
-for both). It holds the leakage bench with six sleeping macros, the access
-bench and the model bench's whole-macro read at trapezoidal 3e-4, and the
-narrower clamps (failure note on the leakage with CLK held).
+The table below is the CPU time of the sign-off run of commit 3200347
+(``make signoff`` on both configurations in the development checkout, about
+30 minutes of wall time) and of the CI run of commit 08e5d88 (``.ci/run`` on a
+clean clone with an empty HOME and the shared folder beside it, 1,897 s of
+wall time), both on 8 cores with SIGNOFF PASS for both configurations, as
+tools/cpu_table.py printed it. Commit 08e5d88 differs from 3200347 only in
+documents, and the two runs gave the same figure in every row and corner.
+They hold the leakage bench with six sleeping macros, the access bench and
+the model bench's whole-macro read at trapezoidal 3e-4, and the narrower
+clamps (failure note on the leakage with CLK held).
 
-=================================================== ===== ======== ========
-Bench                                               Runs  CPU min  Longest
-=================================================== ===== ======== ========
-faults/bitcell_pull_down/run/spec/snm               150   1.0      0.0
-faults/sae_driver_length/run/spec/model             1     1.9      1.9
-spec/access                                         5     14.5     3.2
-spec/checkerboard                                   5     42.2     8.7
-spec/checkerboard_inverse                           5     47.3     9.8
-spec/leakage                                        1     9.7      9.7
-spec/model                                          5     11.3     2.3
-spec/pd_entry                                       5     15.2     3.2
-spec/power                                          1     5.3      5.3
-spec/reset_asleep                                   1     2.5      2.5
-spec/retention                                      5     14.6     3.3
-spec/sense_offset                                   500   8.2      0.0
-spec/snm                                            150   0.8      0.0
-spec/split                                          150   10.1     0.1
-spec/wake                                           5     11.6     2.8
-spec/wake_reset                                     1     4.1      4.1
-spec/write_margin                                   150   6.3      0.1
-spec/array_swing (sram_array)                       3     1.5      0.5
-Total                                                     208.1    9.8
-=================================================== ===== ======== ========
+=================================================== ===== ========== ======== ========== ========
+Bench                                               Runs  3200347    Longest  08e5d88    Longest
+                                                          (CPU min)           (CPU min)
+=================================================== ===== ========== ======== ========== ========
+faults/bitcell_pull_down/run/spec/snm               150   1.0        0.0      0.9        0.0
+faults/sae_driver_length/run/spec/model             1     1.9        1.9      2.2        2.2
+spec/access                                         5     14.5       3.2      16.3       3.5
+spec/checkerboard                                   5     42.2       8.7      50.4       10.4
+spec/checkerboard_inverse                           5     47.3       9.8      46.8       9.8
+spec/leakage                                        1     9.7        9.7      9.3        9.3
+spec/model                                          5     11.3       2.3      10.5       2.2
+spec/pd_entry                                       5     15.2       3.2      16.3       3.5
+spec/power                                          1     5.3        5.3      5.0        5.0
+spec/reset_asleep                                   1     2.5        2.5      2.3        2.3
+spec/retention                                      5     14.6       3.3      14.0       3.4
+spec/sense_offset                                   500   8.2        0.0      8.8        0.0
+spec/snm                                            150   0.8        0.0      1.1        0.0
+spec/split                                          150   10.1       0.1      12.8       0.1
+spec/wake                                           5     11.6       2.8      11.4       2.7
+spec/wake_reset                                     1     4.1        4.1      4.4        4.4
+spec/write_margin                                   150   6.3        0.1      5.8        0.1
+spec/array_swing (sram_array)                       3     1.5        0.5      1.8        0.6
+Total                                                     208.1      9.8      220.1      10.4
+=================================================== ===== ========== ======== ========== ========
 
-The total is over the budget of 200 and stands on the pending list. Most of
-the rise from the 156.7 minutes of section 11 is the machine. The benches
-that this change did not touch took 1.2 to 1.4 times as long as there
-(checkerboard 42.2 against 35.5, its inverse 47.3 against 34.6, retention
-14.6 against 10.2), and the leakage bench of commit 57d8eb6, with its three
-macros, took 555 s alone on this machine (run lk_base) against 366 s in that
-run. The six macros of the new leakage bench took 480 s alone (run lk_fix2).
-At slow the access bench took 143 CPU s at trapezoidal 3e-4 against 144 s
-for the stopped run at 5e-4 (section 3).
+Both totals are over the budget of 200, which stands on the pending list.
+Most of the rise from the 156.7 minutes of section 11 is the machine. The
+benches that this change did not touch took 1.2 to 1.4 times as long as
+there (checkerboard 42.2 and 50.4 against 35.5, its inverse 47.3 and 46.8
+against 34.6, retention 14.6 and 14.0 against 10.2), and the leakage bench of
+commit 57d8eb6, with its three macros, took 555 s alone on this machine (run
+lk_base) against 366 s in that run. The six macros of the new leakage bench
+took 480 s alone (run lk_fix2). At slow the access bench took 143 CPU s at
+trapezoidal 3e-4 against 144 s for the stopped run at 5e-4 (section 3).

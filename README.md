@@ -47,7 +47,7 @@ Every figure below is from the sign-off run of commit 3200347 on 2026-12-26 (`ma
 
 <!-- table-end: readme_rows -->
 
-The logic bench runs the model in Icarus with the RTL and then with the synthesised netlist, and the reset test leaves no output unknown. The stock OpenROAD flow routes the ten cells of the sequencer (three flip-flops, the READY latch and six gates placed by hand for low leakage) with a 5 % derate. The project's own rows are given by corner in the datasheet, among them the split at the sense amplifier's inputs, its simulated offset, the cells of the read row after each read, the sleeping macro with CLK running or held at either level and every input pin low or high, and a model bench of directed cases for every unknown-value rule. The drawn array, with a VSS line shielding each bitline pair, passes the kit's DRC and LVS and its bitline swing row in signoff/sram_array.toml (doc/array_layout.rst). The run of commit 3200347 took 208.1 CPU minutes of ngspice on 8 cores, over the budget of 200, which stands on the pending list, and its longest run, a checkerboard pass, took 9.8 minutes against 20 (simulation time note, section 12).
+The logic bench runs the model in Icarus with the RTL and then with the synthesised netlist, and the reset test leaves no output unknown. The stock OpenROAD flow routes the ten cells of the sequencer (three flip-flops, the READY latch and six gates placed by hand for low leakage) with a 5 % derate. The project's own rows are given by corner in the datasheet, among them the split at the sense amplifier's inputs, its simulated offset, the cells of the read row after each read, the sleeping macro with CLK running or held at either level and every input pin low or high, and a model bench of directed cases for every unknown-value rule. The drawn array, with a VSS line shielding each bitline pair, passes the kit's DRC and LVS and its bitline swing row in signoff/sram_array.toml (doc/array_layout.rst). The CI run of commit 08e5d88 (`.ci/run` on a clean clone with an empty HOME, 1,897 s, SIGNOFF PASS for both configurations) gave the same figure in every row and corner. It took 220.1 CPU minutes of ngspice on 8 cores, and the sign-off run 208.1, over the budget of 200, which stands on the pending list; the longest run, a checkerboard pass, took 10.4 minutes against 20 (simulation time note, section 12).
 
 ## 3 Use
 
